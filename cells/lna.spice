@@ -1,0 +1,24 @@
+* Komva 2.4 GHz LNA, the whole IP
+.include lna_core.spice
+.include lna_bias.spice
+.include ind.spice
+
+.subckt lna rf_in rf_out mode pd vdd vss
+xbias vdd vss pd iref lna_bias
+xcore vdd vss g s d mode pd iref lna_core
+
+* input coupling, 10 pF, inside the input resonance
+xcdc rf_in lgin cap_cmim w=81.6u l=81.6u
+xlg lgin g ind l=4.6n
+xls s vss ind l=0.65n
+
+* output L-match, shunt Ld to vdd and series Co
+xld vdd d ind l=5.0n
+xco d rf_out cap_cmim w=22u l=22u
+
+* supply decoupling, 40 pF
+xcdec1 vdd vss cap_cmim w=81.6u l=81.6u
+xcdec2 vdd vss cap_cmim w=81.6u l=81.6u
+xcdec3 vdd vss cap_cmim w=81.6u l=81.6u
+xcdec4 vdd vss cap_cmim w=81.6u l=81.6u
+.ends lna

@@ -1,0 +1,63 @@
+* Komva LNA core: input device, main and steering cascodes, cascode gate drivers, bias mirror
+.subckt lna_core vdd vss g s d mode pd iref
+
+* input device, 200 fingers of 2 um
+xm1 x g s vss sg13_lv_nmos w=400u l=0.13u ng=200 as=7.66e-11 ad=7.6e-11 ps=480.6u pd=476u
+* gate-source top-up to 0.8 pF for the input resonance
+xcgs g s cap_cmim w=15u l=15u
+
+* main cascode, one unit
+xm2 d gcas x vss sg13_lv_nmos w=160u l=0.13u ng=80 as=3.1e-11 ad=3.04e-11 ps=195u pd=190.4u
+
+* steering cascode, three units of the same finger
+xm3a vdd gsteer x vss sg13_lv_nmos w=160u l=0.13u ng=80 as=3.1e-11 ad=3.04e-11 ps=195u pd=190.4u
+xm3b vdd gsteer x vss sg13_lv_nmos w=160u l=0.13u ng=80 as=3.1e-11 ad=3.04e-11 ps=195u pd=190.4u
+xm3c vdd gsteer x vss sg13_lv_nmos w=160u l=0.13u ng=80 as=3.1e-11 ad=3.04e-11 ps=195u pd=190.4u
+
+* mode inverter
+xmbp modeb mode vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbn modeb mode vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* gcas driver, NOR of pd and a tied-low input, one unit
+xgcp1 gcasm pd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xgcp2 gcas vss gcasm vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xgcn1 gcas pd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xgcn2 gcas vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* gcas decoupling, one unit
+xgcc gcas vss cap_cmim w=36.5u l=36.5u
+
+* gsteer driver, NOR of pd and modeb, three units
+* Only this stage drives gsteer, so power-down never fights the steering switch.
+xgsp1a gsteerm pd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xgsp1b gsteerm pd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xgsp1c gsteerm pd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xgsp2a gsteer modeb gsteerm vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xgsp2b gsteer modeb gsteerm vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xgsp2c gsteer modeb gsteerm vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xgsn1a gsteer pd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xgsn1b gsteer pd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xgsn1c gsteer pd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xgsn2a gsteer modeb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xgsn2b gsteer modeb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xgsn2c gsteer modeb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* gsteer decoupling, three units
+xgsca gsteer vss cap_cmim w=36.5u l=36.5u
+xgscb gsteer vss cap_cmim w=36.5u l=36.5u
+xgscc gsteer vss cap_cmim w=36.5u l=36.5u
+
+* replica of the input device, 8 of its fingers, so M1 runs at 25 times iref
+xmr iref iref vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* replica gate filter
+xcr iref vss cap_cmim w=20u l=20u
+* gate feed, 13.5 kohm
+xrf iref g vss rppd w=0.5u l=26u b=0
+* gate pull-down in power-down
+xmpd g pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* wire load estimates, removed once the core is drawn
+cwx x vss 40f
+cwd d vss 30f
+cwg g vss 30f
+cwgc gcas vss 20f
+cwgs gsteer vss 40f
+.ends lna_core
