@@ -1,0 +1,32 @@
+# Post of the settle bench: settling after each mode edge, and the gate kick
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root meas]
+package require meas
+
+set plot [meas::plot [meas::readraw [file join $::env(SIGNOFF_DIR) settle.raw]] "Transient*"]
+set time [meas::vec $plot time]
+set out [meas::vec $plot v(rf_out)]
+set gate [meas::vec $plot v(xdut.g)]
+
+set tone 2.44e9
+set window [expr {4.0 / $tone}]
+set edges {to_low 300e-9 to_high 800e-9}
+set ends {to_low 800e-9 to_high 1300e-9}
+
+# Each envelope starts 40 ns before its edge and stops at the next edge.
+# The gate's low-frequency shift is its mean over the same windows.
+foreach {name edge} $edges {
+    set stop [dict get $ends $name]
+    set envelope [meas::envelope $time $out $tone [expr {$edge - 40e-9}] $stop $window]
+    puts [format "${name}_ns = %.3f" [expr {[meas::settle $envelope $edge 1.0] * 1e9}]]
+
+    set before [meas::mean $time $gate [expr {$edge - $window}] $edge]
+    set kick 0.0
+    for {set start $edge} {$start + $window <= $stop} {set start [expr {$start + $window}]} {
+        set shift [expr {abs([meas::mean $time $gate $start [expr {$start + $window}]] - $before)}]
+        if {$shift > $kick} {
+            set kick $shift
+        }
+    }
+    puts [format "kick_${name}_mv = %.4f" [expr {$kick * 1e3}]]
+}

@@ -1,0 +1,59 @@
+# Post of the start bench: start-up after the supply ramp and after power-down
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root meas]
+package require meas
+
+set plot [meas::plot [meas::readraw [file join $::env(SIGNOFF_DIR) start.raw]] "Transient*"]
+set time [meas::vec $plot time]
+set vdd $::env(SIGNOFF_VDD)
+
+# The source's current flows out of its positive node, so the supply current is its negative.
+set current {}
+foreach value [meas::vec $plot i(vsupply)] {
+    lappend current [expr {-$value}]
+}
+
+set rampEnd 10e-6
+set pdRise 30e-6
+set pdFall 40e-6
+set runEnd [lindex $time end]
+set design 8.0e-3
+
+set final [lindex $current end]
+set first [meas::at $time $current [expr {$pdRise - 0.1e-6}]]
+set off [meas::at $time $current [expr {$pdFall - 0.1e-6}]]
+set offMode [meas::at $time $current [expr {$pdFall - 2e-6}]]
+set nbias [meas::at $time [meas::vec $plot v(xdut.xbias.nbias)] [expr {$pdFall - 0.1e-6}]]
+set pbias [meas::at $time [meas::vec $plot v(xdut.xbias.pbias)] [expr {$pdFall - 0.1e-6}]]
+set gate [meas::at $time [meas::vec $plot v(xdut.g)] [expr {$pdFall - 0.1e-6}]]
+
+# first start, judged up to the pd edge against the current at the end of the run
+set peak 0.0
+foreach t $time i $current {
+    if {$t < $pdRise && $i > $peak} {
+        set peak $i
+    }
+}
+if {$peak < 0.5 * $design} {
+    set ramp [expr {$runEnd - $rampEnd}]
+} else {
+    set ramp [meas::settle_current $time $current $rampEnd 0.02 $final $pdRise]
+}
+
+# A restart counts only from a true power-down and to the same current as the first start.
+set dead [expr {$off > 0.01 * $design || $nbias > 0.1 || $pbias < $vdd - 0.1 || $gate > 0.1}]
+set differs [expr {abs($final - $first) > 0.02 * abs($first)}]
+if {$dead || $differs || $peak < 0.5 * $design} {
+    set restart [expr {$runEnd - $pdFall}]
+} else {
+    set restart [meas::settle_current $time $current $pdFall 0.02]
+}
+
+puts [format "ramp_us = %.4f" [expr {$ramp * 1e6}]]
+puts [format "pd_us = %.4f" [expr {$restart * 1e6}]]
+puts [format "power_mw = %.4f" [expr {$vdd * $first * 1e3}]]
+puts [format "current_ma = %.4f" [expr {$first * 1e3}]]
+puts [format "pd_current_ua = %.4f" [expr {$off * 1e6}]]
+puts [format "pd_mode_current_ua = %.4f" [expr {$offMode * 1e6}]]
+puts [format "pd_nbias_v = %.4f" $nbias]
+puts [format "pd_pbias_v = %.4f" $pbias]

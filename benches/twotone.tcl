@@ -1,0 +1,26 @@
+# Post of the twotone bench: IIP3 from the output tones and third-order products
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root meas]
+package require meas
+
+set f1 2.440e9
+set f2 2.445e9
+set pin [meas::dbm 28.25e-3 [expr {4.0 * 50}]]
+
+# 200 ns window, a whole number of periods of every tone and product
+set start 100e-9
+set stop 300e-9
+foreach range {high low} {
+    set plot [meas::plot [meas::readraw [file join $::env(SIGNOFF_DIR) twotone_$range.raw]] "Transient*"]
+    set time [meas::vec $plot time]
+    set out [meas::vec $plot v(rf_out)]
+    set fund [meas::dbm [meas::tone $time $out $f1 $start $stop] 50]
+    set lower [meas::dbm [meas::tone $time $out [expr {2 * $f1 - $f2}] $start $stop] 50]
+    set upper [meas::dbm [meas::tone $time $out [expr {2 * $f2 - $f1}] $start $stop] 50]
+
+    # the stronger product sets the figure
+    set im3 [expr {max($lower, $upper)}]
+    puts [format "iip3_${range}_dbm = %.3f" [meas::iip3_dbm $pin $fund $im3]]
+    puts [format "fund_${range}_dbm = %.3f" $fund]
+    puts [format "im3_${range}_dbm = %.3f" $im3]
+}

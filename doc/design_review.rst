@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design work by people who had no part in it, and
+later read again for a second round of cases. Each finding below was worked by
+hand on the plan. The table keeps the failing case, how serious it was, what we
+changed, and the bench, test or run that now covers it. A case whose part is
+not built yet says so, and stays on the pending list in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The 10 pF input coupling cap was left out of the input resonance, and a
+       40 ns limit on the gate time constant forced it under 3 pF, which pushed
+       the high-range NF to 4.3 dB at ss_hot.
+     - high
+     - Cdc of 10 pF sits inside the resonance with Lg and Ls. The 40 ns limit
+       is dropped and the gate kick after a mode edge is bounded at 3 mV.
+     - ``noise`` at every corner (``nf_high``), and the ``settle`` bench, which
+       prints ``kick_to_low_mv`` and ``kick_to_high_mv`` from the gate.
+   * - The gain step follows the cascodes' admittances at node x, not only the
+       1:3 width ratio. Unequal gate terminations gave 10.3 dB at ss_hot, and a
+       250 ohm drain load gave 13.7 dB at ff_cold.
+     - high
+     - Both cascode gates are driven by the same NOR stage per unit, with the
+       same ``cap_cmim`` decoupling per unit (one unit on gcas, three on
+       gsteer). The step terms at tt are listed in the gain step note.
+     - ``sp`` at four corners (``gain_step``) and the 30-sample mismatch run
+       (``gain_step_mismatch``).
+   * - The noise source was not at 290 K. A resistor's ``temp=`` is wrong in
+       ``.noise`` here, so the figure moved with the corner temperature.
+     - medium
+     - The source resistor sits at the circuit temperature and the post refers
+       its known share, 4kTR, to 290 K. The load is noiseless (``noisy=0``).
+     - Known-answer decks in the measurement tests, run at 85 C: a thru reads
+       0 dB and 3 dB and 6 dB pads read 1 + (L - 1) T / 290.
+   * - The start-up figures could pass a failed restart, and a good start during
+       the ramp could read negative.
+     - high
+     - The final current is the one at the end of the run. A first start that
+       never reaches half the design current, or a restart that ends more than
+       2 % away from the first start, prints the run length. Times are floored
+       at zero.
+     - ``start`` at every corner (``start_ramp``, ``start_pd``). The planted
+       start-up fault is not built yet.
+   * - The steering driver fought the power-down pull-down, drawing up to 2 mA
+       with gsteer at mid-rail when pd and mode were both high.
+     - medium
+     - gsteer has exactly one driver, a NOR of pd and the inverted mode pin, so
+       it is low in power-down whatever mode does.
+     - ``start`` prints the power-down current with mode high
+       (``pd_mode_current_ua``).
+   * - ``ready`` stayed high for up to 94 ns with a stale gain behind a
+       two-flip-flop synchroniser.
+     - medium
+     - ``rx_en`` and ``gain_low`` are synchronous to the controller clock, and
+       ``ready`` also needs ``mode`` equal to ``gain_low``.
+     - Not built yet: the controller and its bench are pending.
+   * - A whole-circuit transient at a 20 ps step over a 10 us ramp would take
+       16 to 65 minutes a corner.
+     - high
+     - ``top`` uses a 1 us ramp and a tone delayed to 3 us. Every transient sets
+       TMAX and its own time limit.
+     - CI's time on each landing.
+   * - The S-parameter bench cannot catch a shortened controller hold or a
+       missing substrate tie, and a schematic patch does nothing once the core
+       is drawn.
+     - medium
+     - Each planted fault names the file it patches and the check it fails.
+     - ``steer_two_units`` fails ``gain_step``. The other three faults come with
+       their parts and are pending.
+   * - The model's noise rounded to zero, since ``$dist_normal`` returns
+       integers.
+     - medium
+     - A real-valued draw, scaled from the noise figure.
+     - Not built yet: the model is pending.
+   * - The model could not get its IIP3 at a corner other than tt, because
+       benches share no results.
+     - medium
+     - A make target runs the typical two-tone and writes a generated parameter
+       file, committed with its generator.
+     - ``twotone`` prints the live figure. The model and its parameter file are
+       pending.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A power-down pin that does nothing, or one that leaves the reference
+       running, passed ``start_pd``, because the current was already inside the
+       band when pd fell.
+     - high
+     - Just before pd falls, the supply current must be below 1 % of the design
+       current, the reference's nodes must be off (nbias under 0.1 V, pbias
+       within 0.1 V of vdd) and the input gate under 0.1 V. Otherwise
+       ``pd_us`` prints the run length.
+     - ``start`` at every corner, which also prints ``pd_current_ua`` and the
+       two bias node voltages.
+   * - ``ready`` could stay high for one cycle after a new gain request if it
+       compared ``mode`` with the registered copy of ``gain_low``.
+     - medium
+     - ``ready`` is gated combinationally by ``mode`` equal to the ``gain_low``
+       pin itself. The controller bench must check that ``ready`` is low at the
+       first clock edge after every ``gain_low`` change.
+     - Not built yet: the controller is pending with this rule in its entry.
+   * - The model's noise had no bandwidth, so its noise figure depended on the
+       simulator's time step (4.6 dB at 10 GS/s against 2.9 dB at 20 GS/s).
+     - medium
+     - The model takes a sample period Ts and draws one sample per Ts with
+       variance 50 k 290 (F - 1) / (2 Ts), leaving the source noise to
+       ``rf_in``. Its bench recovers the NF at two values of Ts.
+     - Not built yet: the model is pending with this rule in its entry.
