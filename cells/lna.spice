@@ -13,8 +13,8 @@ xlg lgin g ind l=4.6n
 xls s vss ind l=0.65n
 
 * output L-match, shunt Ld to vdd and series Co
-xld vdd d ind l=5.0n
-xco d rf_out cap_cmim w=22u l=22u
+xld vdd d ind l=4.2n
+xco d rf_out cap_cmim w=26u l=26u
 
 * supply decoupling, 40 pF
 xcdec1 vdd vss cap_cmim w=81.6u l=81.6u

@@ -1,0 +1,7 @@
+# Two operating points between the DC and the transient solution
+
+An early version of the bias reference gave 14.8 mA of supply current in the DC operating point but settled at 7.2 mA in a transient from a 1 us supply ramp. The S-parameter and noise benches start from the DC point, so they judged a circuit that the real start-up never reaches (17.7 dB gain at tt in `sp` against 15.4 dB in `top`).
+
+The start-up pull-up overpowered its sense device once the beta multiplier's pair sat in weak inversion, so the kick transistor kept feeding current into the running loop. The DC solver found that state, the ramp did not.
+
+The pull-up was made weaker (0.15/8 um) and the sense device stronger (4/0.5 um). The start-up now holds its node at 3 to 4 mV once the loop runs, the kick device is off at every corner, and a DC sweep of nbias finds one operating point per corner. The `top` bench (transient from a ramp) and the `sp` bench (DC point) now agree on the high-range gain at tt within 0.3 dB (14.71 dB from `sp`, 14.49 dB from `top`, full sign-off run of 2026-12-23).
