@@ -1,7 +1,7 @@
 # Komva LNA: typical-corner benches, tests and sign-off
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp noise stab start settle top twotone
+BENCHES := sp noise stab start settle top twotone bias
 
 .PHONY: typical test signoff check
 

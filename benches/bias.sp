@@ -1,4 +1,4 @@
-lna_bias start-up and power-down deck
+* lna_bias start-up and power-down, block deck
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -7,8 +7,6 @@ lna_bias start-up and power-down deck
 .include ../cells/lna_bias.spice
 
 .param vdd=1.2
-.temp 27
-.options method=gear reltol=1e-4
 
 * supplies
 Vsupply vdd 0 pwl(0 0 10u {vdd})

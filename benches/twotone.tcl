@@ -15,11 +15,7 @@ foreach range {high low} {
     set time [meas::vec $plot time]
     set out [meas::vec $plot v(rf_out)]
     set fund [meas::dbm [meas::tone $time $out $f1 $start $stop] 50]
-    set lower [meas::dbm [meas::tone $time $out [expr {2 * $f1 - $f2}] $start $stop] 50]
-    set upper [meas::dbm [meas::tone $time $out [expr {2 * $f2 - $f1}] $start $stop] 50]
-
-    # the stronger product sets the figure
-    set im3 [expr {max($lower, $upper)}]
+    set im3 [meas::im3_dbm $time $out $f1 $f2 $start $stop 50]
     puts [format "iip3_${range}_dbm = %.3f" [meas::iip3_dbm $pin $fund $im3]]
     puts [format "fund_${range}_dbm = %.3f" $fund]
     puts [format "im3_${range}_dbm = %.3f" $im3]

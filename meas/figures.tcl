@@ -400,6 +400,14 @@ proc meas::iip3_dbm {pin_dbm fund_dbm im3_dbm} {
     return [expr {$pin + ($fund - $im3) / 2.0}]
 }
 
+# The stronger of the two third-order products, 2 f1 - f2 and 2 f2 - f1, in dBm.
+proc meas::im3_dbm {t v f1 f2 t0 t1 rload} {
+    CheckWaveform meas::im3_dbm $t $v
+    set lower [Dft meas::im3_dbm $t $v [expr {2.0 * $f1 - $f2}] $t0 $t1]
+    set upper [Dft meas::im3_dbm $t $v [expr {2.0 * $f2 - $f1}] $t0 $t1]
+    return [dbm [expr {max($lower, $upper)}] $rload]
+}
+
 # settling
 
 proc meas::envelope {t v f t0 t1 step} {

@@ -147,4 +147,27 @@ test tone-3.5 {upper product matches the lower one} -body {
 } -result ok
 
 file delete -force $scratch
+# third-order products of unequal size
+
+proc twoToneWave {lower upper} {
+    set grid [unevenGrid 20e-12 1010e-9]
+    set wave [sampled $grid "0.2 * cos(2 * \$::pi * 1.00e9 * \$t) + 0.2 * cos(2 * \$::pi * 1.01e9 * \$t) + $lower * cos(2 * \$::pi * 0.99e9 * \$t) + $upper * cos(2 * \$::pi * 1.02e9 * \$t)"]
+    return [list $grid $wave]
+}
+
+test tone-5.1 {the lower product is the stronger} -body {
+    lassign [twoToneWave 2e-3 0.5e-3] grid wave
+    within [meas::im3_dbm $grid $wave 1.00e9 1.01e9 5e-9 1005e-9 50] [meas::dbm 2e-3 50] 0.01
+} -result ok
+
+test tone-5.2 {the upper product is the stronger} -body {
+    lassign [twoToneWave 0.5e-3 2e-3] grid wave
+    within [meas::im3_dbm $grid $wave 1.00e9 1.01e9 5e-9 1005e-9 50] [meas::dbm 2e-3 50] 0.01
+} -result ok
+
+test tone-5.3 {a window that is no whole number of periods of the products} -body {
+    lassign [twoToneWave 2e-3 0.5e-3] grid wave
+    meas::im3_dbm $grid $wave 1.00e9 1.01e9 5e-9 55e-9 50
+} -returnCodes error -match glob -result {*not a whole number*}
+
 cleanupTests
