@@ -1,15 +1,16 @@
 * Komva LNA core: input device, main and steering cascodes, cascode gate drivers, bias mirror
 .subckt lna_core vdd vss g s d mode pd iref
 
-* input device, 200 fingers of 2 um
+* input device, 400 um for an effective fT near 12 GHz at 8 mA
+* 2 um fingers keep the gate resistance out of the noise budget
 xm1 x g s vss sg13_lv_nmos w=400u l=0.13u ng=200 as=7.66e-11 ad=7.6e-11 ps=480.6u pd=476u
-* gate-source top-up to 0.8 pF for the input resonance
+* gate-source top-up, brings the gate to about 0.8 pF with M1's own 0.49 pF
 xcgs g s cap_cmim w=15u l=15u
 
-* main cascode, one unit
+* main cascode, one 160 um unit, keeps x near 0.46 V at tt
 xm2 d gcas x vss sg13_lv_nmos w=160u l=0.13u ng=80 as=3.1e-11 ad=3.04e-11 ps=195u pd=190.4u
 
-* steering cascode, three units of the same finger
+* steering cascode, three units of the same finger for the 1:3 split
 xm3a vdd gsteer x vss sg13_lv_nmos w=160u l=0.13u ng=80 as=3.1e-11 ad=3.04e-11 ps=195u pd=190.4u
 xm3b vdd gsteer x vss sg13_lv_nmos w=160u l=0.13u ng=80 as=3.1e-11 ad=3.04e-11 ps=195u pd=190.4u
 xm3c vdd gsteer x vss sg13_lv_nmos w=160u l=0.13u ng=80 as=3.1e-11 ad=3.04e-11 ps=195u pd=190.4u
@@ -19,11 +20,12 @@ xmbp modeb mode vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 xmbn modeb mode vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * gcas driver, NOR of pd and a tied-low input, one unit
+* The same stage as gsteer's, so both cascode gates see the same source per unit.
 xgcp1 gcasm pd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xgcp2 gcas vss gcasm vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xgcn1 gcas pd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xgcn2 gcas vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* gcas decoupling, one unit
+* gcas decoupling, 2 pF a unit, 20 ohm at 2.44 GHz
 xgcc gcas vss cap_cmim w=36.5u l=36.5u
 
 * gsteer driver, NOR of pd and modeb, three units
@@ -45,11 +47,12 @@ xgsca gsteer vss cap_cmim w=36.5u l=36.5u
 xgscb gsteer vss cap_cmim w=36.5u l=36.5u
 xgscc gsteer vss cap_cmim w=36.5u l=36.5u
 
-* replica of the input device, 8 of its fingers, so M1 runs at 25 times iref
+* replica of the input device, 8 of its fingers
+* It sits at Vds = Vgs while M1 sees x, so M1 runs at about 21 times iref rather than 25.
 xmr iref iref vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-* replica gate filter
+* replica gate filter, 0.6 pF
 xcr iref vss cap_cmim w=20u l=20u
-* gate feed, 13.5 kohm
+* gate feed, 13.3 kohm, small in the NF budget against 50 ohm
 xrf iref g vss rppd w=0.5u l=26u b=0
 * gate pull-down in power-down
 xmpd g pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by people who had no part in it, and
-later read again for a second round of cases. Each finding below was worked by
-hand on the plan. The table keeps the failing case, how serious it was, what we
-changed, and the bench, test or run that now covers it. A case whose part is
-not built yet says so, and stays on the pending list in ``signoff/pending``.
+The plan was reviewed before design work, and read again later for a second
+round of cases. Each finding was worked out on the plan without simulation. The
+table keeps the failing case, how serious it was, what we changed, and the
+bench, test or run that now covers it. A case whose part is not built yet says
+so, and stays on the pending list in ``signoff/pending``.
 
 First review
 ------------
@@ -110,7 +110,9 @@ Second review
        within 0.1 V of vdd) and the input gate under 0.1 V. Otherwise
        ``pd_us`` prints the run length.
      - ``start`` at every corner, which also prints ``pd_current_ua`` and the
-       two bias node voltages.
+       two bias node voltages. The planted fault ``pd_leaves_reference_on``
+       takes out the reference's power-down clamps and fails ``start_pd``
+       (470 uA in power-down at tt).
    * - ``ready`` could stay high for one cycle after a new gain request if it
        compared ``mode`` with the registered copy of ``gain_low``.
      - medium
