@@ -20,7 +20,7 @@ M2 and M3 are built from the same cascode unit and driven by NOR stages of the s
 
 ## Results
 
-Worst case over the four locked corners (tt, ss_hot, ss_cold, ff_cold) on the schematic, with estimated wire loads. The core is not drawn yet, so nothing here comes from an extracted layout. The figures come from `signoff run signoff/lna.toml` (signoff 1.6c, 2026-12-23) on the circuit of the commit that added this table, copied from its `spec/table.md`.
+Worst case over the four locked corners (tt, ss_hot, ss_cold, ff_cold) on the schematic, with estimated wire loads. The core is not drawn yet, so nothing here comes from an extracted layout. The figures come from `signoff run signoff/lna.toml` (signoff 1.6c, 2026-12-23) in a clean clone of commit ed46934, copied from its `spec/table.md`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
