@@ -98,17 +98,17 @@ test raw-1.7 {batch-mode rawfile with a padded No. Points line} -setup {
 # hand-written files
 
 test raw-2.1 {small ASCII plot with an Option line and a padded point count} -body {
-    set plot [lindex [meas::readraw [file join $cases small.raw]] 0]
+    set plot [lindex [meas::readraw [file join $cases small.rawtext]] 0]
     list [dict get $plot points] [dict get $plot names] [meas::vec $plot V(OUT)] [meas::vec $plot i(vdd)]
 } -result {3 {time v(out) i(vdd)} {1.0 1.5 2.0} {-0.002 -0.0025 -0.003}}
 
 test raw-2.2 {small complex ASCII plot with a grid attribute} -body {
-    set plot [lindex [meas::readraw [file join $cases small_complex.raw]] 0]
+    set plot [lindex [meas::readraw [file join $cases small_complex.rawtext]] 0]
     list [dict get $plot flags] [meas::vec $plot v(out)]
 } -result {complex {{0.3 -0.4} {0.6 0.8}}}
 
 test raw-2.3 {a NaN in the data is read, and refused where it is used} -body {
-    set plot [lindex [meas::readraw [file join $cases nan_value.raw]] 0]
+    set plot [lindex [meas::readraw [file join $cases nan_value.rawtext]] 0]
     set time [meas::vec $plot time]
     list [meas::vec $plot v(out)] [format %.6g [meas::at $time [meas::vec $plot i(vdd)] 2e-9]] \
         [catch {meas::at $time [meas::vec $plot v(out)] 2e-9}]
@@ -121,35 +121,35 @@ test raw-3.1 {missing file} -body {
 } -returnCodes error -match glob -result {*no such file*}
 
 test raw-3.2 {empty file} -body {
-    meas::readraw [file join $cases empty.raw]
+    meas::readraw [file join $cases empty.rawtext]
 } -returnCodes error -match glob -result {*is empty*}
 
 test raw-3.3 {No. Points larger than the data} -body {
-    meas::readraw [file join $cases points_short.raw]
+    meas::readraw [file join $cases points_short.rawtext]
 } -returnCodes error -match glob -result {*data ends at point 3*}
 
 test raw-3.4 {No. Points smaller than the data} -body {
-    meas::readraw [file join $cases points_long.raw]
+    meas::readraw [file join $cases points_long.rawtext]
 } -returnCodes error -match glob -result {*more data than No. Points*}
 
 test raw-3.5 {unknown header line} -body {
-    meas::readraw [file join $cases unknown_header.raw]
+    meas::readraw [file join $cases unknown_header.rawtext]
 } -returnCodes error -match glob -result {*unknown header line "Offset:*}
 
 test raw-3.6 {non-number in the data} -body {
-    meas::readraw [file join $cases not_a_number.raw]
+    meas::readraw [file join $cases not_a_number.rawtext]
 } -returnCodes error -match glob -result {*"1.5e+00V" is not a number*}
 
 test raw-3.7 {a point with a value missing} -body {
-    meas::readraw [file join $cases short_point.raw]
+    meas::readraw [file join $cases short_point.rawtext]
 } -returnCodes error -match glob -result {*expected value 2 of point 1*}
 
 test raw-3.8 {No. Variables larger than the variable table} -body {
-    meas::readraw [file join $cases variable_count.raw]
+    meas::readraw [file join $cases variable_count.rawtext]
 } -returnCodes error -match glob -result {*bad variable line "Values:"*}
 
 test raw-3.9 {complex value without its imaginary part} -body {
-    meas::readraw [file join $cases complex_half.raw]
+    meas::readraw [file join $cases complex_half.rawtext]
 } -returnCodes error -match glob -result {*not a complex value*}
 
 # The cut files are made from a fresh binary run, so that they follow
