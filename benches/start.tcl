@@ -34,8 +34,9 @@ foreach t $time i $current {
         set peak $i
     }
 }
+# A dead start or a failed restart prints the run's length, so its row fails.
 if {$peak < 0.5 * $design} {
-    set ramp [expr {$runEnd - $rampEnd}]
+    set ramp $runEnd
 } else {
     set ramp [meas::settle_current $time $current $rampEnd 0.02 $final $pdRise]
 }
@@ -44,7 +45,7 @@ if {$peak < 0.5 * $design} {
 set dead [expr {$off > 0.01 * $design || $nbias > 0.1 || $pbias < $vdd - 0.1 || $gate > 0.1}]
 set differs [expr {abs($final - $first) > 0.02 * abs($first)}]
 if {$dead || $differs || $peak < 0.5 * $design} {
-    set restart [expr {$runEnd - $pdFall}]
+    set restart $runEnd
 } else {
     set restart [meas::settle_current $time $current $pdFall 0.02]
 }
