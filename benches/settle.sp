@@ -3,6 +3,10 @@
 
 .param vdd=1.2
 
+* step ceiling, halved by the step convergence runs
+.param tmax=10p
+.csparam tmax={tmax}
+
 * supply, and the logic supply of the pin buffers
 vsupply vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
@@ -20,9 +24,8 @@ rload rf_out 0 50
 
 xdut rf_in rf_out mode pd vdd 0 lna
 
-.tran 1p 1300n 0 10p
 .control
-run
+tran 1p 1300n 0 $&tmax
 write settle.raw v(rf_out) v(xdut.g) v(mode)
 .endc
 .end

@@ -1,12 +1,12 @@
 * Komva LNA start-up from a 10 us supply ramp and again after power-down
 .include ../cells/lna.spice
 
-.param vdd=1.2
+.param vdd=1.2 ramp=10u
 
 * supply ramp; the pin buffers have a logic supply of their own, so the
 * supply current is the IP's alone
-vsupply vdd 0 pwl(0 0 10u {vdd})
-vlogic vlogic 0 pwl(0 0 10u {vdd})
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vlogic vlogic 0 pwl(0 0 {ramp} {vdd})
 
 * pd high from 30 to 40 us, mode high from 31 to 38.5 us inside it
 vpdin pdin 0 pwl(0 0 30u 0 30.001u {vdd} 40u {vdd} 40.001u 0)
@@ -20,9 +20,15 @@ rload rf_out 0 50
 
 xdut rf_in rf_out mode pd vdd 0 lna
 
-.tran 1n 60u 0 10n
 .control
-run
+tran 1n 60u 0 10n
 write start.raw i(vsupply) v(vdd) v(xdut.xbias.nbias) v(xdut.xbias.pbias) v(xdut.g)
+
+* The slow ramp lets the current settle before the supply does, so a 100 ns
+* step shows how long the reference itself takes to start.
+alterparam ramp=100n
+reset
+tran 1n 20u 0 10n
+write start_step.raw i(vsupply)
 .endc
 .end

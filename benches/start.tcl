@@ -50,7 +50,23 @@ if {$dead || $differs || $peak < 0.5 * $design} {
     set restart [meas::settle_current $time $current $pdFall 0.02]
 }
 
+# start from a 100 ns supply step, run to 20 us, judged like the first start
+set stepPlot [meas::plot [meas::readraw [file join $::env(SIGNOFF_DIR) start_step.raw]] "Transient*"]
+set stepTime [meas::vec $stepPlot time]
+set stepCurrent {}
+set stepPeak 0.0
+foreach value [meas::vec $stepPlot i(vsupply)] {
+    lappend stepCurrent [expr {-$value}]
+    set stepPeak [expr {max($stepPeak, -$value)}]
+}
+if {$stepPeak < 0.5 * $design} {
+    set stepStart [lindex $stepTime end]
+} else {
+    set stepStart [meas::settle_current $stepTime $stepCurrent 100e-9 0.02]
+}
+
 puts [format "ramp_us = %.4f" [expr {$ramp * 1e6}]]
+puts [format "step_start_us = %.4f" [expr {$stepStart * 1e6}]]
 puts [format "pd_us = %.4f" [expr {$restart * 1e6}]]
 puts [format "power_mw = %.4f" [expr {$vdd * $first * 1e3}]]
 puts [format "current_ma = %.4f" [expr {$first * 1e3}]]

@@ -6,11 +6,21 @@ package require meas
 set plot [meas::plot [meas::readraw [file join $::env(SIGNOFF_DIR) top.raw]] "Transient*"]
 set time [meas::vec $plot time]
 
-# 100 ns of tone, 50 ns after it starts
+# 100 ns of tone, 40 ns after it starts
+set frequency 2.44e9
 set start 3.05e-6
 set stop 3.15e-6
-set out [meas::tone $time [meas::vec $plot v(rf_out)] 2.44e9 $start $stop]
-set source [meas::tone $time [meas::vec $plot v(source)] 2.44e9 $start $stop]
+set out [meas::tone $time [meas::vec $plot v(rf_out)] $frequency $start $stop]
+set source [meas::tone $time [meas::vec $plot v(source)] $frequency $start $stop]
+
+# Gear integration damps a tone with fewer than about 60 points a period, so
+# such a run gives no gain at all.
+set density [meas::points_per_period $time $frequency $start $stop]
+puts [format "points_per_period = %.1f" $density]
+if {$density < 60} {
+    puts stderr "top: [format %.1f $density] points a period inside the window, under 60"
+    exit 1
+}
 
 # available power is source^2/(8R), delivered power out^2/(2R), both into 50 ohm
 puts [format "gain_high_db = %.4f" [expr {20.0 * log10(2.0 * $out / $source)}]]

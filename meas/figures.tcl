@@ -372,6 +372,28 @@ proc meas::tone {t v f t0 t1} {
     return [Dft meas::tone $t $v $f $t0 $t1]
 }
 
+# Simulator points per period of f inside [t0, t1], ends excluded, so that an
+# amplitude read from a transient can be held to a least density of steps.
+proc meas::points_per_period {t f t0 t1} {
+    Ascending meas::points_per_period time $t
+    set f [Positive meas::points_per_period frequency $f]
+    set t0 [Finite meas::points_per_period "window start" $t0]
+    set t1 [Finite meas::points_per_period "window end" $t1]
+    if {$t0 >= $t1} {
+        error "meas::points_per_period: window \[$t0, $t1\] is empty"
+    }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
+        error "meas::points_per_period: window \[$t0, $t1\] lies outside the run \[[lindex $t 0], [lindex $t end]\]"
+    }
+    set inside 0
+    foreach time $t {
+        if {$time > $t0 && $time < $t1} {
+            incr inside
+        }
+    }
+    return [expr {($inside + 1) / (($t1 - $t0) * $f)}]
+}
+
 proc meas::mean {t v t0 t1} {
     CheckWaveform meas::mean $t $v
     lassign [Window meas::mean $t $v $t0 $t1] times values

@@ -74,6 +74,31 @@ test tone-1.10 {time running backwards} -body {
     meas::tone [lreplace $grid 50 50 0.0] $wave 1e9 0.5e-9 20.5e-9
 } -returnCodes error -match glob -result {*not ascending*}
 
+# points per period
+
+test tone-1.11 {80 points a period on an even grid} -body {
+    set even {}
+    for {set k 0} {$k <= 800} {incr k} {
+        lappend even [expr {$k * 1e-9 / 80.0}]
+    }
+    within [meas::points_per_period $even 1e9 0.0 10e-9] 80.0 1e-9
+} -result ok
+
+test tone-1.12 {counts only the points inside the window} -body {
+    set grid2 {0 1e-9 2e-9 2.5e-9 3e-9 3.25e-9 3.5e-9 4e-9 5e-9}
+    within [meas::points_per_period $grid2 1e9 2e-9 4e-9] 2.5 1e-9
+} -result ok
+
+test tone-1.13 {a coarse stretch lowers the density} -body {
+    set fine [meas::points_per_period $grid 1e9 0.5e-9 20.5e-9]
+    set sparse [meas::points_per_period [unevenGrid 50e-12 21e-9] 1e9 0.5e-9 20.5e-9]
+    expr {$fine > 1.9 * $sparse && $fine < 2.1 * $sparse}
+} -result 1
+
+test tone-1.14 {window outside the run} -body {
+    meas::points_per_period $grid 1e9 10e-9 22e-9
+} -returnCodes error -match glob -result {*outside the run*}
+
 # dBm and IIP3
 
 test tone-2.1 {1 V peak into 50 ohm is 10 dBm} -body {
