@@ -1,0 +1,331 @@
+# Crossings of the supply, temperature and passives ranges: runs the benches and writes doc/notes/crossings.md
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+set config flow/crossings.toml
+set out build/signoff/crossings
+set note doc/notes/crossings.md
+set parallel 3
+set headroomFloor 50.0
+
+set crossings {ff_hot_1v08 tt_cold_1v08 ss_cold_1v32_bcs ff_hot_1v32_wcs ss_hot_1v32}
+set locked {tt ss_hot ss_cold ff_cold}
+
+# Figures of each bench as {name label unit scale min max}, an empty bound being none.
+set figures {
+    sp {
+        {gain_high_db "High-range gain" dB 1 11 {}}
+        {gain_low_db "Low-range gain" dB 1 {} {}}
+        {step_db "Gain step" dB 1 10.5 13.5}
+        {s11_high_db "High-range S11, 2.40 to 2.48 GHz" dB 1 {} -7}
+        {s11_low_db "Low-range S11, 2.40 to 2.48 GHz" dB 1 {} -7}
+    }
+    noise {
+        {nf_high_db "High-range NF" dB 1 {} 4.0}
+        {nf_low_db "Low-range NF" dB 1 {} {}}
+    }
+    bias {
+        {iout_run "Output current" uA 1e6 {} {}}
+        {iblock_run "Supply current less the output" uA 1e6 {} {}}
+        {isupply_off "Supply current in power-down" uA 1e6 {} {}}
+        {start_ramp "Start-up after the supply ramp" us 1e6 {} 10}
+        {start_pd "Restart after power-down" us 1e6 {} 10}
+    }
+    start {
+        {ramp_us "Start-up after the supply ramp" us 1 {} 10}
+        {pd_us "Restart after power-down" us 1 {} 10}
+        {current_ma "Supply current, high range" mA 1 {} {}}
+        {power_mw "Supply power, high range" mW 1 {} {}}
+        {pd_current_ua "Supply current in power-down" uA 1 {} {}}
+    }
+}
+set devices {
+    m1 "M1 (xm1)"
+    m2 "M2 (xm2)"
+    m3a "M3, one unit (xm3a)"
+    xtrim "Xtrim (lna_bias)"
+    xout "Xout (lna_bias)"
+}
+
+# jobs
+set jobs {}
+foreach bench {sp noise bias start} {
+    foreach corner $crossings {
+        lappend jobs [list $bench $corner]
+    }
+}
+foreach corner [concat $locked $crossings] {
+    lappend jobs [list op $corner]
+}
+
+# Each job gets its own --out folder, because signoff empties a bench's default folder on every run.
+source [file join $root flow simjobs.tcl]
+set commands {}
+foreach job $jobs {
+    lassign $job bench corner
+    set command [list signoff sim $config $bench --corner $corner --samples 0 -j 1 --out $out/$bench.$corner]
+    if {$bench eq "op"} {
+        lappend command --schematic
+    }
+    lappend commands [list $bench.$corner $command]
+}
+set started [clock seconds]
+set runs [simjobs::run $commands $parallel $out]
+foreach job $jobs {
+    lassign [dict get $runs [join $job .]] status($job) output($job)
+}
+set minutes [expr {([clock seconds] - $started) / 60.0}]
+
+# Figures come from the summary line "BENCH CORNER: name=value, ...", and any other text there is the failure.
+foreach job $jobs {
+    lassign $job bench corner
+    set result($job) {}
+    set failure($job) "no summary line, see $out/$bench.$corner.log"
+    foreach line [split $output($job) \n] {
+        if {[string first "$bench $corner: " $line] == 0} {
+            set summary [string range $line [string length "$bench $corner: "] end]
+            set values {}
+            foreach item [split $summary ,] {
+                if {![regexp {^\s*(\w+)=(\S+)\s*$} $item -> name value]} {
+                    set values {}
+                    break
+                }
+                dict set values $name $value
+            }
+            if {[dict size $values] > 0 && $status($job) == 0} {
+                set result($job) $values
+                set failure($job) ""
+            } elseif {$status($job) != 0} {
+                set failure($job) "signoff sim exited with $status($job): $summary"
+            } else {
+                set failure($job) $summary
+            }
+        }
+        if {[regexp {^Not a sign-off\. (.*); runs in} $line -> netlists]} {
+            set netlist($job) $netlists
+        }
+    }
+}
+
+set missing {}
+proc figure {bench corner name} {
+    set job [list $bench $corner]
+    if {[dict exists $::result($job) $name] && [string is double -strict [dict get $::result($job) $name]]} {
+        return [dict get $::result($job) $name]
+    }
+    set reason [expr {$::failure($job) ne "" ? $::failure($job) : "not printed"}]
+    lappend ::missing "$bench.$name at $corner ($reason)"
+    return ""
+}
+
+proc limitText {unit min max} {
+    if {$min ne "" && $max ne ""} {
+        return "$min to $max $unit"
+    } elseif {$min ne ""} {
+        return "at least $min $unit"
+    } elseif {$max ne ""} {
+        return "at most $max $unit"
+    }
+    return "none"
+}
+
+proc decimals {unit} {
+    return [dict get {dB 2 us 2 uA 2 mA 2 mW 2 mV 0} $unit]
+}
+
+# Corner words from the deck that signoff wrote for the op bench.
+proc cornerRow {corner} {
+    set deck $::out/op.$corner/spec/op/$corner/run.sp
+    if {![file isfile $deck]} {
+        lappend ::missing "corner $corner (no deck at $deck)"
+        return [list $corner ? ? ? ?]
+    }
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    if {![regexp {^\* run at (\w+), ([0-9.]+) V, (-?[0-9.]+) C} $text -> process vdd temp]} {
+        lappend ::missing "corner $corner (no header in $deck)"
+        return [list $corner ? ? ? ?]
+    }
+    set passives {}
+    foreach {file prefix} {cornerRES res cornerCAP cap cornerHBT hbt} {
+        if {[regexp "$file\\.lib ${prefix}_(\\w+)" $text -> which]} {
+            lappend passives $which
+        } else {
+            lappend passives ?
+        }
+    }
+    set passives [lsort -unique $passives]
+    if {[llength $passives] == 1} {
+        set passives [dict get {typ typical bcs "best case" wcs "worst case"} $passives]
+    } else {
+        set passives [join $passives /]
+    }
+    return [list $corner $process "$vdd V" "$temp C" $passives]
+}
+
+proc tableRow {cells} {
+    return "| [join $cells { | }] |"
+}
+
+# block benches against the specification's limits
+set misses {}
+set blockLines [list [tableRow [concat Bench Figure Unit Limit $crossings]] [tableRow [lrepeat [expr {[llength $crossings] + 4}] ---]]]
+foreach {bench rows} $figures {
+    foreach row $rows {
+        lassign $row name label unit scale min max
+        set cells [list "`$bench`" $label $unit [limitText $unit $min $max]]
+        foreach corner $crossings {
+            set value [figure $bench $corner $name]
+            if {$value eq ""} {
+                lappend cells "missing"
+                continue
+            }
+            set value [expr {$value * $scale}]
+            set text [format "%.*f" [decimals $unit] $value]
+            if {($min ne "" && $value < $min) || ($max ne "" && $value > $max)} {
+                append text " (missed)"
+                lappend misses "$label from `$bench` at $corner is $text $unit against [limitText $unit $min $max]"
+            }
+            lappend cells $text
+        }
+        lappend blockLines [tableRow $cells]
+    }
+}
+
+# headroom
+set thin {}
+set worstCheck 0.0
+set checks 0
+set headroomCorners [concat $locked $crossings]
+set headroomLines [list [tableRow [concat Device Range $headroomCorners]] [tableRow [lrepeat [expr {[llength $headroomCorners] + 2}] ---]]]
+foreach {device label} $devices {
+    foreach range {high low} {
+        set cells [list $label $range]
+        foreach corner $headroomCorners {
+            set value [figure op $corner ${device}_${range}_mv]
+            if {$value eq ""} {
+                lappend cells "missing"
+                continue
+            }
+            set text [format "%.0f" $value]
+            if {$value < $headroomFloor} {
+                append text " (thin)"
+                lappend thin "$label, $range range, at $corner: $text mV"
+            }
+            lappend cells $text
+        }
+        lappend headroomLines [tableRow $cells]
+    }
+}
+foreach corner $headroomCorners {
+    foreach range {high low} {
+        set check [figure op $corner m1_vds_check_${range}_mv]
+        if {$check ne ""} {
+            incr checks
+            set worstCheck [expr {max($worstCheck, abs($check))}]
+        }
+    }
+}
+
+set cornerLines [list [tableRow {Corner MOS Supply Temperature Passives}] [tableRow {--- --- --- --- ---}]]
+foreach corner $headroomCorners {
+    lappend cornerLines [tableRow [cornerRow $corner]]
+}
+
+set netlistLines [list [tableRow {Bench Netlists}] [tableRow {--- ---}]]
+foreach bench {sp noise bias start op} {
+    set seen {}
+    foreach job $jobs {
+        if {[lindex $job 0] eq $bench && [info exists netlist($job)]} {
+            lappend seen $netlist($job)
+        }
+    }
+    set seen [lsort -unique $seen]
+    if {[llength $seen] == 0} {
+        lappend missing "netlists of $bench (no run printed them)"
+        set seen ?
+    }
+    lappend netlistLines [tableRow [list "`$bench`" [join $seen "; "]]]
+}
+
+set revision [string trim [exec git describe --always --dirty]]
+set version [string trim [exec signoff --version]]
+set date [clock format [clock seconds] -format %Y-%m-%d]
+
+# note
+set text "# Crossings outside the locked corners
+
+This file is generated by `flow/crossings.tcl` (`make crossings`) and is rewritten on every run.
+
+CI holds the design to the specification at four locked corners. The supply (1.08 to 1.32 V), temperature (-40 to 85 C) and passives ranges also cross at corners that CI never runs, so each block's shortest bench is run once at five of them: `sp` and `noise` for the core, the bias block deck `bias` for `lna_bias`, and `start` for the whole IP. The `op` bench gives the drain headroom of the devices that run short of it at 1.08 V, at the five crossings and at the four locked corners.
+
+## Run
+
+| Item | Value |
+| --- | --- |
+| Command | `make crossings` |
+| Date | $date |
+| Revision | $revision |
+| Tool | $version, `signoff sim flow/crossings.toml BENCH --corner CORNER --samples 0`, with `--schematic` for `op` |
+| Run time | [format %.1f $minutes] minutes, $parallel runs at a time |
+| Runs | build/signoff/crossings/BENCH.CORNER |
+
+Each bench ran on the netlists below, as signoff printed them. A block that is not listed as a schematic ran from its layout.
+
+[join $netlistLines \n]
+
+## Corners
+
+[join $cornerLines \n]
+
+## Block benches
+
+A figure outside the specification's limit is marked as missed. The specification bounds supply power at tt alone, so power is only reported here. The bias block deck's start-up times are held to the same 10 us as the whole IP's.
+
+[join $blockLines \n]
+
+"
+if {[llength $misses] == 0} {
+    append text "Every figure with a limit meets it at every crossing.\n"
+} else {
+    append text "These figures miss their limits:\n\n"
+    foreach miss $misses {
+        append text "- $miss\n"
+    }
+}
+append text "
+## Headroom
+
+The table gives Vds - Vdsat in mV at the DC operating point, the one that `sp` and `noise` start from. It is read from the PSP instance inside each kit cell (for M1, `@n.xdut.xcore.xm1.nsg13_lv_nmos\[vds\]` less `\[vdss\]`). The model takes vds between its inner drain and source, and both come out positive for the pMOS as well. The `op` bench probes devices by name, so it runs with `--schematic` even once the core has a layout. As a check, M1's vds was compared with its drain and source node voltages at $checks operating points (every corner, both ranges), and the largest difference was [format %.3f $worstCheck] mV. In the high range M3 is off, so its figure there means little. We keep at least [format %.0f $headroomFloor] mV at every corner, and a device under that is marked as thin.
+
+[join $headroomLines \n]
+
+"
+if {[llength $thin] == 0} {
+    append text "No device is under [format %.0f $headroomFloor] mV at any corner.\n"
+} else {
+    append text "These devices are under [format %.0f $headroomFloor] mV and marked as thin:\n\n"
+    foreach item $thin {
+        append text "- $item\n"
+    }
+}
+if {[llength $missing] > 0} {
+    append text "\n## Missing figures\n\nThese figures were not produced, so this run is incomplete:\n\n"
+    foreach item $missing {
+        append text "- $item\n"
+    }
+}
+
+set channel [open $note w]
+puts -nonewline $channel $text
+close $channel
+puts "wrote $note"
+
+if {[llength $missing] > 0} {
+    puts stderr "crossings: [llength $missing] figures missing:"
+    foreach item $missing {
+        puts stderr "  $item"
+    }
+    exit 1
+}
