@@ -26,7 +26,10 @@ xgcp2 gcas vss gcasm vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.6
 xgcn1 gcas pd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xgcn2 gcas vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * gcas decoupling, 2 pF a unit, 20 ohm at 2.44 GHz
-xgcc gcas vss cap_cmim w=36.5u l=36.5u
+* Each unit is two 25.8 um caps, since the kit's generator stops at 30 um.
+* A pair is within 0.1 % of one 36.5 um cap.
+xgcc1 gcas vss cap_cmim w=25.8u l=25.8u
+xgcc2 gcas vss cap_cmim w=25.8u l=25.8u
 
 * gsteer driver, NOR of pd and modeb, three units
 * Only this stage drives gsteer, so power-down never fights the steering switch.
@@ -42,10 +45,13 @@ xgsn1c gsteer pd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.3
 xgsn2a gsteer modeb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xgsn2b gsteer modeb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xgsn2c gsteer modeb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* gsteer decoupling, three units
-xgsca gsteer vss cap_cmim w=36.5u l=36.5u
-xgscb gsteer vss cap_cmim w=36.5u l=36.5u
-xgscc gsteer vss cap_cmim w=36.5u l=36.5u
+* gsteer decoupling, three units of two 25.8 um caps
+xgsca1 gsteer vss cap_cmim w=25.8u l=25.8u
+xgsca2 gsteer vss cap_cmim w=25.8u l=25.8u
+xgscb1 gsteer vss cap_cmim w=25.8u l=25.8u
+xgscb2 gsteer vss cap_cmim w=25.8u l=25.8u
+xgscc1 gsteer vss cap_cmim w=25.8u l=25.8u
+xgscc2 gsteer vss cap_cmim w=25.8u l=25.8u
 
 * replica of the input device, 8 of its fingers
 * It sits at Vds = Vgs while M1 sees x, so M1 runs at about 21 times iref rather than 25.
@@ -57,10 +63,4 @@ xrf iref g vss rppd w=0.5u l=26u b=0
 * gate pull-down in power-down
 xmpd g pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wire load estimates, removed once the core is drawn
-cwx x vss 40f
-cwd d vss 30f
-cwg g vss 30f
-cwgc gcas vss 20f
-cwgs gsteer vss 40f
 .ends lna_core

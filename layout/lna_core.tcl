@@ -1,0 +1,604 @@
+# Komva LNA core, drawn from the kit's device generators (make layout)
+
+# a fixed seed, as the kit's start-up file advises for repeatable GDS output
+random seed 2441
+crashbackups stop
+drc off
+load lna_core
+box values 0 0 0 0
+
+# Drawing helpers, in um on the 5 nm grid
+
+proc on_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc draw_rect {layer x1 y1 x2 y2} {
+    set left [on_grid [expr {min($x1, $x2)}]]
+    set right [on_grid [expr {max($x1, $x2)}]]
+    set bottom [on_grid [expr {min($y1, $y2)}]]
+    set top [on_grid [expr {max($y1, $y2)}]]
+    box values $left $bottom $right $top
+    paint $layer
+}
+
+# A via between metal n and n+1 over the given area, with both metals
+# drawn 0.05 um past it on every side
+proc draw_via {n x1 y1 x2 y2} {
+    set lower "m$n"
+    set upper "m[expr {$n + 1}]"
+    draw_rect $lower [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    draw_rect $upper [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    draw_rect "via$n" $x1 $y1 $x2 $y2
+}
+
+# Vias from metal `from` up to metal `to`, stacked on one area
+proc draw_stack {from to x1 y1 x2 y2} {
+    for {set n $from} {$n < $to} {incr n} {
+        draw_via $n $x1 $y1 $x2 $y2
+    }
+}
+
+# A net name on metal, also made a port of the cell unless port is 0
+proc draw_pin {net layer x y {port 1}} {
+    box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
+    label $net c $layer
+    if {$port} {
+        port make
+    }
+}
+
+# One generated device with the lower-left corner of its bounding box at x y.
+# Devices of equal parameters are copies of one generated cell.
+array set generated {}
+proc draw_device {kind x y args} {
+    global generated
+    set key [list $kind {*}$args]
+    box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
+    if {[info exists generated($key)]} {
+        getcell $generated($key)
+    } else {
+        set name "d[array size generated]"
+        magic::gencell sg13g2::$kind $name {*}$args
+        set generated($key) [instance list celldef $name]
+    }
+}
+
+proc draw_band {layer x1 x2 span} {
+    draw_rect $layer $x1 [lindex $span 0] $x2 [lindex $span 1]
+}
+
+# Substrate tie (p+) or well tie (n+): diffusion with a contact row and metal 1
+proc draw_tie {x1 y1 x2 y2 {diffusion psd} {contact psc}} {
+    draw_rect $diffusion $x1 $y1 $x2 $y2
+    draw_rect m1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    draw_rect $contact [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+# Array geometry. A unit is two 2 um fingers, and overlapping units step by
+# 1.02 um. Rows are 2 um of diffusion, source gaps 2.5 um, drain gaps 3 um.
+set unit 1.02
+set pitch 0.51
+set source_gap 2.5
+set drain_gap 3.0
+set left_x 5.0
+set widest 33
+
+# Rows from the bottom: cascode, drain net, gate net, M1 units, cascode
+# units (20 make a half-unit of the schematic's cascode). In a row, M1 units
+# (x s x) and cascode units (x drain x) overlap on their x contacts, so M1's
+# drain and the cascodes' sources share diffusion. Odd rows turn their
+# cascode side down, so rows meet source side to source side (s bus, g bars)
+# and drain side to drain side (drain bus, cascode gate bars, tie).
+set rows {
+    {M3 vdd gsteer 13 20}
+    {M3 vdd gsteer 12 20}
+    {M3 vdd gsteer 13 20}
+    {M2 d gcas 12 20}
+    {M2 d gcas 12 20}
+    {M3 vdd gsteer 13 20}
+    {M3 vdd gsteer 12 20}
+    {M3 vdd gsteer 13 20}
+}
+set replica_row 4
+
+# Columns beside the array
+set ring_left 0.0
+set g_join {1.6 2.9}
+set gcas_join {47.0 48.2}
+set gsteer_join {49.0 50.2}
+set ring_right 51.0
+
+# M1 units spread evenly along a row of cascode units, symmetric about its
+# middle
+proc input_positions {count units} {
+    set first {}
+    for {set k 0} {$k < $count / 2} {incr k} {
+        lappend first [expr {int(floor(($k + 0.5) * $units / $count))}]
+    }
+    set last {}
+    foreach position [lreverse $first] {
+        lappend last [expr {$units - 1 - $position}]
+    }
+    if {$count % 2} {
+        lappend first [expr {($units - 1) / 2}]
+    }
+    return [concat $first $last]
+}
+
+# Generator settings of a unit, with its gates contacted on one side. The
+# vias to metal 2 cover the given share of the outer (x) and middle contacts,
+# centred, or from the top with a leading - and from the bottom with a +.
+proc unit_args {up {fingers 2} {outer 100} {middle 100}} {
+    return [list w 2 l 0.13 nf $fingers conn_gates 1 topc $up botc [expr {!$up}] viagate 0 \
+        viadrn $outer viasrc $middle doports 0]
+}
+
+# Lower edge of a unit's bounding box for a row whose diffusion starts at y
+proc unit_y {up y} {
+    return [expr {$up ? $y - 0.18 : $y - 0.37}]
+}
+
+# A band beside a row edge, from near to far um outward
+proc band {edge direction near far} {
+    set a [expr {$edge + $direction * $near}]
+    set b [expr {$edge + $direction * $far}]
+    return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
+}
+
+# A dummy unit tied to vss: its contacts are shorted to its gate bar, which
+# sits on the side given
+proc dummy {x y up} {
+    draw_device sg13_lv_nmos $x [unit_y $up $y] {*}[unit_args $up]
+    set edge [expr {$up ? $y + 2.0 : $y}]
+    set direction [expr {$up ? 1 : -1}]
+    for {set j 0} {$j < 3} {incr j} {
+        set contact [expr {$x + 0.15 + 0.51 * $j}]
+        draw_band m1 [expr {$contact - 0.15}] [expr {$contact + 0.15}] [band $edge $direction -0.2 0.2]
+    }
+}
+
+# A metal 2 stub from a contact in a row to the tie in the drain gap
+proc to_tie {x edge way} {
+    draw_band m2 [expr {$x - 0.1}] [expr {$x + 0.1}] [band $edge $way -1.0 1.6]
+    lassign [band $edge $way 1.4 1.6] y1 y2
+    draw_via 1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+}
+
+# Rows
+set y $drain_gap
+set index 0
+foreach row $rows {
+    incr index
+    lassign $row cascode drain gate inputs cascodes
+    set units [expr {$cascodes + $inputs}]
+    set down [expr {$index % 2}]
+    set start [expr {$left_x + ($widest - $units) * $pitch}]
+    set end [expr {$start + $units * $unit + 0.3}]
+    set positions [input_positions $inputs $units]
+
+    set c_edge [expr {$down ? $y : $y + 2.0}]
+    set c_way [expr {$down ? -1 : 1}]
+    set m_edge [expr {$down ? $y + 2.0 : $y}]
+    set m_way [expr {-$c_way}]
+    set input_up [expr {$m_way > 0}]
+    set cascode_up [expr {$c_way > 0}]
+
+    foreach key {y down start end c_edge c_way m_edge m_way gate drain} {
+        set row_$key\($index) [set $key]
+    }
+
+    # Units. Vias on the x contacts are short and central, those on the
+    # cascode drains short and at the gap's end, because coupling from M2's
+    # drain to x gives the output a negative conductance at 10 to 20 GHz.
+    for {set k 0} {$k < $units} {incr k} {
+        if {$k in $positions} {
+            set args [unit_args $input_up 2 40 100]
+            set up $input_up
+        } else {
+            set args [unit_args $cascode_up 2 40 [lindex {+30 -30} $cascode_up]]
+            set up $cascode_up
+        }
+        draw_device sg13_lv_nmos [expr {$start + $k * $unit}] [unit_y $up $y] {*}$args
+    }
+
+    # x on metal 3 over the row, s and drain stubs on metal 2 into the gaps
+    for {set j 0} {$j <= 2 * $units} {incr j} {
+        set contact [expr {$start + 0.15 + $pitch * $j}]
+        if {$j % 2 == 0} {
+            draw_via 2 [expr {$contact - 0.1}] [expr {$y + 0.7}] [expr {$contact + 0.1}] [expr {$y + 1.3}]
+        } elseif {(($j - 1) / 2) in $positions} {
+            draw_band m2 [expr {$contact - 0.1}] [expr {$contact + 0.1}] [band $m_edge $m_way -1.0 0.45]
+        } else {
+            draw_band m2 [expr {$contact - 0.1}] [expr {$contact + 0.1}] [band $c_edge $c_way -0.5 0.45]
+        }
+    }
+    draw_rect m3 $start [expr {$y + 0.6}] $end [expr {$y + 1.4}]
+
+    # gate bars: g out to the left, the cascode gate out to the right
+    set last [lindex [lsort -integer $positions] end]
+    draw_band m1 [lindex $g_join 0] [expr {$start + 0.15 + $pitch * (2 * $last + 2)}] [band $m_edge $m_way 0.14 0.74]
+    set join [expr {$gate eq "gcas" ? [lindex $gcas_join 1] : [lindex $gsteer_join 1]}]
+    if {$cascodes > 0} {
+        draw_band m1 [expr {$start + 0.15}] $join [band $c_edge $c_way 0.14 0.5]
+    }
+
+    # dummies: the left one ties to the ring through its cascode-side bar
+    set dummy_x [expr {$start - 0.21 - 1.32}]
+    dummy $dummy_x $y $cascode_up
+    draw_band m1 $ring_left [expr {$dummy_x + 1.17}] [band $c_edge $c_way 0.14 0.5]
+    set dummy_x [expr {$end + 0.21}]
+    dummy $dummy_x $y $input_up
+    if {$index == $replica_row} {
+        # The dummy between the row and the replica reaches vss through the
+        # tie in the drain gap, since the replica's gate bar blocks the ring.
+        set contact [expr {$dummy_x + 0.66}]
+        to_tie $contact $c_edge $c_way
+
+        # replica: contacts alternate vss (to the tie) and iref (to its line)
+        set replica_x [expr {$dummy_x + 1.32 + 0.21}]
+        draw_device sg13_lv_nmos $replica_x [unit_y $input_up $y] {*}[unit_args $input_up 8]
+        for {set j 0} {$j <= 8} {incr j} {
+            set contact [expr {$replica_x + 0.15 + $pitch * $j}]
+            if {$j % 2 == 0} {
+                to_tie $contact $c_edge $c_way
+            } else {
+                draw_band m2 [expr {$contact - 0.1}] [expr {$contact + 0.1}] [band $m_edge $m_way -1.0 1.2]
+            }
+        }
+        draw_band m1 [expr {$replica_x + 0.15}] [expr {$replica_x + 4.23}] [band $m_edge $m_way 0.14 1.5]
+        draw_band via1 [expr {$replica_x + 1.0}] [expr {$replica_x + 3.38}] [band $m_edge $m_way 1.0 1.4]
+        draw_band m2 $replica_x [expr {$ring_right + 4.0}] [band $m_edge $m_way 0.9 1.5]
+        set iref_y [band $m_edge $m_way 0.9 1.5]
+        set dummy_x [expr {$replica_x + 4.38 + 0.21}]
+        dummy $dummy_x $y $input_up
+    }
+    draw_band m1 [expr {$dummy_x + 0.15}] [expr {$ring_right + 0.3}] [band $m_edge $m_way 0.14 0.5]
+
+    set y [expr {$y + 2.0 + ($down ? $source_gap : $drain_gap)}]
+}
+set row_count $index
+set top_edge [expr {$y - $drain_gap}]
+
+# Gaps, from the bottom: a drain gap below row 1, then source and drain gaps
+# in turn, and a drain gap above the last row
+set gaps [list [list drain 0.0 $drain_gap {} 1]]
+for {set index 1} {$index < $row_count} {incr index} {
+    set lower [expr {$row_y($index) + 2.0}]
+    set upper $row_y([expr {$index + 1}])
+    lappend gaps [list [expr {$index % 2 ? "source" : "drain"}] $lower $upper $index [expr {$index + 1}]]
+}
+lappend gaps [list drain $top_edge [expr {$top_edge + $drain_gap}] $row_count {}]
+
+proc row_span {indices} {
+    global row_start row_end
+    set left 1e9
+    set right -1e9
+    foreach index $indices {
+        set left [expr {min($left, $row_start($index))}]
+        set right [expr {max($right, $row_end($index))}]
+    }
+    return [list $left $right]
+}
+
+set gsteer_vias {}
+foreach gap $gaps {
+    lassign $gap kind lower upper below above
+    set neighbours [concat $below $above]
+    lassign [row_span $neighbours] left right
+    set middle [expr {($lower + $upper) / 2.0}]
+
+    # bus on metal 2 and 3
+    draw_rect m2 $left [expr {$lower + 0.25}] $right [expr {$upper - 0.25}]
+    draw_rect m3 $left [expr {$lower + 0.25}] $right [expr {$upper - 0.25}]
+    draw_rect via2 [expr {$left + 0.2}] [expr {$lower + 0.45}] [expr {$right - 0.2}] [expr {$upper - 0.45}]
+
+    if {$kind eq "source"} {
+        # g bars joined at the left and taken up to the g column
+        lassign $g_join x1 x2
+        draw_rect m1 $x1 [expr {$lower + 0.14}] $x2 [expr {$upper - 0.14}]
+        draw_stack 1 3 [expr {$x1 + 0.2}] [expr {$middle - 0.4}] [expr {$x2 - 0.2}] [expr {$middle + 0.4}]
+        continue
+    }
+
+    # substrate tie along the gap, the outer ones on to the right ring
+    set net $row_gate([lindex $neighbours 0])
+    set join [expr {$net eq "gcas" ? $gcas_join : $gsteer_join}]
+    if {$below eq "" || $above eq ""} {
+        set tie_end [expr {$ring_right + 0.6}]
+    } else {
+        set tie_end [expr {[lindex $join 0] - 0.4}]
+    }
+    draw_tie $ring_left [expr {$middle - 0.18}] $tie_end [expr {$middle + 0.18}]
+
+    # cascode gate bars joined at the right
+    lassign $join x1 x2
+    if {$below ne "" && $above ne ""} {
+        draw_rect m1 $x1 [expr {$lower + 0.14}] $x2 [expr {$upper - 0.14}]
+        set via_y [list [expr {$middle - 0.4}] [expr {$middle + 0.4}]]
+    } elseif {$below ne ""} {
+        draw_rect m1 $x1 [expr {$lower + 0.14}] $x2 [expr {$lower + 1.0}]
+        set via_y [list [expr {$lower + 0.3}] [expr {$lower + 0.8}]]
+    } else {
+        draw_rect m1 $x1 [expr {$upper - 1.0}] $x2 [expr {$upper - 0.14}]
+        set via_y [list [expr {$upper - 0.8}] [expr {$upper - 0.3}]]
+    }
+    if {$net eq "gcas"} {
+        draw_stack 1 4 [expr {$x1 + 0.2}] [lindex $via_y 0] [expr {$x2 - 0.2}] [lindex $via_y 1]
+        set gcas_y $via_y
+    } else {
+        draw_stack 1 3 [expr {$x1 + 0.2}] [lindex $via_y 0] [expr {$x2 - 0.2}] [lindex $via_y 1]
+        lappend gsteer_vias {*}$via_y
+    }
+}
+
+# g and gsteer columns on metal 3. The g column runs on down to the g line
+# under the array and up to the gate-source cap's feed, the gsteer column up
+# to its decoupling caps.
+lassign $g_join x1 x2
+draw_rect m3 $x1 -6.6 $x2 39.5
+lassign $gsteer_join x1 x2
+draw_rect m3 $x1 [expr {[tcl::mathfunc::min {*}$gsteer_vias] - 0.05}] $x2 45.8
+
+# substrate ring sides, the right one down to the pull-down's tie
+draw_tie $ring_left 1.32 [expr {$ring_left + 0.6}] [expr {$top_edge + $drain_gap - 1.32}]
+draw_tie $ring_right -8.1 [expr {$ring_right + 0.6}] [expr {$top_edge + $drain_gap - 1.32}]
+
+# Metal 4 columns over the array tie each net's rows and gaps together:
+# groups of x, s, d and vdd, each column 1 um wide (about 1.5 mA per column
+# at the most)
+set top [expr {$top_edge + $drain_gap}]
+set d_bar [list [expr {$top + 0.4}] [expr {$top + 2.4}]]
+set s_bar [list [expr {$top + 3.0}] [expr {$top + 5.0}]]
+set vdd_bar {-2.4 -0.4}
+
+proc column_vias {x y1 y2} {
+    draw_via 3 [expr {$x + 0.2}] $y1 [expr {$x + 0.8}] $y2
+}
+
+for {set group 0} {$group < 5} {incr group} {
+    set x [expr {$left_x + 1.0 + 6.4 * $group}]
+
+    # x: every row
+    draw_rect m4 $x [expr {$row_y(1) + 0.3}] [expr {$x + 1.0}] [expr {$row_y($row_count) + 1.7}]
+    for {set index 1} {$index <= $row_count} {incr index} {
+        column_vias $x [expr {$row_y($index) + 0.75}] [expr {$row_y($index) + 1.25}]
+    }
+
+    # s: every source gap, and the s bar above the array
+    set x [expr {$x + 1.6}]
+    draw_rect m4 $x [expr {$row_y(1) + 2.0}] [expr {$x + 1.0}] [lindex $s_bar 1]
+    draw_via 4 [expr {$x + 0.2}] [expr {[lindex $s_bar 0] + 0.2}] [expr {$x + 0.8}] [expr {[lindex $s_bar 1] - 0.2}]
+
+    # d: the drain gap of the M2 rows, and the d bar
+    set x [expr {$x + 1.6}]
+    draw_rect m4 $x [expr {$row_y(4) + 2.0}] [expr {$x + 1.0}] [lindex $d_bar 1]
+    draw_via 4 [expr {$x + 0.2}] [expr {[lindex $d_bar 0] + 0.2}] [expr {$x + 0.8}] [expr {[lindex $d_bar 1] - 0.2}]
+
+    # vdd: the other drain gaps, and the vdd bar below the array
+    set x [expr {$x + 1.6}]
+    draw_rect m4 $x [lindex $vdd_bar 0] [expr {$x + 1.0}] [expr {$group == 4 ? 41.65 : $top - 0.25}]
+    draw_via 4 [expr {$x + 0.2}] [expr {[lindex $vdd_bar 0] + 0.2}] [expr {$x + 0.8}] [expr {[lindex $vdd_bar 1] - 0.2}]
+
+    foreach gap $gaps {
+        lassign $gap kind lower upper below above
+        set y1 [expr {$lower + 0.5}]
+        set y2 [expr {$upper - 0.5}]
+        if {$kind eq "source"} {
+            column_vias [expr {$x - 3.2}] $y1 $y2
+        } elseif {$row_drain([lindex [concat $below $above] 0]) eq "d"} {
+            column_vias [expr {$x - 1.6}] $y1 $y2
+        } else {
+            column_vias $x $y1 $y2
+        }
+    }
+}
+set bar_x [list $left_x [expr {$left_x + 34.0}]]
+draw_band m5 -17.2 [lindex $bar_x 1] $s_bar
+draw_band m5 {*}$bar_x $d_bar
+draw_band m5 {*}$bar_x $vdd_bar
+
+# Gate-source cap: its bottom plate is part of the s bar, its top plate is
+# fed from the g column through top metal 1
+draw_device cap_cmim -17.2 29.8 w 15 l 15
+draw_stack 3 5 1.8 37.0 2.7 39.0
+draw_rect m5 1.0 36.5 3.4 39.5
+draw_rect via5 1.6 37.2 2.8 38.8
+draw_rect m6 -10.0 36.5 3.4 39.5
+
+# g line under the array to the gate feed and the power-down pull-down
+draw_stack 3 5 1.8 -6.5 2.7 -6.0
+draw_rect m5 1.6 -6.6 56.9 -5.9
+
+# Cascode gate drivers. Each NOR stage has a pMOS stack (pd, then the other
+# input) over two nMOS of two fingers. gsteer has three of them, and gcas one
+# with its second input tied to vss.
+set nmos_y 23.0
+set pmos_y 30.0
+set pd_line {26.8 27.1}
+set b_line {27.6 27.9}
+set out_line {26.0 26.4}
+set driver_columns {{gsteer 56.0} {gsteer 60.0} {gsteer 64.0} {gcas 71.0}}
+set inverter_x 68.0
+
+# A via from a gate contact to metal 2, off the pad on the side away from
+# the diffusion
+proc gate_to_m2 {x pad_edge way} {
+    draw_band m1 [expr {$x - 0.13}] [expr {$x + 0.13}] [band $pad_edge $way 0.0 0.42]
+    draw_band via1 [expr {$x - 0.1}] [expr {$x + 0.1}] [band $pad_edge $way 0.17 0.37]
+    draw_band m2 [expr {$x - 0.11}] [expr {$x + 0.11}] [band $pad_edge $way 0.12 0.42]
+}
+
+foreach column $driver_columns {
+    lassign $column net x
+
+    # devices
+    draw_device sg13_lv_pmos $x [expr {$pmos_y - 0.37}] w 10 l 0.13 nf 2 conn_gates 0 topc 0 botc 1 viagate 0 doports 0
+    draw_device sg13_lv_nmos $x [expr {$nmos_y - 0.18}] {*}[unit_args 1]
+    draw_device sg13_lv_nmos [expr {$x + 1.53}] [expr {$nmos_y - 0.18}] {*}[unit_args 1]
+
+    # pd to the first pMOS and the first nMOS
+    draw_rect m1 [expr {$x + 0.615}] [lindex $pd_line 0] [expr {$x + 0.815}] [expr {$pmos_y - 0.2}]
+    draw_rect m1 [expr {$x + 0.56}] [expr {$nmos_y + 2.14}] [expr {$x + 0.76}] [lindex $pd_line 1]
+
+    # second input to the second pMOS and the second nMOS
+    gate_to_m2 [expr {$x + 1.225}] [expr {$pmos_y - 0.14}] -1
+    draw_rect m2 [expr {$x + 1.125}] [lindex $b_line 0] [expr {$x + 1.325}] [expr {$pmos_y - 0.4}]
+    gate_to_m2 [expr {$x + 2.19}] [expr {$nmos_y + 2.14}] 1
+    draw_rect m2 [expr {$x + 2.09}] [expr {$nmos_y + 2.3}] [expr {$x + 2.29}] [lindex $b_line 1]
+    if {$net eq "gcas"} {
+        draw_band m2 [expr {$x + 1.125}] [expr {$x + 2.29}] $b_line
+        draw_rect m1 [expr {$x + 2.55}] [expr {$nmos_y + 1.8}] [expr {$x + 2.85}] [expr {$nmos_y + 2.3}]
+    }
+
+    # output: pMOS drain and both nMOS drains on metal 3
+    foreach {contact y1 y2} [list 1.48 [expr {$pmos_y + 0.3}] [expr {$pmos_y + 1.0}] \
+            0.66 [expr {$nmos_y + 0.5}] [expr {$nmos_y + 1.5}] 2.19 [expr {$nmos_y + 0.5}] [expr {$nmos_y + 1.5}]] {
+        set cx [expr {$x + $contact}]
+        draw_via 2 [expr {$cx - 0.1}] $y1 [expr {$cx + 0.1}] $y2
+        draw_rect m3 [expr {$cx - 0.15}] [lindex $out_line 0] [expr {$cx + 0.15}] $y2
+    }
+    draw_rect m3 [expr {$x + 0.51}] [lindex $out_line 0] [expr {$x + ($net eq "gcas" ? 4.0 : 2.34)}] [lindex $out_line 1]
+
+    # vdd to the well tie, vss to the substrate tie, and the stack's middle
+    draw_rect m1 [expr {$x + 0.31}] [expr {$pmos_y + 9.9}] [expr {$x + 0.61}] 41.3
+    foreach contact {0.15 1.17 1.68 2.70} {
+        draw_rect m1 [expr {$x + $contact - 0.15}] 21.4 [expr {$x + $contact + 0.15}] [expr {$nmos_y + 0.1}]
+    }
+    if {$net eq "gsteer"} {
+        draw_rect m2 [expr {$x + 0.87}] [expr {$pmos_y + 9.9}] [expr {$x + 1.07}] 40.6
+    }
+}
+
+# gsteer outputs and stack middles joined, and taken to the array's column
+draw_band m3 [lindex $gsteer_join 0] 66.5 $out_line
+draw_rect m2 56.87 40.3 65.07 40.6
+
+# Mode inverter beside the NOR stages, its gates joined on metal 3
+draw_device sg13_lv_pmos $inverter_x [expr {$pmos_y - 0.37}] w 2 l 0.13 nf 1 topc 0 botc 1 viagate 0 doports 0
+draw_device sg13_lv_nmos [expr {$inverter_x + 0.31}] [expr {$nmos_y - 0.18}] w 1 l 0.13 nf 1 topc 1 botc 0 viagate 0 doports 0
+set gate [expr {$inverter_x + 0.715}]
+draw_rect m1 [expr {$inverter_x + 0.2}] [expr {$nmos_y + 1.14}] [expr {$gate + 0.13}] [expr {$nmos_y + 1.7}]
+draw_stack 1 3 [expr {$inverter_x + 0.25}] [expr {$nmos_y + 1.35}] [expr {$inverter_x + 0.55}] [expr {$nmos_y + 1.65}]
+draw_rect m1 [expr {$inverter_x + 0.2}] [expr {$pmos_y - 0.7}] [expr {$gate + 0.13}] [expr {$pmos_y - 0.14}]
+draw_stack 1 3 [expr {$inverter_x + 0.25}] [expr {$pmos_y - 0.65}] [expr {$inverter_x + 0.55}] [expr {$pmos_y - 0.35}]
+draw_rect m3 [expr {$inverter_x + 0.2}] [expr {$nmos_y + 1.3}] [expr {$inverter_x + 0.6}] [expr {$pmos_y - 0.3}]
+draw_rect m2 [expr {$inverter_x + 0.87}] [expr {$nmos_y + 0.5}] [expr {$inverter_x + 1.07}] [expr {$pmos_y + 0.1}]
+draw_rect m1 [expr {$inverter_x + 0.31}] [expr {$pmos_y + 1.9}] [expr {$inverter_x + 0.61}] 41.3
+draw_rect m1 [expr {$inverter_x + 0.31}] 21.4 [expr {$inverter_x + 0.61}] [expr {$nmos_y + 0.1}]
+
+# modeb, pd and the driver ties
+draw_band m2 57.1 [expr {$inverter_x + 1.07}] $b_line
+draw_band m1 52.3 73.85 $pd_line
+draw_tie 51.3 21.3 79.0 21.66
+draw_rect nwell 54.9 29.3 73.8 42.1
+draw_tie 55.4 41.0 73.3 41.6 nsd nsc
+
+# vdd from the array's last vdd column to the well tie
+draw_rect m4 36.4 40.95 55.95 41.65
+draw_stack 1 4 55.5 41.15 55.9 41.45
+
+# pd down to the pull-down on metal 5, clear of the iref, gsteer and gcas
+# wiring that it crosses
+draw_stack 1 5 52.4 26.85 53.0 27.05
+draw_rect m5 52.3 -4.7 53.1 27.15
+draw_rect m5 52.3 -4.7 57.6 -4.2
+
+# gcas from the array's join to its driver and its decoupling caps
+lassign $gcas_y y1 y2
+draw_rect m4 [lindex $gcas_join 0] [expr {$y1 - 0.05}] 75.0 [expr {$y2 + 0.05}]
+draw_rect m4 74.0 [expr {$y1 - 0.05}] 75.0 46.0
+draw_via 3 74.3 [lindex $out_line 0] 74.8 [lindex $out_line 1]
+
+# Gate feed: iref from the replica to the top of the rppd, g at its foot
+set feed_x 55.75
+draw_device rppd $feed_x -6.4 w 0.5 l 26 bar 0 guard 0
+draw_band m2 [lindex $gsteer_join 1] 57.7 $iref_y
+draw_rect m2 [expr {$feed_x + 0.15}] [lindex $iref_y 0] [expr {$feed_x + 0.35}] 20.45
+draw_rect m2 [expr {$feed_x + 0.15}] -6.5 57.25 -6.0
+draw_stack 2 5 56.35 -6.45 56.85 -6.05
+
+# Power-down pull-down on g, tied to the ring's foot
+draw_device sg13_lv_nmos 57.0 -7.18 w 2 l 0.13 nf 1 topc 1 botc 0 viagate 0 doports 0
+draw_stack 1 5 57.255 -4.6 57.555 -4.3
+draw_rect m1 57.205 -4.86 57.605 -4.25
+draw_rect m1 57.51 -7.75 57.81 -6.9
+draw_tie 51.0 -8.1 58.2 -7.6
+
+# iref filter cap: top plate fed from the iref line, bottom plate to the
+# driver tie
+draw_device cap_cmim 58.5 -3.5 w 20 l 20
+draw_stack 2 5 56.6 15.5 57.6 16.1
+draw_rect m5 56.5 15.2 58.0 16.4
+draw_rect via5 56.8 15.3 57.7 16.3
+draw_rect m6 56.4 14.8 62.0 16.8
+draw_rect m5 77.0 17.0 78.5 21.9
+draw_rect m1 77.0 21.1 78.5 21.9
+draw_stack 1 5 77.25 21.35 78.25 21.65
+
+# Decoupling caps above the array and drivers: six on gsteer, two on gcas,
+# as the schematic's pairs of 25.8 um halves. Bottom plates are one vss sheet on metal
+# 5, top plates of a net are bridged on top metal 1.
+set cap_x {-20.0 7.5 35.0 62.5}
+set cap_rows [list [list 47.0 {gsteer gsteer gcas gcas}] [list 74.5 {gsteer gsteer gsteer gsteer}]]
+set previous {}
+foreach cap_row $cap_rows {
+    lassign $cap_row y nets
+    for {set slot 0} {$slot < 4} {incr slot} {
+        set x [lindex $cap_x $slot]
+        set net [lindex $nets $slot]
+        draw_device cap_cmim $x $y w 25.8 l 25.8
+        if {$slot < 3} {
+            draw_rect m5 [expr {$x + 26.9}] $y [expr {$x + 27.6}] [expr {$y + 27.0}]
+            if {[lindex $nets [expr {$slot + 1}]] eq $net} {
+                draw_rect m6 [expr {$x + 25.0}] [expr {$y + 10.0}] [expr {$x + 29.5}] [expr {$y + 17.0}]
+            }
+        }
+        if {$previous ne "" && [lindex $previous $slot] eq $net} {
+            draw_rect m6 [expr {$x + 10.0}] [expr {$y - 2.5}] [expr {$x + 17.0}] [expr {$y + 2.0}]
+        }
+    }
+    set previous $nets
+}
+draw_rect m5 -20.0 73.9 89.5 74.6
+
+# vss to the cap sheet from the left ring
+draw_rect m5 -20.0 25.0 -18.5 47.1
+draw_rect m5 -20.0 25.0 0.6 27.0
+draw_stack 1 5 0.1 25.3 0.5 26.7
+
+# gsteer caps fed from the gsteer column
+draw_rect m3 40.0 44.2 [lindex $gsteer_join 1] 45.8
+draw_stack 3 5 40.3 44.4 43.7 45.6
+draw_rect m5 40.0 44.0 44.0 46.0
+draw_rect via5 40.5 44.4 43.5 45.6
+draw_rect m6 31.0 44.0 44.0 45.8
+draw_rect m6 31.0 44.0 34.0 48.5
+
+# gcas caps fed from the gcas riser
+draw_via 4 74.1 44.5 74.9 45.5
+draw_rect m5 73.5 44.0 75.5 46.0
+draw_rect via5 73.9 44.3 75.1 45.7
+draw_rect m6 73.2 44.0 75.8 48.5
+
+# Ports, and the inner nets that benches probe
+draw_pin vdd m5 20.0 -1.4
+draw_pin vss m1 0.3 20.0
+draw_pin g m3 2.25 20.0
+draw_pin s m5 20.0 45.0
+draw_pin d m5 20.0 42.4
+draw_pin mode m3 [expr {$inverter_x + 0.4}] 27.0
+draw_pin pd m1 54.0 [expr {[lindex $pd_line 0] + 0.15}]
+draw_pin iref m2 53.5 [expr {[lindex $iref_y 0] + 0.3}]
+draw_pin x m3 20.0 [expr {$row_y(1) + 1.0}] 0
+draw_pin gsteer m3 49.6 30.0 0
+draw_pin gcas m4 60.0 [expr {[lindex $gcas_y 0] + 0.4}] 0
+draw_pin modeb m2 60.0 [expr {[lindex $b_line 0] + 0.15}] 0
+draw_pin gsteerm m2 60.0 40.45 0
+draw_rect m2 71.87 [expr {$pmos_y + 4.8}] 72.07 [expr {$pmos_y + 5.2}]
+draw_pin gcasm m2 71.97 [expr {$pmos_y + 5.0}] 0
+
+# Magic leaves EXTBlock off the rppd, and layout/extblock.py adds it.
+select top cell
+gds write build/layout/lna_core.gds
+quit -noprompt
