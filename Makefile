@@ -6,7 +6,7 @@ BENCHES := sp noise stab start settle top twotone bias
 .PHONY: typical test rules signoff check
 
 # the main job: every bench at the typical corner, and the results table
-typical:
+typical: layout
 	@for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; done
 
 test:
@@ -22,7 +22,7 @@ signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-check: test signoff
+check: layout test signoff
 
 # the shortest bench of each block at the crossings outside the locked corners, outside CI
 .PHONY: crossings

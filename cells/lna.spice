@@ -16,6 +16,13 @@ xls s vss ind l=0.65n
 xld vdd d ind l=4.2n
 xco d rf_out cap_cmim w=26u l=26u
 
+* drain damping, 150 ohm in series with 0.1 pF to vdd
+* The drawn cascode couples d to x, which gives the drain a negative
+* conductance above about 10 GHz. This branch loads d up there and costs
+* about 0.03 dB of gain at 2.44 GHz.
+xrdamp d damp vss rppd w=2u l=0.9u b=0
+xcdamp damp vdd cap_cmim w=8u l=8u
+
 * supply decoupling, 40 pF
 xcdec1 vdd vss cap_cmim w=81.6u l=81.6u
 xcdec2 vdd vss cap_cmim w=81.6u l=81.6u
