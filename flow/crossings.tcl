@@ -33,6 +33,7 @@ set figures {
     }
     start {
         {ramp_us "Start-up after the supply ramp" us 1 {} 10}
+        {step_start_us "Start-up after a 100 ns supply step" us 1 {} {}}
         {pd_us "Restart after power-down" us 1 {} 10}
         {current_ma "Supply current, high range" mA 1 {} {}}
         {power_mw "Supply power, high range" mW 1 {} {}}
