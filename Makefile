@@ -10,8 +10,8 @@ typical: layout
 	@for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; done
 
 test:
-	tclsh tests/meas/all.tcl
-	tclsh tests/rules/all.tcl
+	tclsh tests/all.tcl meas
+	tclsh tests/all.tcl rules
 
 # our own LU.b and wide-line spacing measurement on the drawn core
 rules:

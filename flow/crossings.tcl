@@ -165,6 +165,18 @@ proc cornerRow {corner} {
     return [list $corner $process "$vdd V" "$temp C" $passives]
 }
 
+# A sentence when there is nothing to list, else an introduction and a bulleted list.
+proc listing {items none intro} {
+    if {[llength $items] == 0} {
+        return "$none\n"
+    }
+    set text "$intro\n\n"
+    foreach item $items {
+        append text "- $item\n"
+    }
+    return $text
+}
+
 proc tableRow {cells} {
     return "| [join $cells { | }] |"
 }
@@ -287,14 +299,7 @@ A figure outside the specification's limit is marked as missed. The specificatio
 [join $blockLines \n]
 
 "
-if {[llength $misses] == 0} {
-    append text "Every figure with a limit meets it at every crossing.\n"
-} else {
-    append text "These figures miss their limits:\n\n"
-    foreach miss $misses {
-        append text "- $miss\n"
-    }
-}
+append text [listing $misses "Every figure with a limit meets it at every crossing." "These figures miss their limits:"]
 append text "
 ## Headroom
 
@@ -303,19 +308,10 @@ The table gives Vds - Vdsat in mV at the DC operating point, the one that `sp` a
 [join $headroomLines \n]
 
 "
-if {[llength $thin] == 0} {
-    append text "No device is under [format %.0f $headroomFloor] mV at any corner.\n"
-} else {
-    append text "These devices are under [format %.0f $headroomFloor] mV and marked as thin:\n\n"
-    foreach item $thin {
-        append text "- $item\n"
-    }
-}
+append text [listing $thin "No device is under [format %.0f $headroomFloor] mV at any corner." \
+    "These devices are under [format %.0f $headroomFloor] mV and marked as thin:"]
 if {[llength $missing] > 0} {
-    append text "\n## Missing figures\n\nThese figures were not produced, so this run is incomplete:\n\n"
-    foreach item $missing {
-        append text "- $item\n"
-    }
+    append text "\n## Missing figures\n\n" [listing $missing "" "These figures were not produced, so this run is incomplete:"]
 }
 
 set channel [open $note w]
