@@ -127,3 +127,82 @@ Second review
        variance 50 k 290 (F - 1) / (2 Ts), leaving the source noise to
        ``rf_in``. Its bench recovers the NF at two values of Ts.
      - Not built yet: the model is pending with this rule in its entry.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a designer would read it, three of its transients
+were run again at other steps and input levels, and the operating points and
+extra corners were simulated. The drawn core added one case of its own, the
+last row below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``top`` at a 20 ps step ceiling gave the 2.44 GHz tone about 28 points
+       a period. Gear integration damped it, so the gain read 0.22 dB low and a
+       false third harmonic near -51 dBc appeared. A design note had blamed
+       the bias.
+     - high
+     - ``top`` caps its step at 1 ns and sets trtol to 0.3, so the step is
+       short only while the tone runs (about 80 points a period), and the tone
+       starts 40 ns before its window. The post prints ``points_per_period``
+       and gives no gain below 60. The note on the two operating points is
+       corrected.
+     - ``top`` at every corner (80.5 points a period). ``make converge`` at tt:
+       14.690 dB at trtol 0.3, 14.698 dB at trtol 0.15 and 14.706 dB at a fixed
+       2.5 ps ceiling, against 14.709 dB from ``sp`` (schematic core, recorded
+       in the time-step note).
+   * - Halving TMAX under a step that trtol sets leaves the tone's points as
+       they were, so such a check passes an unconverged figure.
+     - medium
+     - Convergence is shown by halving trtol and against one fixed 2.5 ps run,
+       in a make target outside CI. ``settle`` keeps its fixed 10 ps ceiling
+       and is compared with a 5 ps run.
+     - ``make converge``, whose results are in the time-step note.
+   * - Headroom at 1.08 V was thin and printed nowhere (M1 141 mV at ss_hot,
+       the bias reference's ``Xtrim`` 85 mV at ss_cold).
+     - medium
+     - The ``op`` bench prints Vds - Vdsat of M1, M2, one M3 unit, ``Xtrim``
+       and ``Xout`` in both ranges. Nothing is under 50 mV at any locked corner
+       or crossing, so nothing was changed.
+     - ``make crossings``, whose headroom table is in the crossings note
+       (least 85 mV, ``Xtrim`` at ss_cold).
+   * - Rollett K above 1 alone does not prove unconditional stability (mu was
+       1.0003 at 0.1 GHz at tt, where \|S11\| is 0.993).
+     - low
+     - The ``stab`` post prints the least Edwards-Sinsky mu of each range
+       beside K.
+     - ``stab`` at every corner (least mu 1.0002 at 0.1 GHz, ff_cold).
+   * - ``start_ramp`` read 0 us at every corner, because the current settles
+       before the 10 us ramp ends, so the row showed no margin.
+     - low
+     - The ``start`` bench also starts the IP from a 100 ns supply step and
+       prints the time from the step's end into the 2 % band
+       (``step_start_us``).
+     - ``start`` at every corner (0.64 us at ff_cold to 1.05 us at ss_cold).
+   * - Magic's extraction gives every finger its own device, 589 in the core,
+       and with the fingers written out a tone transient ran ten times slower.
+     - high
+     - ``make layout`` merges each device's fingers into one instance with the
+       total width, the finger count and the summed junctions. signoff
+       simulates that netlist, which matches the schematic and holds Magic's
+       capacitance.
+     - LVS and pex in ``signoff run signoff/lna_core.toml``. The merged core
+       has 15 MOS, 10 MIM and 1 ``rppd`` instances, and ``top`` at tt took 30 s
+       on it, as on the schematic.
+   * - With the drawn core the high-range Rollett K fell to 0.24 to 0.68 and
+       \|S22\| rose above 1 beyond 10 GHz, because M2's drain couples to x
+       inside its fingers and the common-gate stage then shows a negative
+       conductance at d.
+     - high
+     - The vias on x and on M2's drains were shortened (70 fF to 38 fF), and a
+       damping branch of 150 ohm ``rppd`` and 0.1 pF ``cap_cmim`` from d to vdd
+       loads the drain above about 10 GHz. It costs 0.03 dB at 2.44 GHz.
+     - ``stab`` at every corner (least high-range K 2.07 at ff_cold), and the
+       note on the cascode's drain coupling.

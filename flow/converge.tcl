@@ -26,6 +26,8 @@ foreach run $runs {
     }
     lappend commands [list $key $command]
 }
+# the revision as the runs start
+set revision [string trim [exec git describe --always --dirty]]
 set started [clock seconds]
 set results [simjobs::run $commands 3 $out]
 set minutes [expr {([clock seconds] - $started) / 60.0}]
@@ -61,7 +63,6 @@ foreach key {settle_default settle_half} {
         [figure $key to_low_ns] [figure $key to_high_ns] [figure $key kick_to_low_mv] [figure $key kick_to_high_mv]]
 }
 
-set revision [string trim [exec git describe --always --dirty]]
 set version [string trim [exec signoff --version]]
 set date [clock format [clock seconds] -format %Y-%m-%d]
 set text "# Time step of the transient benches

@@ -70,6 +70,8 @@ foreach job $jobs {
     }
     lappend commands [list $bench.$corner $command]
 }
+# the revision as the runs start
+set revision [string trim [exec git describe --always --dirty]]
 set started [clock seconds]
 set runs [simjobs::run $commands $parallel $out]
 foreach job $jobs {
@@ -262,7 +264,6 @@ foreach bench {sp noise bias start op} {
     lappend netlistLines [tableRow [list "`$bench`" [join $seen "; "]]]
 }
 
-set revision [string trim [exec git describe --always --dirty]]
 set version [string trim [exec signoff --version]]
 set date [clock format [clock seconds] -format %Y-%m-%d]
 
