@@ -3,11 +3,11 @@
 Komva is a 2.4 GHz low-noise amplifier IP on IHP SG13G2 for a Bluetooth Low Energy and IEEE 802.15.4 receiver. It is an inductively degenerated common-source stage with an nMOS cascode, and it has two gain ranges 12 dB apart. The low range is made by a second, steering cascode that takes three quarters of the input device's signal current to vdd. The input device's bias never moves, so the input match is the same in both ranges.
 
 ```
-              vdd              vdd                         vdd
-               |                |                           |
-              Ld               M3 steering cascode        lna_bias
-               |                |  (3 units, gate gsteer)  constant gm,
- rf_out --Co---d--- M2 main ----x                          start-up, pd
+              vdd    vdd       vdd                         vdd
+               |      |         |                           |
+              Ld    Rd         M3 steering cascode        lna_bias
+               |    Cd          |  (3 units, gate gsteer)  constant gm,
+ rf_out --Co---d------+-M2 main-x                          start-up, pd
                    (1 unit,     |                           | iref
                     gate gcas)  |                           v
  rf_in --Cdc--Lg------------g--M1 input              replica of M1 (1/25)
@@ -16,57 +16,64 @@ Komva is a 2.4 GHz low-noise amplifier IP on IHP SG13G2 for a Bluetooth Low Ener
                                 s -- Ls -- vss
 ```
 
-M2 and M3 are built from the same cascode unit and driven by NOR stages of the same size per unit, with the same `cap_cmim` decoupling per unit. In the high range gsteer is held low and M2 carries all of M1's current into the tank. In the low range gsteer goes to vdd, and M3 (three units) takes three quarters of it. The drain tank Ld and the series `cap_cmim` Co form the L-match into the 50 ohm output. Lg, Ls and Ld are lumped inductors with a Q of 10 at 2.44 GHz.
+M2 and M3 are built from the same cascode unit and driven by NOR stages of the same size per unit, with the same `cap_cmim` decoupling per unit. In the high range gsteer is held low and M2 carries all of M1's current into the tank. In the low range gsteer goes to vdd, and M3 (three units) takes three quarters of it. The drain tank Ld and the series `cap_cmim` Co form the L-match into the 50 ohm output, and Rd (150 ohm `rppd`) in series with Cd (0.1 pF `cap_cmim`) from d to vdd damps the drain above 10 GHz, where the drawn cascode's drain-to-x coupling would otherwise make it unstable. Lg, Ls and Ld are lumped inductors with a Q of 10 at 2.44 GHz.
+
+The core (`lna_core`: M1, the cascodes, their drivers and decoupling, the replica, the gate feed and the pd pull-down) is drawn by a Magic script and simulated as its extraction. The bias reference, the inductors and the coupling, output and supply capacitors stay schematic. The floorplan is described in `doc/layout.md`.
 
 ## Results
 
-Worst case over the four locked corners (tt, ss_hot, ss_cold, ff_cold) on the schematic, with estimated wire loads. The core is not drawn yet, so nothing here comes from an extracted layout. The figures come from `signoff run signoff/lna.toml` (signoff 1.6c, 2026-12-23) in a clean clone of commit ed46934, copied from its `spec/table.md`.
+Worst case over the four locked corners (tt, ss_hot, ss_cold, ff_cold). In every row marked "extracted core", `lna_core` is Magic's extraction of the drawn core with its fingers merged, and the bias reference and the kit's pin buffers are schematics. signoff labels such a mixed netlist "met on the schematic" in its own table. The figures come from `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` (signoff 1.6c, 2026-12-24) in a clean clone of commit 7c94708 run by `.ci/run`, copied from their `spec/table.md`.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| High-range transducer gain at 2.44 GHz | at least 11 dB | 13.34 dB | ss_cold | met on the schematic |
-| High-range NF at 2.44 GHz | at most 4.0 dB | 1.62 dB | ss_hot | met on the schematic |
-| High-range S11, 2.40 to 2.48 GHz | at most -7 dB | -16.4 dB | ss_cold | met on the schematic |
-| Low-range S11, 2.40 to 2.48 GHz | at most -7 dB | -15.3 dB | ff_cold | met on the schematic |
-| Gain step | 10.5 to 13.5 dB | 11.39 dB (up to 12.17) | ss_cold | met on the schematic |
-| Gain step, 30 mismatch samples at tt | 10.5 to 13.5 dB | 11.70 dB (up to 12.07) | tt | met on the schematic |
-| Settling into the low range | at most 200 ns | 9.2 ns | ss_hot | met on the schematic |
-| Settling into the high range | at most 200 ns | 2.6 ns | ss_hot | met on the schematic |
-| Supply power, high range, tt | at most 16 mW | 9.59 mW | tt | met on the schematic |
-| Rollett K, 0.1 to 20 GHz, high range | above 1 | 2.04 | ff_cold | met on the schematic |
-| Rollett K, 0.1 to 20 GHz, low range | above 1 | 30.3 | ff_cold | met on the schematic |
-| Start-up after a 10 us supply ramp | at most 10 us | 0 us | every corner | met on the schematic |
-| Restart after power-down | at most 10 us | 1.10 us | ss_cold | met on the schematic |
-| Whole circuit from a 1 us ramp, high-range gain, tt | at least 11 dB | 14.49 dB | tt | met on the schematic |
-| Whole circuit from a 1 us ramp, high-range gain | at least 11 dB | 13.11 dB | ss_cold | met on the schematic |
-| High-range IIP3 (stretch) | at least -10 dBm | 2.9 dBm | tt | met on the schematic |
-| Low-range IIP3 (stretch) | at least -6 dBm | 7.8 dBm | tt | met on the schematic |
-| Low-range NF (reported) | none | 6.19 dB | ss_hot | measured |
-| Model agreement, controller bench and flow | | | | not built yet |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| High-range transducer gain at 2.44 GHz | at least 11 dB | 14.04 dB | ss_cold | extracted core | met |
+| High-range NF at 2.44 GHz | at most 4.0 dB | 1.55 dB | ss_hot | extracted core | met |
+| High-range S11, 2.40 to 2.48 GHz | at most -7 dB | -16.9 dB | ff_cold | extracted core | met |
+| Low-range S11, 2.40 to 2.48 GHz | at most -7 dB | -11.1 dB | ff_cold | extracted core | met |
+| Gain step | 10.5 to 13.5 dB | 11.31 dB (up to 12.07) | ss_cold | extracted core | met |
+| Gain step, 30 mismatch samples at tt | 10.5 to 13.5 dB | 11.59 dB (up to 12.02) | tt | extracted core | met |
+| Gain step, the core's own configuration | 10.5 to 13.5 dB | 11.31 dB (up to 12.07) | ss_cold | extracted core, DRC and LVS clean | met |
+| Settling into the low range | at most 200 ns | 9.2 ns | ss_hot | extracted core | met |
+| Settling into the high range | at most 200 ns | 1.0 ns | tt | extracted core | met |
+| Supply power, high range, tt | at most 16 mW | 9.59 mW | tt | extracted core | met |
+| Rollett K, 0.1 to 20 GHz, high range | above 1 | 2.07 | ff_cold | extracted core | met |
+| Rollett K, 0.1 to 20 GHz, low range | above 1 | 6.11 | ss_cold | extracted core | met |
+| Start-up after a 10 us supply ramp | at most 10 us | 0 us | every corner | extracted core | met |
+| Restart after power-down | at most 10 us | 1.09 us | ss_cold | extracted core | met |
+| Whole circuit from a 1 us ramp, high-range gain, tt | at least 11 dB | 15.40 dB | tt | extracted core | met |
+| Whole circuit from a 1 us ramp, high-range gain | at least 11 dB | 14.02 dB | ss_cold | extracted core | met |
+| High-range IIP3 (stretch) | at least -10 dBm | 2.5 dBm | tt | extracted core | met |
+| Low-range IIP3 (stretch) | at least -6 dBm | 7.0 dBm | tt | extracted core | met |
+| Low-range NF (reported) | none | 5.82 dB | ss_hot | extracted core | measured |
+| Model agreement, controller bench and flow | | | | | not built yet |
 
-Everything that is not built or not met is listed in `signoff/pending`, which CI prints.
+The `stab` bench also prints the least Edwards-Sinsky mu (1.0002 at 0.1 GHz, ff_cold), and the `start` bench the start-up from a 100 ns supply step (1.05 us at ss_cold). The specification asks for the two-tone on the schematic. Our `twotone` bench runs with the extracted core like every other bench, because signoff draws one netlist for a configuration. Everything that is not built or not met is listed in `signoff/pending`, which CI prints.
+
+Outside CI, `make crossings` runs the shortest bench of each block at five crossings of supply, temperature and passives beyond the locked corners, with the headroom of the devices that run short of it at 1.08 V (`doc/notes/crossings.md`), and `make converge` shows that the transient benches are converged in time step (`doc/notes/transient-step.md`).
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, and ngspice, Tcl 8.6 and Python 3 with scikit-rf. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, and ngspice, Magic, Tcl 8.6, Python 3 with scikit-rf, and a Python with KLayout's module named by `PYTHON_EXE`, with the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Run every bench at the typical corner and print its figures (signoff leaves the results table in `build/signoff/lna.sim.BENCH/spec/table.md`):
+Draw and extract the core, then run every bench at the typical corner and print its figures (signoff leaves the results table in `build/signoff/lna.sim.BENCH/spec/table.md`):
 
     make typical
 
-Run the tests, then `signoff run` on every configuration in `signoff/`, and print the pending list:
+Draw the core, run the tests (the measurement package and our own layout rule script), then `signoff run` on every configuration in `signoff/`, and print the pending list:
 
     make check
 
-`.ci/run` installs what the benches use and runs `make check`.
+`.ci/run` installs what the benches use and runs `make check`. `make layout` alone draws the core into `build/layout/` and writes the merged extraction, and `make rules` runs our own LU.b and wide-line spacing script on it.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a file: `lna_core`, `lna_bias`, `ind` and the top level `lna` |
+| `layout/` | the Magic script that draws `lna_core`, its extraction, the finger merge and the plot |
 | `benches/` | ngspice decks and their posts (Tcl, and Python for Rollett K) |
 | `meas/` | the Tcl measurement package that reads raw files and computes figures |
-| `tests/` | measurement tests and their cases, and the planted faults |
-| `signoff/` | the configuration, the locked limits copy and the pending list |
-| `doc/` | the design review table and design notes |
+| `flow/` | our own layout rule script, and the crossings and time-step runners with their configuration |
+| `tests/` | measurement and rule tests and their cases, and the planted faults |
+| `signoff/` | the configurations, the locked limits copies and the pending list |
+| `doc/` | the layout description, the design review table and design notes |

@@ -45,11 +45,13 @@ The figures below come from the same run as the gain step.
 | Wiring capacitance (`lna_core.wiring_fF`) | 767 fF |
 | Capacitance on x | 350 fF, of which 145 fF to s, 121 fF to vdd and 38 fF to d |
 
-The gain step on the extracted core, from `signoff run signoff/lna_core.toml` (signoff 1.6c, 2026-12-24, the whole run under 20 s on one machine):
+The gain step on the extracted core, from `signoff run signoff/lna_core.toml` (signoff 1.6c, 2026-12-24) in a clean clone of commit 7c94708 run by `.ci/run`:
 
 | Corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Gain step (dB), 10.5 to 13.5 | 11.83 | 11.41 | 11.33 | 12.08 |
+| Gain step (dB), 10.5 to 13.5 | 11.80 | 11.38 | 11.31 | 12.07 |
+
+The kit's DRC found no errors and LVS matched in the same run. The merged netlist made a tone transient no slower than the schematic did: `top` at tt took 30 s on either (`signoff sim signoff/lna.toml top --corner tt`, with and without `--schematic`, 2026-12-24).
 
 ## Building it
 
