@@ -154,10 +154,10 @@ last row below.
        starts 40 ns before its window. The post prints ``points_per_period``
        and gives no gain below 60. The note on the two operating points is
        corrected.
-     - ``top`` at every corner (80.5 points a period). ``make converge`` at tt:
-       14.690 dB at trtol 0.3, 14.698 dB at trtol 0.15 and 14.706 dB at a fixed
-       2.5 ps ceiling, against 14.709 dB from ``sp`` (schematic core, recorded
-       in the time-step note).
+     - ``top`` at every corner (80.5 points a period). ``make converge`` at tt
+       on the extracted core: 15.396 dB at trtol 0.3, 15.404 dB at trtol 0.15
+       and 15.413 dB at a fixed 2.5 ps ceiling, against 15.416 dB from ``sp``
+       (recorded in the time-step note).
    * - Halving TMAX under a step that trtol sets leaves the tone's points as
        they were, so such a check passes an unconverged figure.
      - medium

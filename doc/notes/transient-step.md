@@ -12,23 +12,23 @@ The `settle` bench reads settling times from the ratio of the envelope to its fi
 | --- | --- |
 | Command | `make converge` |
 | Date | 2026-12-24 |
-| Revision | e5845fb-dirty |
+| Revision | e99bbb2 |
 | Tool | signoff 1.6c, `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`, with `--at` for the step |
-| Run time | 8.5 minutes, 3 runs at a time |
+| Run time | 7.7 minutes, 3 runs at a time |
 
 ## High-range gain from `top` at tt
 
-The reference is the high-range gain from `sp`, 14.7085 dB, at the DC operating point.
+The reference is the high-range gain from `sp`, 15.4158 dB, at the DC operating point.
 
 | Step | Points a period | Gain (dB) | Against `sp` (dB) |
 | --- | --- | --- | --- |
-| TMAX 1 ns, trtol 0.3 (CI) | 80.5 | 14.6903 | -0.0182 |
-| TMAX 1 ns, trtol 0.15 | 101.1 | 14.6983 | -0.0102 |
-| TMAX 2.5 ps over the whole run | 165.5 | 14.7060 | -0.0025 |
+| TMAX 1 ns, trtol 0.3 (CI) | 80.5 | 15.3958 | -0.0200 |
+| TMAX 1 ns, trtol 0.15 | 101.0 | 15.4042 | -0.0116 |
+| TMAX 2.5 ps over the whole run | 165.5 | 15.4126 | -0.0032 |
 
 ## Settling from `settle` at tt
 
 | Step | To low (ns) | To high (ns) | Gate kick to low (mV) | Gate kick to high (mV) |
 | --- | --- | --- | --- | --- |
-| TMAX 10 ps (CI) | 5.90 | 0.98 | 1.888 | 2.015 |
-| TMAX 5 ps | 5.90 | 0.98 | 1.888 | 2.015 |
+| TMAX 10 ps (CI) | 5.90 | 0.98 | 2.299 | 2.347 |
+| TMAX 5 ps | 5.90 | 0.98 | 2.298 | 2.347 |
