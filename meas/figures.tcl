@@ -221,16 +221,7 @@ proc meas::sp_db {plot name f} {
 proc meas::band_worst_db {plot name f1 f2} {
     set frequencies [Frequencies meas::band_worst_db $plot]
     set values [vec $plot $name]
-    set f1 [Finite meas::band_worst_db "band start" $f1]
-    set f2 [Finite meas::band_worst_db "band end" $f2]
-    if {$f1 >= $f2} {
-        error "meas::band_worst_db: band \[$f1, $f2\] is empty"
-    }
-    set first [lindex $frequencies 0]
-    set last [lindex $frequencies end]
-    if {$f1 < $first || $f2 > $last} {
-        error "meas::band_worst_db: band \[$f1, $f2\] lies outside the data \[$first, $last\]"
-    }
+    lassign [Span meas::band_worst_db band $f1 $f2 $frequencies data] f1 f2
 
     set worst [mag [at $frequencies $values $f1]]
     set magnitude [mag [at $frequencies $values $f2]]
@@ -281,19 +272,25 @@ proc meas::nf_from_densities {total_v2 source_v2} {
 
 # tones
 
+# [a, b] as finite numbers, refused when empty or outside the ends of xs.
+proc meas::Span {caller what a b xs where} {
+    set a [Finite $caller "$what start" $a]
+    set b [Finite $caller "$what end" $b]
+    if {$a >= $b} {
+        error "$caller: $what \[$a, $b\] is empty"
+    }
+    set first [lindex $xs 0]
+    set last [lindex $xs end]
+    if {$a < $first || $b > $last} {
+        error "$caller: $what \[$a, $b\] lies outside the $where \[$first, $last\]"
+    }
+    return [list $a $b]
+}
+
 # Samples of v over [t0, t1] with interpolated ends, as {times values},
 # for a time list already checked by Ascending.
 proc meas::Window {caller t v t0 t1} {
-    set t0 [Finite $caller "window start" $t0]
-    set t1 [Finite $caller "window end" $t1]
-    if {$t0 >= $t1} {
-        error "$caller: window \[$t0, $t1\] is empty"
-    }
-    set first [lindex $t 0]
-    set last [lindex $t end]
-    if {$t0 < $first || $t1 > $last} {
-        error "$caller: window \[$t0, $t1\] lies outside the run \[$first, $last\]"
-    }
+    lassign [Span $caller window $t0 $t1 $t run] t0 t1
 
     set start [Bracket $t $t0]
     set times [list $t0]
@@ -377,21 +374,8 @@ proc meas::tone {t v f t0 t1} {
 proc meas::points_per_period {t f t0 t1} {
     Ascending meas::points_per_period time $t
     set f [Positive meas::points_per_period frequency $f]
-    set t0 [Finite meas::points_per_period "window start" $t0]
-    set t1 [Finite meas::points_per_period "window end" $t1]
-    if {$t0 >= $t1} {
-        error "meas::points_per_period: window \[$t0, $t1\] is empty"
-    }
-    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
-        error "meas::points_per_period: window \[$t0, $t1\] lies outside the run \[[lindex $t 0], [lindex $t end]\]"
-    }
-    set inside 0
-    foreach time $t {
-        if {$time > $t0 && $time < $t1} {
-            incr inside
-        }
-    }
-    return [expr {($inside + 1) / (($t1 - $t0) * $f)}]
+    lassign [Window meas::points_per_period $t $t $t0 $t1] times
+    return [expr {([llength $times] - 1) / (($t1 - $t0) * $f)}]
 }
 
 proc meas::mean {t v t0 t1} {
