@@ -167,7 +167,8 @@ foreach key $order {
     set source [lindex $pair [expr {[lindex $pair 0] eq $drain}]]
     set area [dict get $device area]
     set perimeter [dict get $device perimeter]
-    # pre_layout=0: the wiring capacitors below already hold the contact-to-gate fringe
+    # pre_layout=0, as in signoff's own extraction of this layout: the kit then
+    # drops its estimate of the contact-to-gate fringe and leaves it to extraction.
     puts $file [format "Xm%d %s %s %s %s %s w=%su l=%s ng=%d as=%s ad=%s ps=%s pd=%s pre_layout=0" \
         $index $drain $gate $source $bulk $model \
         [number [expr {[dict get $device w] * 1e6}]] [lindex $key 4] [dict get $device ng] \
