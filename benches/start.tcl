@@ -8,10 +8,26 @@ set time [meas::vec $plot time]
 set vdd $::env(SIGNOFF_VDD)
 
 # The source's current flows out of its positive node, so the supply current is its negative.
-set current {}
-foreach value [meas::vec $plot i(vsupply)] {
-    lappend current [expr {-$value}]
+proc supply_current {plot} {
+    set current {}
+    foreach value [meas::vec $plot i(vsupply)] {
+        lappend current [expr {-$value}]
+    }
+    return $current
 }
+
+# largest current before stop
+proc peak {time current stop} {
+    set peak 0.0
+    foreach t $time i $current {
+        if {$t < $stop && $i > $peak} {
+            set peak $i
+        }
+    }
+    return $peak
+}
+
+set current [supply_current $plot]
 
 set rampEnd 10e-6
 set pdRise 30e-6
@@ -28,12 +44,7 @@ set pbias [meas::at $time [meas::vec $plot v(xdut.xbias.pbias)] [expr {$pdFall -
 set gate [meas::at $time [meas::vec $plot v(xdut.g)] [expr {$pdFall - 0.1e-6}]]
 
 # first start, judged up to the pd edge against the current at the end of the run
-set peak 0.0
-foreach t $time i $current {
-    if {$t < $pdRise && $i > $peak} {
-        set peak $i
-    }
-}
+set peak [peak $time $current $pdRise]
 # A dead start or a failed restart prints the run's length, so its row fails.
 if {$peak < 0.5 * $design} {
     set ramp $runEnd
@@ -53,13 +64,8 @@ if {$dead || $differs || $peak < 0.5 * $design} {
 # start from a 100 ns supply step, run to 20 us, judged like the first start
 set stepPlot [meas::plot [meas::readraw [file join $::env(SIGNOFF_DIR) start_step.raw]] "Transient*"]
 set stepTime [meas::vec $stepPlot time]
-set stepCurrent {}
-set stepPeak 0.0
-foreach value [meas::vec $stepPlot i(vsupply)] {
-    lappend stepCurrent [expr {-$value}]
-    set stepPeak [expr {max($stepPeak, -$value)}]
-}
-if {$stepPeak < 0.5 * $design} {
+set stepCurrent [supply_current $stepPlot]
+if {[peak $stepTime $stepCurrent inf] < 0.5 * $design} {
     set stepStart [lindex $stepTime end]
 } else {
     set stepStart [meas::settle_current $stepTime $stepCurrent 100e-9 0.02]
