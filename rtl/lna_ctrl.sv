@@ -1,0 +1,83 @@
+// Komva LNA controller.
+// We power the LNA up when the radio asks for receive, and tell the AGC when the
+// gain it asked for is there. ready waits out the bias start-up after pd falls and
+// the settling after each mode change, and drops at once when gain_low no longer
+// matches mode, so a gain read while ready is high is never stale.
+`timescale 1ns / 1ps
+
+module lna_ctrl #(
+    parameter int START_CYCLES = 320,  // 10 us at 32 MHz
+    parameter int HOLD_CYCLES  = 7     // 219 ns at 32 MHz
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic rx_en,
+    input  logic gain_low,
+    output logic pd,
+    output logic mode,
+    output logic ready
+);
+
+    localparam int START_BITS = $clog2(START_CYCLES + 1);
+    localparam int HOLD_BITS  = $clog2(HOLD_CYCLES + 1);
+
+    logic                  reset_meta, reset_n;
+    logic                  rx_en_q, gain_low_q;
+    logic                  mode_next;
+    logic [START_BITS-1:0] start_count;
+    logic [ HOLD_BITS-1:0] hold_count;
+
+    // reset: asserted at once, released on the second clock
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_n    <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n    <= reset_meta;
+        end
+    end
+
+    // requests, synchronous to clk
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            rx_en_q    <= 1'b0;
+            gain_low_q <= 1'b0;
+        end else begin
+            rx_en_q    <= rx_en;
+            gain_low_q <= gain_low;
+        end
+    end
+
+    // mode changes only while powered up, and drops with pd
+    assign mode_next = rx_en_q && !pd && gain_low_q;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            pd   <= 1'b1;
+            mode <= 1'b0;
+        end else begin
+            pd   <= !rx_en_q;
+            mode <= mode_next;
+        end
+    end
+
+    // start-up wait, restarted by every power-down
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) start_count <= START_BITS'(START_CYCLES);
+        else if (pd) start_count <= START_BITS'(START_CYCLES);
+        else if (start_count != 0) start_count <= start_count - 1'b1;
+    end
+
+    // hold after every mode change
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) hold_count <= '0;
+        else if (mode_next != mode) hold_count <= HOLD_BITS'(HOLD_CYCLES);
+        else if (hold_count != 0) hold_count <= hold_count - 1'b1;
+    end
+
+    // The comparison takes the gain_low pin, not gain_low_q, so ready is
+    // already low at the first clock edge after a new request.
+    assign ready = !pd && start_count == 0 && hold_count == 0 && mode == gain_low;
+
+endmodule
