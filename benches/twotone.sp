@@ -3,6 +3,9 @@
 
 .param vdd=1.2 modelevel=0
 
+* EMF of each tone, 28.25 mV for -27 dBm available
+.param tone=28.25m
+
 * supply and control pins through kit buffers
 vsupply vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
@@ -11,9 +14,9 @@ vpdin pdin 0 0
 xbufmode mode modein vlogic 0 sg13g2_buf_1
 xbufpd pd pdin vlogic 0 sg13g2_buf_1
 
-* two tones of -27 dBm available each, from 50 ohm
-vtone1 source mid dc 0 sin(0 28.25m 2.440g 10n)
-vtone2 mid 0 dc 0 sin(0 28.25m 2.445g 10n)
+* two tones from 50 ohm
+vtone1 source mid dc 0 sin(0 {tone} 2.440g 10n)
+vtone2 mid 0 dc 0 sin(0 {tone} 2.445g 10n)
 rsource source rf_in 50
 rload rf_out 0 50
 
@@ -22,10 +25,10 @@ xdut rf_in rf_out mode pd vdd 0 lna
 .tran 1p 300n 0 5p
 .control
 run
-write twotone_high.raw v(rf_out)
+write twotone_high.raw v(rf_out) v(source)
 alterparam modelevel=1
 reset
 run
-write twotone_low.raw v(rf_out)
+write twotone_low.raw v(rf_out) v(source)
 .endc
 .end

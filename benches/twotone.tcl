@@ -5,7 +5,6 @@ package require meas
 
 set f1 2.440e9
 set f2 2.445e9
-set pin [meas::dbm 28.25e-3 [expr {4.0 * 50}]]
 
 # 200 ns window, a whole number of periods of every tone and product
 set start 100e-9
@@ -14,9 +13,13 @@ foreach range {high low} {
     set plot [meas::plot [meas::readraw [file join $::env(SIGNOFF_DIR) twotone_$range.raw]] "Transient*"]
     set time [meas::vec $plot time]
     set out [meas::vec $plot v(rf_out)]
+
+    # available power of one tone, from its EMF: e^2/(8R)
+    set pin [meas::dbm [meas::tone $time [meas::vec $plot v(source)] $f1 $start $stop] [expr {4.0 * 50}]]
     set fund [meas::dbm [meas::tone $time $out $f1 $start $stop] 50]
     set im3 [meas::im3_dbm $time $out $f1 $f2 $start $stop 50]
     puts [format "iip3_${range}_dbm = %.3f" [meas::iip3_dbm $pin $fund $im3]]
     puts [format "fund_${range}_dbm = %.3f" $fund]
     puts [format "im3_${range}_dbm = %.3f" $im3]
+    puts [format "pin_${range}_dbm = %.3f" $pin]
 }

@@ -3,7 +3,7 @@
 drc off
 crashbackups stop
 # a flat copy, as signoff extracts it
-gds read build/layout/lna_core.gds
+gds read [file join $env(LAYOUT_DIR) lna_core.gds]
 load lna_core
 select top cell
 expand
@@ -12,7 +12,7 @@ load lna_core_flat
 select top cell
 
 # capacitance only, since Magic extracts no inductance
-cd build/layout
+cd $env(LAYOUT_DIR)
 extract do local
 extract no resistance
 extract do aliases

@@ -600,5 +600,5 @@ draw_pin gcasm m2 71.97 [expr {$pmos_y + 5.0}] 0
 
 # Magic leaves EXTBlock off the rppd, and layout/extblock.py adds it.
 select top cell
-gds write build/layout/lna_core.gds
+gds write [file join $env(LAYOUT_DIR) lna_core.gds]
 quit -noprompt
