@@ -1,4 +1,4 @@
-* Komva LNA noise figure at 2.44 GHz, both ranges
+* Komva LNA noise figure from 2.0 to 2.8 GHz, both ranges, judged at 2.44 GHz
 .include ../cells/lna.spice
 
 .param vdd=1.2 modelevel=0
@@ -19,12 +19,12 @@ rload rf_out 0 50 noisy=0
 xdut rf_in rf_out mode pd vdd 0 lna
 
 .control
-noise v(rf_out) vsource lin 3 2.40g 2.48g
+noise v(rf_out) vsource lin 81 2.0g 2.8g
 setplot noise1
 write noise_high.raw inoise_spectrum onoise_spectrum
 alterparam modelevel=1
 reset
-noise v(rf_out) vsource lin 3 2.40g 2.48g
+noise v(rf_out) vsource lin 81 2.0g 2.8g
 setplot noise3
 write noise_low.raw inoise_spectrum onoise_spectrum
 .endc

@@ -8,8 +8,28 @@ set time [meas::vec $plot time]
 
 # 100 ns of tone, 40 ns after it starts
 set frequency 2.44e9
-set start 3.05e-6
-set stop 3.15e-6
+set start 11.20e-6
+set stop 11.30e-6
+
+# The controller must have reported the gain as ready over the whole window,
+# or the gain below is read from an LNA that is still starting up.
+set threshold [expr {$::env(SIGNOFF_VDD) / 2.0}]
+set rise {}
+foreach t $time v [meas::vec $plot v(ready)] {
+    if {$v >= $threshold} {
+        if {$rise eq ""} {
+            set rise $t
+        }
+    } elseif {$t <= $stop} {
+        set rise {}
+    }
+}
+if {$rise eq "" || $rise > $start} {
+    puts stderr "top: ready is not high from [format %.2f [expr {$start * 1e6}]] to [format %.2f [expr {$stop * 1e6}]] us"
+    exit 1
+}
+puts [format "ready_us = %.4f" [expr {$rise * 1e6}]]
+
 set out [meas::tone $time [meas::vec $plot v(rf_out)] $frequency $start $stop]
 set source [meas::tone $time [meas::vec $plot v(source)] $frequency $start $stop]
 
