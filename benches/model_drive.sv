@@ -1,0 +1,84 @@
+`timescale 1ps / 1fs
+
+// Drives lna_model with up to two tones and writes one line per sample
+module model_drive;
+    parameter real TS = 25.0e-12;
+    parameter int NOISELESS = 0;
+
+    localparam real TIME_UNIT = 1.0e-12;
+    localparam real PI = 3.141592653589793;
+
+    real rf_in = 0.0;
+    real rf_out;
+    real rf_reflected;
+    logic mode;
+    logic pd;
+
+    // A noiseless copy has both noise figures at 0 dB, so only the cubic acts.
+    lna_model #(
+        .TS(TS),
+        .NF_HIGH_DB(NOISELESS ? 0.0 : lna_model_params::NF_HIGH_DB),
+        .NF_LOW_DB(NOISELESS ? 0.0 : lna_model_params::NF_LOW_DB)
+    ) dut (
+        .rf_in(rf_in),
+        .mode(mode),
+        .pd(pd),
+        .rf_out(rf_out),
+        .rf_reflected(rf_reflected)
+    );
+
+    real amplitude1;
+    real frequency1;
+    real amplitude2;
+    real frequency2;
+    real tone_stop;
+    real stop;
+    int range_low;
+    string path;
+    integer channel;
+    integer count;
+    integer k;
+    real t;
+
+    function automatic real required(input string name);
+        real value;
+        if (!$value$plusargs({name, "=%g"}, value))
+            $fatal(1, "model_drive: +%s=VALUE is missing", name);
+        return value;
+    endfunction
+
+    initial begin
+        amplitude1 = required("amplitude1");
+        frequency1 = required("frequency1");
+        amplitude2 = required("amplitude2");
+        frequency2 = required("frequency2");
+        tone_stop = required("tone_stop");
+        stop = required("stop");
+        range_low = int'(required("mode"));
+        if (!$value$plusargs("out=%s", path))
+            $fatal(1, "model_drive: +out=FILE is missing");
+        channel = $fopen(path, "w");
+        if (channel == 0)
+            $fatal(1, "model_drive: cannot write %s", path);
+
+        mode = range_low ? 1'b1 : 1'b0;
+        pd = 1'b0;
+        count = $rtoi(stop / TS) + 1;
+
+        // Lines go out half a sample after the model's instants, each with the
+        // input that the model read and the output that it gave, and then the
+        // input for the next sample is set.
+        #(TS / 2.0 / TIME_UNIT);
+        for (k = 0; k < count; k = k + 1) begin
+            $fwrite(channel, "%.12e %.9e %.9e\n", k * TS, rf_in, rf_out);
+            t = (k + 1) * TS;
+            if (t < tone_stop)
+                rf_in = amplitude1 * $sin(2.0 * PI * frequency1 * t) + amplitude2 * $sin(2.0 * PI * frequency2 * t);
+            else
+                rf_in = 0.0;
+            #(TS / TIME_UNIT);
+        end
+        $fclose(channel);
+        $finish;
+    end
+endmodule

@@ -1,0 +1,49 @@
+`timescale 1ps / 1fs
+
+// Mode and pd edges under a constant input, every sample written out
+module steps_tb;
+    parameter real TS = 25.0e-12;
+
+    localparam real TIME_UNIT = 1.0e-12;
+
+    real rf_in = 1.0e-3;
+    real rf_out;
+    real rf_reflected;
+    logic mode = 1'b0;
+    logic pd = 1'b0;
+
+    lna_model #(.TS(TS), .NF_HIGH_DB(0.0), .NF_LOW_DB(0.0)) dut (
+        .rf_in(rf_in),
+        .mode(mode),
+        .pd(pd),
+        .rf_out(rf_out),
+        .rf_reflected(rf_reflected)
+    );
+
+    string path;
+    integer channel;
+    integer k;
+
+    // Edges fall between the model's instants, a little after 20, 60, 100 and 150 ns.
+    initial begin
+        #20010.1 mode = 1'b1;
+        #40000.0 mode = 1'b0;
+        #40000.0 pd = 1'b1;
+        #50000.0 pd = 1'b0;
+    end
+
+    initial begin
+        if (!$value$plusargs("out=%s", path))
+            $fatal(1, "steps_tb: +out=FILE is missing");
+        channel = $fopen(path, "w");
+        if (channel == 0)
+            $fatal(1, "steps_tb: cannot write %s", path);
+        #(TS / 2.0 / TIME_UNIT);
+        for (k = 0; k * TS < 400.0e-9; k = k + 1) begin
+            $fwrite(channel, "%.12e %.9e %.9e\n", k * TS, rf_out, rf_reflected);
+            #(TS / TIME_UNIT);
+        end
+        $fclose(channel);
+        $finish;
+    end
+endmodule

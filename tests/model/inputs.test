@@ -1,0 +1,100 @@
+# The committed defaults, and what a missing input does
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set paramsFile [file join $root model lna_model_params.sv]
+set iip3File [file join $root model lna_model_iip3.sv]
+
+# a localparam of a generated package
+proc packageValue {path name} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp "localparam real $name = (\[^;\]+);" $text -> value]} {
+        error "$path has no $name"
+    }
+    return $value
+}
+
+test inputs-defaults "with the committed packages the model's gains are theirs within 0.01 dB" -setup {
+    set dir [scratchDir defaults]
+} -body {
+    set image [compile $dir defaults model_drive [list $paramsFile $iip3File $model $drive]]
+    set results {}
+    foreach range {high low} {
+        lassign [run $image [file join $dir defaults_$range.txt] +mode=[expr {$range eq "low"}] \
+            +amplitude1=3.16228e-3 +frequency1=2.44e9 +amplitude2=0 +frequency2=2.44e9 \
+            +tone_stop=1 +stop=120e-9] times inputs outputs
+        set gain [expr {20.0 * log10([meas::tone $times $outputs 2.44e9 10e-9 110e-9] / [meas::tone $times $inputs 2.44e9 10e-9 110e-9])}]
+        lappend results [within $gain [packageValue $paramsFile GAIN_[string toupper $range]_DB] 0.01]
+    }
+    set results
+} -cleanup {
+    file delete -force $dir
+} -result {ok ok}
+
+test inputs-no-params "the model does not compile without its parameter package" -setup {
+    set dir [scratchDir noparams]
+} -body {
+    compile $dir noparams model_drive [list $iip3File $model $drive]
+} -cleanup {
+    file delete -force $dir
+} -returnCodes error -match glob -result "iverilog failed on noparams:*"
+
+test inputs-no-iip3 "the model does not compile without its IIP3 package" -setup {
+    set dir [scratchDir noiip3]
+} -body {
+    compile $dir noiip3 model_drive [list $paramsFile $model $drive]
+} -cleanup {
+    file delete -force $dir
+} -returnCodes error -match glob -result "iverilog failed on noiip3:*"
+
+test inputs-no-plusarg "the drive testbench stops when an input level is not given" -setup {
+    set dir [scratchDir noplusarg]
+} -body {
+    set image [compile $dir noplusarg model_drive [list $known $model $drive]]
+    run $image [file join $dir out.txt] +amplitude1=1e-3 +frequency1=2.44e9
+} -cleanup {
+    file delete -force $dir
+} -returnCodes error -match glob -result "*amplitude2*missing*"
+
+# The bench checks its inputs before any simulation.
+test inputs-bench-header "the model bench fails when the corner's header is missing" -setup {
+    set dir [scratchDir bench]
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_CORNER tt SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27 SIGNOFF_DIR $dir \
+        SIGNOFF_HEADER [file join $dir header.spice] SIGNOFF_NETLIST [file join $dir cells.spice]]
+    set channel [open [file join $dir cells.spice] w]
+    puts $channel "* empty"
+    close $channel
+} -body {
+    list [catch {exec tclsh [file join $root benches model.tcl] 2>@1} message] [string match "*missing input*header.spice*" $message]
+} -cleanup {
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    file delete -force $dir
+} -result {1 1}
+
+test inputs-bench-spice "the model bench fails when ngspice cannot read the corner's header" -setup {
+    set dir [scratchDir spice]
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_CORNER tt SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27 SIGNOFF_DIR $dir \
+        SIGNOFF_HEADER [file join $dir header.spice] SIGNOFF_NETLIST [file join $dir cells.spice]]
+    set channel [open [file join $dir header.spice] w]
+    puts $channel ".include [file join $dir no_such_models.lib]"
+    close $channel
+    set channel [open [file join $dir cells.spice] w]
+    puts $channel "* empty"
+    close $channel
+} -body {
+    list [catch {exec tclsh [file join $root benches model.tcl] 2>@1} message] [string match "*ngspice stopped on model_sp.sp*" $message]
+} -cleanup {
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    file delete -force $dir
+} -result {1 1}
+
+cleanupTests

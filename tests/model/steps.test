@@ -1,0 +1,90 @@
+# Mode edges, power-down and restart, and S11, sample by sample under a constant input
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set dir [scratchDir steps]
+set image [compile $dir steps steps_tb [list $known $model [file join $cases steps_tb.sv]]]
+lassign [run $image [file join $dir steps.txt]] times outputs reflected
+
+# edges of steps_tb, and its 1 mV input
+set toLow 20.0101e-9
+set toHigh 60.0101e-9
+set pdRise 100.0101e-9
+set pdFall 150.0101e-9
+set x 1.0e-3
+
+# The low range's share of the gain: first order after each edge's delay.
+proc share {t} {
+    global knownParam toLow toHigh
+    set lowStart [expr {$toLow + $knownParam(to_low_delay)}]
+    set highStart [expr {$toHigh + $knownParam(to_high_delay)}]
+    if {$t < $lowStart} {
+        return 0.0
+    }
+    if {$t < $highStart} {
+        return [expr {1.0 - exp(-($t - $lowStart) / $knownParam(to_low_tau))}]
+    }
+    set reached [expr {1.0 - exp(-($highStart - $lowStart) / $knownParam(to_low_tau))}]
+    return [expr {$reached * exp(-($t - $highStart) / $knownParam(to_high_tau))}]
+}
+
+proc expectedOut {t} {
+    global knownParam x pdRise pdFall
+    if {$t > $pdRise && $t < $pdFall + $knownParam(restart)} {
+        return 0.0
+    }
+    set s [share $t]
+    set high [cubicOut $x $knownParam(gain_high) $knownParam(iip3_high)]
+    set low [cubicOut $x $knownParam(gain_low) $knownParam(iip3_low)]
+    return [expr {(1.0 - $s) * $high + $s * $low}]
+}
+
+# largest difference from the expected output over [t0, t1), and the samples in it
+proc worstOut {t0 t1} {
+    set worst 0.0
+    set count 0
+    foreach t $::times y $::outputs {
+        if {$t >= $t0 && $t < $t1} {
+            set worst [expr {max($worst, abs($y - [expectedOut $t]))}]
+            incr count
+        }
+    }
+    return [list [expr {$worst < 1e-9}] [expr {$count > 1000}]]
+}
+
+test steps-to-low "a rising mode edge moves to the low range after TO_LOW_DELAY with TO_LOW_TAU" -body {
+    worstOut 0 $toHigh
+} -result {1 1}
+
+test steps-to-high "a falling mode edge moves back after TO_HIGH_DELAY with TO_HIGH_TAU" -body {
+    worstOut $toHigh $pdRise
+} -result {1 1}
+
+test steps-pd "pd gives zero output from the first sample after it rises" -body {
+    set before [expectedOut [expr {$pdRise - 1e-9}]]
+    list [expr {$before > 5e-3}] {*}[worstOut [expr {$pdRise - 5e-9}] $pdFall]
+} -result {1 1 1}
+
+test steps-restart "the gain returns RESTART after pd falls, not before" -body {
+    set first {}
+    foreach t $times y $outputs {
+        if {$t > $pdFall && $y != 0.0} {
+            set first $t
+            break
+        }
+    }
+    set back [expr {$pdFall + $knownParam(restart)}]
+    list [expr {$first >= $back && $first < $back + 25e-12}] {*}[worstOut $pdFall 400e-9]
+} -result {1 1 1}
+
+test steps-s11 "the reflected wave follows each range's S11 through the edges and power-down" -body {
+    set worst 0.0
+    foreach t $times r $reflected {
+        set s [share $t]
+        set expected [expr {((1.0 - $s) * pow(10.0, $knownParam(s11_high) / 20.0) + $s * pow(10.0, $knownParam(s11_low) / 20.0)) * $x}]
+        set worst [expr {max($worst, abs($r - $expected))}]
+    }
+    expr {$worst < 1e-10}
+} -result 1
+
+file delete -force $dir
+cleanupTests
