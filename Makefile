@@ -6,12 +6,13 @@ BENCHES := sp noise stab start settle top twotone bias
 .PHONY: typical test rules signoff check
 
 # the main job: every bench at the typical corner, and the results table
-typical: layout
+typical: layout rtl
 	@for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; done
 
 test:
 	tclsh tests/all.tcl meas
 	tclsh tests/all.tcl rules
+	tclsh tests/all.tcl model
 
 # our own LU.b and wide-line spacing measurement on the drawn core
 rules:
@@ -22,12 +23,47 @@ signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-check: layout test signoff
+check: layout rtl test signoff
 
 # the shortest bench of each block at the crossings outside the locked corners, outside CI
 .PHONY: crossings
 crossings:
 	tclsh flow/crossings.tcl
+
+# the model's IIP3 from the typical two-tone, checked at 6 dB less input, outside CI
+.PHONY: model-iip3
+model-iip3: layout
+	tclsh flow/model_iip3.tcl
+
+# the model's default parameters from the model bench at tt, outside CI
+.PHONY: model-params
+model-params: layout
+	tclsh flow/model_params.tcl
+
+# the controller compiled for ngspice's d_cosim (Icarus), read by the top bench
+.PHONY: rtl
+rtl: build/rtl/lna_ctrl
+
+build/rtl/lna_ctrl: rtl/lna_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# datasheet figures at tt from a finished run, by default that of make signoff
+PLOTS_RUN ?= build/signoff/lna
+.PHONY: plots
+plots:
+	tclsh flow/plots.tcl $(PLOTS_RUN) build/plots
+	python3 flow/plots.py $(PLOTS_RUN) build/plots doc/datasheet
+
+# S-parameters of both ranges at tt as Touchstone files in build/touchstone, not committed
+.PHONY: touchstone
+touchstone: layout
+	tclsh flow/touchstone.tcl
+
+# the bias reference's DC point against a ramp for other start-up sizes, outside CI
+.PHONY: startup-points
+startup-points:
+	tclsh flow/startup_points.tcl
 
 # time-step convergence of the transient benches at tt, outside CI
 .PHONY: converge
@@ -38,11 +74,18 @@ converge:
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
-layout:
-	rm -f build/layout/lna_core.* && mkdir -p build/layout
-	$(MAGIC) layout/lna_core.tcl > build/layout/draw.log 2>&1
-	test -s build/layout/lna_core.gds || { tail -20 build/layout/draw.log; exit 1; }
-	$${PYTHON_EXE:?needs a Python with the klayout module} layout/extblock.py build/layout/lna_core.gds
-	$(MAGIC) layout/extract.tcl > build/layout/extract.log 2>&1
-	test -s build/layout/lna_core.magic.spice || { tail -20 build/layout/extract.log; exit 1; }
-	tclsh layout/merge.tcl build/layout/lna_core.magic.spice cells/lna_core.spice build/layout/lna_core.merged.spice
+layout: build/layout/lna_core.merged.spice
+
+# built in a folder of its own and moved in whole, so that a bench started
+# meanwhile never reads half a netlist
+LAYOUT_SOURCES := layout/lna_core.tcl layout/extblock.py layout/extract.tcl layout/merge.tcl cells/lna_core.spice
+build/layout/lna_core.merged.spice: $(LAYOUT_SOURCES)
+	rm -rf build/layout.new && mkdir -p build/layout.new
+	LAYOUT_DIR=build/layout.new $(MAGIC) layout/lna_core.tcl > build/layout.new/draw.log 2>&1
+	test -s build/layout.new/lna_core.gds || { tail -20 build/layout.new/draw.log; exit 1; }
+	$${PYTHON_EXE:?needs a Python with the klayout module} layout/extblock.py build/layout.new/lna_core.gds
+	LAYOUT_DIR=build/layout.new $(MAGIC) layout/extract.tcl > build/layout.new/extract.log 2>&1
+	test -s build/layout.new/lna_core.magic.spice || { tail -20 build/layout.new/extract.log; exit 1; }
+	tclsh layout/merge.tcl build/layout.new/lna_core.magic.spice cells/lna_core.spice build/layout.new/lna_core.merged.spice
+	rm -rf build/layout.old && if [ -d build/layout ]; then mv build/layout build/layout.old; fi
+	mv build/layout.new build/layout && rm -rf build/layout.old

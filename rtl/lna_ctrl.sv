@@ -77,7 +77,10 @@ module lna_ctrl #(
     end
 
     // The comparison takes the gain_low pin, not gain_low_q, so ready is
-    // already low at the first clock edge after a new request.
-    assign ready = !pd && start_count == 0 && hold_count == 0 && mode == gain_low;
+    // already low at the first clock edge after a new request. A request taken
+    // back after one cycle leaves mode equal to the pin while gain_low_q still
+    // holds it and mode is about to follow, so the pin must also equal gain_low_q.
+    assign ready = !pd && start_count == 0 && hold_count == 0 && mode == gain_low
+                   && gain_low_q == gain_low;
 
 endmodule
