@@ -50,7 +50,7 @@ First review
        2 % away from the first start, prints the run length. Times are floored
        at zero.
      - ``start`` at every corner (``start_ramp``, ``start_pd``). The planted
-       start-up fault is not built yet.
+       fault ``fault_startup_dead`` fails ``start_ramp`` at ss_cold.
    * - The steering driver fought the power-down pull-down, drawing up to 2 mA
        with gsteer at mid-rail when pd and mode were both high.
      - medium
@@ -63,7 +63,8 @@ First review
      - medium
      - ``rx_en`` and ``gain_low`` are synchronous to the controller clock, and
        ``ready`` also needs ``mode`` equal to ``gain_low``.
-     - Not built yet: the controller and its bench are pending.
+     - ``ctrl_sim`` checks the model's gain against the requested range at
+       every clock edge where ``ready`` is high (``ctrl_bench``).
    * - A whole-circuit transient at a 20 ps step over a 10 us ramp would take
        16 to 65 minutes a corner.
      - high
@@ -75,20 +76,23 @@ First review
        is drawn.
      - medium
      - Each planted fault names the file it patches and the check it fails.
-     - ``steer_two_units`` fails ``gain_step``. The other three faults come with
-       their parts and are pending.
+     - signoff's faults check: ``steer_two_units`` fails ``gain_step``,
+       ``missing_ties`` fails our own LU.b script, ``fault_short_hold`` fails
+       ``ctrl_bench``, ``fault_startup_dead`` fails ``start_ramp`` and
+       ``pd_leaves_reference_on`` fails ``start_pd``.
    * - The model's noise rounded to zero, since ``$dist_normal`` returns
        integers.
      - medium
      - A real-valued draw, scaled from the noise figure.
-     - Not built yet: the model is pending.
+     - The model bench's ``model_nf`` row and the model's noise tests.
    * - The model could not get its IIP3 at a corner other than tt, because
        benches share no results.
      - medium
      - A make target runs the typical two-tone and writes a generated parameter
        file, committed with its generator.
-     - ``twotone`` prints the live figure. The model and its parameter file are
-       pending.
+     - ``make model-iip3`` writes ``model/lna_model_iip3.sv``. At tt the model
+       bench drives the model with two tones, and two goals hold its IIP3
+       within 0.5 dB of the live ``twotone`` figures.
 
 Second review
 -------------
@@ -119,14 +123,18 @@ Second review
      - ``ready`` is gated combinationally by ``mode`` equal to the ``gain_low``
        pin itself. The controller bench must check that ``ready`` is low at the
        first clock edge after every ``gain_low`` change.
-     - Not built yet: the controller is pending with this rule in its entry.
+     - ``ctrl_sim`` checks at every clock edge that ``ready`` is low at the
+       first edge after each ``gain_low`` change, through back-to-back,
+       one-cycle and 400 cycles of random requests (``ctrl_bench``).
    * - The model's noise had no bandwidth, so its noise figure depended on the
        simulator's time step (4.6 dB at 10 GS/s against 2.9 dB at 20 GS/s).
      - medium
      - The model takes a sample period Ts and draws one sample per Ts with
        variance 50 k 290 (F - 1) / (2 Ts), leaving the source noise to
        ``rf_in``. Its bench recovers the NF at two values of Ts.
-     - Not built yet: the model is pending with this rule in its entry.
+     - The model bench recovers the NF from the model's output at Ts of 25 and
+       50 ps in both ranges at every corner. The ``model_nf`` row holds the
+       largest difference from the parameter to 0.2 dB.
 
 Review of the first cut
 -----------------------
@@ -206,3 +214,70 @@ last row below.
        loads the drain above about 10 GHz. It costs 0.03 dB at 2.44 GHz.
      - ``stab`` at every corner (least high-range K 2.07 at ff_cold), and the
        note on the cascode's drain coupling.
+
+Review of the model, the controller and the top level
+-----------------------------------------------------
+
+The plans for the model, the controller and the top bench under the
+controller were read against the first cut, and the controller bench's first
+runs added one case of its own, the last row below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The two-tone deck's 28.25 mV a tone is the source's EMF for -27 dBm
+       available, while the model's ``rf_in`` is the incident wave, half of
+       it. Mixing the two puts the model's IIP3 6 dB off, and a committed IIP3
+       file can go stale, with ``model_high`` moving by only 0.002 dB.
+     - medium
+     - The two-tone post reads each tone's EMF from the source in the run. The
+       model bench drives the model with incident waves of 14.1 mV a tone at tt
+       and prints its IIP3 per range. ``make model-iip3`` also runs the
+       two-tone 6 dB lower and refuses a file whose IIP3 moves by more than
+       0.5 dB.
+     - Two goals in ``signoff/lna.toml`` hold the model's IIP3 within 0.5 dB
+       of the live ``twotone`` figures. A known-cubic test of the model gives
+       IIP3 back within 0.1 dB.
+   * - No model run measured the restart time after power-down.
+     - medium
+     - The model bench runs a pd cycle at every corner and writes the time for
+       the supply current to return within 2 % as ``RESTART``.
+     - The model bench at every corner, and the model tests of power-down and
+       restart.
+   * - A dead start-up leaves every model parameter unchanged, because they
+       all come from runs that start at the DC operating point, so it moves no
+       figure of the model.
+     - medium
+     - The dead start-up is a fault of its own on the ``start`` bench. The
+       start-up fault that moves the model was planned as a pull-up strong
+       enough for the DC point and a ramp to disagree. In this reference no
+       pull-up, kick or sense size gives a second operating point, so a strong
+       pull-up moves the DC point and the ramp together (the note on start-up
+       sizes).
+     - ``fault_startup_dead`` fails ``start_ramp`` at ss_cold.
+       ``fault_strong_startup`` (a 4/0.13 um pull-up) moves the model's gain
+       parameters and fails ``power`` at tt. It cannot fail ``model_high``,
+       since model and transistors move together.
+   * - The top bench under the controller spans about 11.3 us, and at a fixed
+       5 ps step it would take near half an hour a corner.
+     - high
+     - The step is capped at 1 ns with trtol 0.3, so it is long through the
+       start-up and the controller's 10 us wait and short only during the
+       tone, which starts after ``ready``. The post fails if ``ready`` is not
+       high through the window.
+     - ``top`` at every corner with 81 points a period, and CI's time for it.
+       ``make converge`` compares trtol 0.3 with 0.15 and 0.075 at tt (the
+       time-step note).
+   * - ``gain_low`` taken back one cycle after it changed left ``mode`` equal
+       to the pin while the registered request was still about to move
+       ``mode``, so ``ready`` rose at the first edge after a change.
+     - medium
+     - ``ready`` also needs the registered request to equal the pin.
+     - ``ctrl_sim`` (one-cycle requests among its sequences). The first RTL
+       gave six failures there.
+
