@@ -55,6 +55,13 @@ plots:
 	tclsh flow/plots.tcl $(PLOTS_RUN) build/plots
 	python3 flow/plots.py $(PLOTS_RUN) build/plots doc/datasheet
 
+# the datasheet's tables from a finished run, named by RUN_NAME
+SIGNOFF_RUN ?= build/signoff
+.PHONY: datasheet
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "datasheet: give RUN_NAME, the run that made the figures"; exit 1; }
+	tclsh flow/datasheet.tcl $(SIGNOFF_RUN) "$(RUN_NAME)"
+
 # S-parameters of both ranges at tt as Touchstone files in build/touchstone, not committed
 .PHONY: touchstone
 touchstone: layout

@@ -1,0 +1,208 @@
+# Performance tables of doc/datasheet.md from a finished signoff run (make datasheet)
+# usage: tclsh flow/datasheet.tcl RUN_FOLDER "RUN DESCRIPTION"
+# RUN_FOLDER holds signoff's folders lna/ and lna_core/ (build/signoff after make check).
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+lassign $argv runs description
+if {$runs eq "" || $description eq ""} {
+    puts stderr "usage: tclsh flow/datasheet.tcl RUN_FOLDER \"RUN DESCRIPTION\""
+    exit 2
+}
+set target doc/datasheet.md
+set corners {tt ss_hot ss_cold ff_cold}
+
+proc slurp {path} {
+    if {![file readable $path]} {
+        error "datasheet: no file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# [[spec]] blocks of a limits file, in order, as dicts
+proc limit_rows {path} {
+    set text [regsub -all {\n\[\[spec\]\]\n} \n[slurp $path] \x01]
+    set rows {}
+    foreach block [lrange [split $text \x01] 1 end] {
+        set row [dict create min "" max "" unit "" stretch false samples ""]
+        foreach line [split $block \n] {
+            if {[string match {\[*} $line]} {
+                break
+            }
+            if {[regexp {^(\w+) = "(.*)"$} $line -> key value] || [regexp {^(\w+) = (\S+)$} $line -> key value]} {
+                dict set row $key $value
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# row -> list of {where value} from signoff's values.csv
+proc run_values {path} {
+    set values {}
+    foreach line [lrange [split [string trim [slurp $path]] \n] 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
+            error "datasheet: unparsed line in $path: \"$line\""
+        }
+        lassign $fields row where value
+        dict lappend values $row [list $where $value]
+    }
+    return $values
+}
+
+# name = number lines of a bench's log
+proc log_figures {path} {
+    set figures {}
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc number {value} {
+    set size [expr {abs($value)}]
+    if {$size >= 100} {
+        return [format %.0f $value]
+    } elseif {$size >= 10} {
+        return [format %.1f $value]
+    }
+    return [format %.2f $value]
+}
+
+proc source_of {name} {
+    switch -glob -- $name {
+        model_* { return "model against extracted core" }
+        ctrl_*  { return "RTL in Icarus" }
+        flow_*  { return "controller layout" }
+        default { return "extracted core" }
+    }
+}
+
+proc limit_text {row} {
+    set parts {}
+    if {[dict get $row min] ne ""} {
+        lappend parts "at least [dict get $row min]"
+    }
+    if {[dict get $row max] ne ""} {
+        lappend parts "at most [dict get $row max]"
+    }
+    if {$parts eq {}} {
+        return "reported"
+    }
+    return [join $parts ", "]
+}
+
+# least, typical and greatest over corners or samples
+proc spread {points} {
+    set numbers [lmap point $points {lindex $point 1}]
+    set typical -
+    foreach point $points {
+        if {[lindex $point 0] eq "tt"} {
+            set typical [number [lindex $point 1]]
+        }
+    }
+    return [list [number [tcl::mathfunc::min {*}$numbers]] $typical [number [tcl::mathfunc::max {*}$numbers]]]
+}
+
+proc within {row points} {
+    foreach point $points {
+        set value [lindex $point 1]
+        if {[dict get $row min] ne "" && $value < [dict get $row min]} {
+            return 0
+        }
+        if {[dict get $row max] ne "" && $value > [dict get $row max]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# rows of the specification
+set judged {}
+foreach config {lna lna_core} {
+    set values [run_values [file join $runs $config spec values.csv]]
+    foreach row [limit_rows signoff/$config.limits.toml] {
+        set name [dict get $row name]
+        set about [dict get $row about]
+        if {[dict get $row samples] ne ""} {
+            append about " ([dict get $row samples] samples at tt)"
+        }
+        if {![dict exists $values $name]} {
+            lappend judged "| $about | [limit_text $row] | | | | [dict get $row unit] | | not measured |"
+            continue
+        }
+        set points [dict get $values $name]
+        set status [expr {[within $row $points] ? "met" : "not met"}]
+        if {[dict get $row stretch]} {
+            set status [expr {[limit_text $row] eq "reported" ? "reported" : "$status (stretch)"}]
+        }
+        lassign [spread $points] least typical greatest
+        lappend judged "| $about | [limit_text $row] | $least | $typical | $greatest | [dict get $row unit] | [source_of $name] | $status |"
+    }
+}
+
+# figures with no row: bench, figure, label, unit
+set reported {
+    {sp    s22_high_db     "High-range S22, worst over 2.40 to 2.48 GHz" dB}
+    {sp    s22_low_db      "Low-range S22, worst over 2.40 to 2.48 GHz" dB}
+    {start pd_current_ua   "Supply current in power-down" uA}
+    {start step_start_us   "Start-up after a 100 ns supply step" us}
+    {stab  mu_high_min     "Least Edwards-Sinsky mu, high range" ""}
+    {stab  mu_low_min      "Least Edwards-Sinsky mu, low range" ""}
+    {model model_gain_high_db "Model's high-range gain" dB}
+    {model model_gain_low_db  "Model's low-range gain" dB}
+}
+set extra {}
+foreach entry $reported {
+    lassign $entry bench name label unit
+    set points {}
+    foreach corner $corners {
+        set folder [file join $runs lna spec $bench $corner]
+        set log [lindex [glob -nocomplain $folder/post.log $folder/command.log] 0]
+        if {$log eq ""} {
+            error "datasheet: no log of bench $bench at $corner under $runs"
+        }
+        set figures [log_figures $log]
+        if {![dict exists $figures $name]} {
+            error "datasheet: bench $bench printed no $name at $corner"
+        }
+        lappend points [list $corner [dict get $figures $name]]
+    }
+    lassign [spread $points] least typical greatest
+    set source [expr {$bench eq "model" ? "model" : "extracted core"}]
+    lappend extra "| $label | $least | $typical | $greatest | $unit | $source |"
+}
+
+set table "<!-- generated by flow/datasheet.tcl (make datasheet) from $description; do not edit by hand -->
+
+The figures below come from $description.
+
+| Row | Limit | Least | Typical | Greatest | Unit | From | Status |
+|---|---|---|---|---|---|---|---|
+[join $judged \n]
+
+Figures with no limit, from the same run:
+
+| Figure | Least | Typical | Greatest | Unit | From |
+|---|---|---|---|---|---|
+[join $extra \n]
+<!-- end of generated tables -->"
+
+set text [slurp $target]
+set start [string first "<!-- generated by flow/datasheet.tcl" $text]
+set stop [string first "<!-- end of generated tables -->" $text]
+if {$start < 0 || $stop < 0} {
+    error "datasheet: $target has no generated-table markers"
+}
+set stop [expr {$stop + [string length "<!-- end of generated tables -->"] - 1}]
+set channel [open $target w]
+puts -nonewline $channel [string replace $text $start $stop $table]
+close $channel
+puts "wrote the tables of $target"

@@ -20,6 +20,8 @@ M2 and M3 are built from the same cascode unit and driven by NOR stages of the s
 
 The core (`lna_core`: M1, the cascodes, their drivers and decoupling, the replica, the gate feed and the pd pull-down) is drawn by a Magic script and simulated as its extraction. The bias reference, the inductors and the coupling, output and supply capacitors stay schematic. The floorplan is described in `doc/layout.md`.
 
+A small controller, `lna_ctrl` (`rtl/lna_ctrl.sv`, standard cells), drives `pd` and `mode`. It waits 320 cycles of its 32 MHz clock after `pd` falls and 7 cycles after each `mode` change before it raises `ready`, and drops `ready` at once on a new gain request. A real-number SystemVerilog model, `lna_model` (`model/lna_model.sv`), stands in for the whole IP in the radio's simulations, with parameters taken from the transistors at each corner. The datasheet (`doc/datasheet.md`) has the pins, the operating conditions, every figure over the corners and the model's parameters.
+
 ## Results
 
 Worst case over the four locked corners (tt, ss_hot, ss_cold, ff_cold). In every row marked "extracted core", `lna_core` is Magic's extraction of the drawn core with its fingers merged, and the bias reference and the kit's pin buffers are schematics. signoff labels such a mixed netlist "met on the schematic" in its own table. The figures come from `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` (signoff 1.6c, 2026-12-24) in a clean clone of commit 7c94708 run by `.ci/run`, copied from their `spec/table.md`.
@@ -53,27 +55,31 @@ Outside CI, `make crossings` runs the shortest bench of each block at five cross
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, and ngspice, Magic, Tcl 8.6, Python 3 with scikit-rf, and a Python with KLayout's module named by `PYTHON_EXE`, with the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, and ngspice (with its Icarus bridge for `d_cosim`), Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Magic, Tcl 8.6, Python 3 with scikit-rf, and a Python with KLayout's module named by `PYTHON_EXE`, with the IHP SG13G2 kit under `PDK_ROOT`. The datasheet's plots (`make plots`, outside CI) also need matplotlib. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Draw and extract the core, then run every bench at the typical corner and print its figures (signoff leaves the results table in `build/signoff/lna.sim.BENCH/spec/table.md`):
 
     make typical
 
-Draw the core, run the tests (the measurement package and our own layout rule script), then `signoff run` on every configuration in `signoff/`, and print the pending list:
+Draw the core, compile the controller, run the tests (the measurement package, our own layout rule script and the model), then `signoff run` on every configuration in `signoff/`, and print the pending list:
 
     make check
 
 `.ci/run` installs what the benches use and runs `make check`. `make layout` alone draws the core into `build/layout/` and writes the merged extraction, and `make rules` runs our own LU.b and wide-line spacing script on it.
+
+Outside CI, `make model-params` and `make model-iip3` regenerate the model's default parameters from the model bench and the two-tone at tt, `make touchstone` writes S-parameter files of both ranges at tt into `build/touchstone/`, `make plots` and `make datasheet` remake the datasheet's curves and tables from a finished `signoff run`, and `make startup-points` compares the bias reference's DC point with a ramp for other start-up sizes.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a file: `lna_core`, `lna_bias`, `ind` and the top level `lna` |
+| `rtl/` | the controller `lna_ctrl` |
+| `model/` | the real-number model `lna_model` and its generated parameter packages |
 | `layout/` | the Magic script that draws `lna_core`, its extraction, the finger merge and the plot |
-| `benches/` | ngspice decks and their posts (Tcl, and Python for Rollett K) |
+| `benches/` | ngspice decks and their posts (Tcl, and Python for Rollett K), the model bench and the controller's testbench |
 | `meas/` | the Tcl measurement package that reads raw files and computes figures |
-| `flow/` | our own layout rule script, and the crossings and time-step runners with their configuration |
-| `tests/` | measurement and rule tests and their cases, and the planted faults |
+| `flow/` | our own layout rule script, the controller's OpenROAD flow, the crossings, time-step, model-parameter, plot and datasheet scripts |
+| `tests/` | measurement, rule and model tests and their cases, and the planted faults |
 | `signoff/` | the configurations, the locked limits copies and the pending list |
-| `doc/` | the layout description, the design review table and design notes |
+| `doc/` | the datasheet and its curves, the layout description, the design review table and design notes |
