@@ -12,19 +12,7 @@ set cases [file join $root tests cases meas]
 # Cases that still fail after an honest attempt carry this constraint.
 testConstraint knownMiss 0
 
-# A fresh folder under the system temporary directory, so that raw files
-# never land in the work tree.
-proc scratchDir {name} {
-    if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
-        set base $::env(TMPDIR)
-    } else {
-        set base /tmp
-    }
-    set dir [file join $base meas-test-[pid]-$name]
-    file delete -force $dir
-    file mkdir $dir
-    return $dir
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] scratch.tcl]
 
 # Run a deck from tests/cases/meas with ngspice in batch mode inside dir,
 # and check that it wrote every raw file we expect.

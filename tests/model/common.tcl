@@ -27,19 +27,7 @@ array set knownParam {
     restart 200.0e-9
 }
 
-# A fresh folder under the system temporary directory, so that the runs
-# never land in the work tree.
-proc scratchDir {name} {
-    if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
-        set base $::env(TMPDIR)
-    } else {
-        set base /tmp
-    }
-    set dir [file join $base model-test-[pid]-$name]
-    file delete -force $dir
-    file mkdir $dir
-    return $dir
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] scratch.tcl]
 
 # Compile sources with Icarus into dir/name, top module top, and return the image.
 proc compile {dir name top sources args} {
