@@ -66,19 +66,26 @@ proc log_figures {path} {
     return $figures
 }
 
-proc number {value} {
+proc number {value {form ""}} {
     set size [expr {abs($value)}]
-    if {$size >= 100} {
+    if {$form ne ""} {
+        return [format $form $value]
+    } elseif {$value == round($value) && $size < 1e6} {
+        return [format %.0f $value]
+    } elseif {$size >= 100} {
         return [format %.0f $value]
     } elseif {$size >= 10} {
         return [format %.1f $value]
+    } elseif {$size >= 1} {
+        return [format %.2f $value]
     }
-    return [format %.2f $value]
+    return [format %.2g $value]
 }
 
 proc source_of {name} {
     switch -glob -- $name {
-        model_* { return "model against extracted core" }
+        model_high - model_low { return "model against extracted core" }
+        model_*  { return "model" }
         ctrl_*  { return "RTL in Icarus" }
         flow_*  { return "controller layout" }
         default { return "extracted core" }
@@ -100,15 +107,15 @@ proc limit_text {row} {
 }
 
 # least, typical and greatest over corners or samples
-proc spread {points} {
+proc spread {points {form ""}} {
     set numbers [lmap point $points {lindex $point 1}]
     set typical -
     foreach point $points {
         if {[lindex $point 0] eq "tt"} {
-            set typical [number [lindex $point 1]]
+            set typical [number [lindex $point 1] $form]
         }
     }
-    return [list [number [tcl::mathfunc::min {*}$numbers]] $typical [number [tcl::mathfunc::max {*}$numbers]]]
+    return [list [number [tcl::mathfunc::min {*}$numbers] $form] $typical [number [tcl::mathfunc::max {*}$numbers] $form]]
 }
 
 proc within {row points} {
@@ -125,12 +132,16 @@ proc within {row points} {
 }
 
 # rows of the specification
+# The locked rows come first, then the project's own rows of each configuration.
 set judged {}
-foreach config {lna lna_core} {
+foreach {config file} {lna lna.limits.toml lna lna.toml lna_core lna_core.limits.toml} {
     set values [run_values [file join $runs $config spec values.csv]]
-    foreach row [limit_rows signoff/$config.limits.toml] {
+    foreach row [limit_rows signoff/$file] {
         set name [dict get $row name]
         set about [dict get $row about]
+        if {[string match *_tt $name]} {
+            append about ", tt"
+        }
         if {[dict get $row samples] ne ""} {
             append about " ([dict get $row samples] samples at tt)"
         }
@@ -154,14 +165,14 @@ set reported {
     {sp    s22_low_db      "Low-range S22, worst over 2.40 to 2.48 GHz" dB}
     {start pd_current_ua   "Supply current in power-down" uA}
     {start step_start_us   "Start-up after a 100 ns supply step" us}
-    {stab  mu_high_min     "Least Edwards-Sinsky mu, high range" ""}
-    {stab  mu_low_min      "Least Edwards-Sinsky mu, low range" ""}
+    {stab  mu_high_min     "Least Edwards-Sinsky mu, high range" "" %.4f}
+    {stab  mu_low_min      "Least Edwards-Sinsky mu, low range" "" %.4f}
     {model model_gain_high_db "Model's high-range gain" dB}
     {model model_gain_low_db  "Model's low-range gain" dB}
 }
 set extra {}
 foreach entry $reported {
-    lassign $entry bench name label unit
+    lassign $entry bench name label unit form
     set points {}
     foreach corner $corners {
         set folder [file join $runs lna spec $bench $corner]
@@ -175,7 +186,7 @@ foreach entry $reported {
         }
         lappend points [list $corner [dict get $figures $name]]
     }
-    lassign [spread $points] least typical greatest
+    lassign [spread $points $form] least typical greatest
     set source [expr {$bench eq "model" ? "model" : "extracted core"}]
     lappend extra "| $label | $least | $typical | $greatest | $unit | $source |"
 }

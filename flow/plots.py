@@ -7,6 +7,7 @@ import csv
 import datetime
 import hashlib
 import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -47,7 +48,7 @@ def revision_of(report):
     """The commit whose files the run read, when every input that report.json hashed is as committed there."""
     inputs = json.loads(report.read_text()).get("inputs", {})
     # what make builds (the extracted core, the compiled controller) is never committed
-    inputs = {path: digest for path, digest in inputs.items() if not path.startswith("build/")}
+    inputs = {os.path.normpath(path): digest for path, digest in inputs.items() if not path.startswith("build/")}
     if not inputs:
         return "inputs not recorded"
     head = git("rev-parse", "--short", "HEAD").decode().strip()

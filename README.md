@@ -20,11 +20,18 @@ M2 and M3 are built from the same cascode unit and driven by NOR stages of the s
 
 The core (`lna_core`: M1, the cascodes, their drivers and decoupling, the replica, the gate feed and the pd pull-down) is drawn by a Magic script and simulated as its extraction. The bias reference, the inductors and the coupling, output and supply capacitors stay schematic. The floorplan is described in `doc/layout.md`.
 
+```
+ clk, rst_n          +----------+  pd, mode   +-----------+
+ rx_en, gain_low --->| lna_ctrl |------------>| lna (pins |
+                     |          |---> ready   | pd, mode) |
+                     +----------+   to AGC    +-----------+
+```
+
 A small controller, `lna_ctrl` (`rtl/lna_ctrl.sv`, standard cells), drives `pd` and `mode`. It waits 320 cycles of its 32 MHz clock after `pd` falls and 7 cycles after each `mode` change before it raises `ready`, and drops `ready` at once on a new gain request. A real-number SystemVerilog model, `lna_model` (`model/lna_model.sv`), stands in for the whole IP in the radio's simulations, with parameters taken from the transistors at each corner. The datasheet (`doc/datasheet.md`) has the pins, the operating conditions, every figure over the corners and the model's parameters.
 
 ## Results
 
-Worst case over the four locked corners (tt, ss_hot, ss_cold, ff_cold). In every row marked "extracted core", `lna_core` is Magic's extraction of the drawn core with its fingers merged, and the bias reference and the kit's pin buffers are schematics. signoff labels such a mixed netlist "met on the schematic" in its own table. The figures come from `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` (signoff 1.6c, 2026-12-24) in a clean clone of commit 7c94708 run by `.ci/run`, copied from their `spec/table.md`.
+Worst case over the four locked corners (tt, ss_hot, ss_cold, ff_cold). In every row marked "extracted core", `lna_core` is Magic's extraction of the drawn core with its fingers merged, and the bias reference and the kit's pin buffers are schematics. signoff labels such a mixed netlist "met on the schematic" in its own table. The figures come from `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` (signoff 1.6c, 2026-12-24) in a clean clone of revision 5035cf3 run by `.ci/run`, copied from their `spec/table.md`. Both configurations end in SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest value of every row from the same run.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -42,14 +49,23 @@ Worst case over the four locked corners (tt, ss_hot, ss_cold, ff_cold). In every
 | Rollett K, 0.1 to 20 GHz, low range | above 1 | 6.11 | ss_cold | extracted core | met |
 | Start-up after a 10 us supply ramp | at most 10 us | 0 us | every corner | extracted core | met |
 | Restart after power-down | at most 10 us | 1.09 us | ss_cold | extracted core | met |
-| Whole circuit from a 1 us ramp, high-range gain, tt | at least 11 dB | 15.40 dB | tt | extracted core | met |
-| Whole circuit from a 1 us ramp, high-range gain | at least 11 dB | 14.02 dB | ss_cold | extracted core | met |
+| Whole circuit under the controller, high-range gain, tt | at least 11 dB | 15.40 dB | tt | extracted core, controller in Icarus | met |
+| Whole circuit under the controller, high-range gain | at least 11 dB | 14.02 dB | ss_cold | extracted core, controller in Icarus | met |
+| Model gain against the transistors, high range | at most 0.5 dB | 0.024 dB | ss_cold | model, extracted core | met |
+| Model gain against the transistors, low range | at most 0.5 dB | 0.018 dB | ss_cold | model, extracted core | met |
+| Model NF given back at Ts of 25 and 50 ps (our own row) | at most 0.2 dB | 0.003 dB | tt | model | met |
+| Controller bench failures | 0 | 0 | | RTL in Icarus | met |
+| Unknown controller outputs after reset | 0 | 0 | | RTL in Icarus | met |
+| Controller routing and antenna violations | 0 | 0 | | stock OpenROAD flow | met |
+| Controller setup and hold slack, slow corner, 5 % derate | at least 0 ns | 6.40 and 0.29 ns | | stock OpenROAD flow | met |
+| Controller setup and hold slack, fast corner, 5 % derate | at least 0 ns | 6.90 and 0.12 ns | | stock OpenROAD flow | met |
 | High-range IIP3 (stretch) | at least -10 dBm | 2.5 dBm | tt | extracted core | met |
 | Low-range IIP3 (stretch) | at least -6 dBm | 7.0 dBm | tt | extracted core | met |
 | Low-range NF (reported) | none | 5.82 dB | ss_hot | extracted core | measured |
-| Model agreement, controller bench and flow | | | | | not built yet |
 
-The `stab` bench also prints the least Edwards-Sinsky mu (1.0002 at 0.1 GHz, ff_cold), and the `start` bench the start-up from a 100 ns supply step (1.05 us at ss_cold). The specification asks for the two-tone on the schematic. Our `twotone` bench runs with the extracted core like every other bench, because signoff draws one netlist for a configuration. Everything that is not built or not met is listed in `signoff/pending`, which CI prints.
+The model's IIP3 at tt is 2.48 and 6.99 dBm, and two goals hold it within 0.5 dB of the transistor two-tone (0.015 and 0.005 dB in this run). All six planted faults are caught: the steering cascode as two units (`gain_step`), a power-down that leaves the reference running (`start_pd`), a start-up that never fires (`start_ramp` at ss_cold), a start-up pull-up at the minimum length (`power`, 17.3 mW at tt), a hold of 6 cycles in the controller (`ctrl_bench`) and missing substrate ties in the layout (our own LU.b script). The `stab` bench also prints the least Edwards-Sinsky mu (1.0002 at 0.1 GHz), and the `start` bench the start-up from a 100 ns supply step (1.05 us at ss_cold). The specification asks for the two-tone on the schematic. Our `twotone` bench runs with the extracted core like every other bench, because signoff draws one netlist for a configuration. `signoff/pending`, which CI prints, lists no open row or part.
+
+The clean-clone CI run took 4.2 minutes on 8 cores, the longest bench run being `settle` at ss_cold (about 1.5 minutes).
 
 Outside CI, `make crossings` runs the shortest bench of each block at five crossings of supply, temperature and passives beyond the locked corners, with the headroom of the devices that run short of it at 1.08 V (`doc/notes/crossings.md`), and `make converge` shows that the transient benches are converged in time step (`doc/notes/transient-step.md`).
 
