@@ -3,6 +3,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root meas]
 package require meas
 source [file join $root benches model_figures.tcl]
+source [file join $root flow simjobs.tcl]
 
 proc fail {message} {
     puts stderr "model: $message"
@@ -192,41 +193,6 @@ write model_ref_$range.raw v(rf_out) v(source)
 
 # ngspice runs, three at a time
 
-proc spice_output {name channel} {
-    append ::spiceLog($name) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set ::spiceStatus($name) 0
-    if {[catch {close $channel} message]} {
-        set ::spiceStatus($name) 1
-        append ::spiceLog($name) "\n$message\n"
-    }
-    set log [open [file join $::dir $name.log] w]
-    puts -nonewline $log $::spiceLog($name)
-    close $log
-    incr ::spiceRunning -1
-    set ::spiceDone $name
-}
-
-proc run_spice {names parallel} {
-    set ::spiceRunning 0
-    set queue $names
-    while {[llength $queue] > 0 || $::spiceRunning > 0} {
-        while {[llength $queue] > 0 && $::spiceRunning < $parallel} {
-            set name [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set ::spiceLog($name) ""
-            set channel [open |[list ngspice -b [file join $::dir $name.sp] 2>@1] r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list spice_output $name $channel]
-            incr ::spiceRunning
-        }
-        vwait ::spiceDone
-    }
-}
-
 # A run counts only with a zero exit, no error line and every raw file written.
 set spiceError {(?n)^\s*(error|fatal)\M|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|no such command|is not a valid .* line, ignored|^\s*undefined parameter|unable to open input file|message: .*(failed to|cannot open|mismatched)|^\s*too (few|many) parameters for subcircuit}
 set runs {
@@ -243,13 +209,18 @@ foreach {name raws} $runs {
     }
 }
 cd $dir
-run_spice [dict keys $runs] 3
+set jobs {}
+foreach name [dict keys $runs] {
+    lappend jobs [list $name [list ngspice -b [file join $dir $name.sp]]]
+}
+set results [simjobs::run $jobs 3 $dir]
 set failed 0
 foreach {name raws} $runs {
-    if {$spiceStatus($name) != 0} {
+    lassign [dict get $results $name] status output
+    if {$status != 0} {
         puts stderr "model: ngspice stopped on $name.sp, see [file join $dir $name.log]"
         set failed 1
-    } elseif {[regexp -nocase -- $spiceError $spiceLog($name) line]} {
+    } elseif {[regexp -nocase -- $spiceError $output line]} {
         puts stderr "model: ngspice reported \"[string trim $line]\" on $name.sp, see [file join $dir $name.log]"
         set failed 1
     }

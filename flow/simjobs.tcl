@@ -19,7 +19,7 @@ proc simjobs::run {jobs parallel logdir} {
             incr running
         }
         vwait simjobs::finished
-        puts "$simjobs::finished done"
+        puts stderr "$simjobs::finished done"
     }
     return $results
 }
