@@ -65,7 +65,7 @@ Worst case over the four locked corners (tt, ss_hot, ss_cold, ff_cold). In every
 
 The model's IIP3 at tt is 2.48 and 6.99 dBm, and two goals hold it within 0.5 dB of the transistor two-tone (0.015 and 0.005 dB in this run). All six planted faults are caught: the steering cascode as two units (`gain_step`), a power-down that leaves the reference running (`start_pd`), a start-up that never fires (`start_ramp` at ss_cold), a start-up pull-up at the minimum length (`power`, 17.3 mW at tt), a hold of 6 cycles in the controller (`ctrl_bench`) and missing substrate ties in the layout (our own LU.b script). The `stab` bench also prints the least Edwards-Sinsky mu (1.0002 at 0.1 GHz), and the `start` bench the start-up from a 100 ns supply step (1.05 us at ss_cold). The specification asks for the two-tone on the schematic. Our `twotone` bench runs with the extracted core like every other bench, because signoff draws one netlist for a configuration. `signoff/pending`, which CI prints, lists no open row or part.
 
-The clean-clone CI run took 4.3 minutes on 8 cores, the longest bench run being `settle` at ss_cold (about 1.5 minutes).
+The clean-clone CI run took 4.3 minutes on 8 cores, the longest bench runs being `settle` at each corner (about 1.5 minutes).
 
 Outside CI, `make crossings` runs the shortest bench of each block at five crossings of supply, temperature and passives beyond the locked corners, with the headroom of the devices that run short of it at 1.08 V (`doc/notes/crossings.md`), and `make converge` shows that the transient benches are converged in time step (`doc/notes/transient-step.md`).
 
