@@ -2,12 +2,15 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise stab start settle top twotone bias
+# the two readings of each drawn block's extraction, pre_layout=0 and 1
+READINGS := bare estimate
 
 .PHONY: typical test rules signoff check
 
 # the main job: every bench at the typical corner, and the results table
 typical: layout rtl
-	@for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; done
+	@for reading in $(READINGS); do for bench in $(BENCHES); do \
+	    signoff sim signoff/lna.toml $$bench --corner tt --samples 0 -D reading=$$reading || exit 1; done; done
 
 test:
 	tclsh tests/all.tcl meas
@@ -20,7 +23,8 @@ rules:
 	$$PYTHON_EXE flow/layout_rules.py build/layout/lna_core.gds
 
 signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do for reading in $(READINGS); do \
+	    signoff run $$config -D reading=$$reading || status=1; done; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: layout rtl test signoff
@@ -77,22 +81,23 @@ startup-points:
 converge:
 	tclsh flow/converge.tcl
 
-# The drawn core: GDS, Magic's extraction, and the netlist with merged fingers that signoff simulates
+# The drawn core: GDS, Magic's extraction, and the two readings of it with merged
+# fingers that signoff simulates (bare: pre_layout=0, estimate: pre_layout=1)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
-layout: build/layout/lna_core.merged.spice
+layout: build/layout/lna_core.bare.spice
 
 # built in a folder of its own and moved in whole, so that a bench started
 # meanwhile never reads half a netlist
 LAYOUT_SOURCES := layout/lna_core.tcl layout/extblock.py layout/extract.tcl layout/merge.tcl cells/lna_core.spice
-build/layout/lna_core.merged.spice: $(LAYOUT_SOURCES)
+build/layout/lna_core.bare.spice: $(LAYOUT_SOURCES)
 	rm -rf build/layout.new && mkdir -p build/layout.new
 	LAYOUT_DIR=build/layout.new $(MAGIC) layout/lna_core.tcl > build/layout.new/draw.log 2>&1
 	test -s build/layout.new/lna_core.gds || { tail -20 build/layout.new/draw.log; exit 1; }
 	$${PYTHON_EXE:?needs a Python with the klayout module} layout/extblock.py build/layout.new/lna_core.gds
 	LAYOUT_DIR=build/layout.new $(MAGIC) layout/extract.tcl > build/layout.new/extract.log 2>&1
 	test -s build/layout.new/lna_core.magic.spice || { tail -20 build/layout.new/extract.log; exit 1; }
-	tclsh layout/merge.tcl build/layout.new/lna_core.magic.spice cells/lna_core.spice build/layout.new/lna_core.merged.spice
+	tclsh layout/merge.tcl build/layout.new/lna_core.magic.spice cells/lna_core.spice build/layout.new/lna_core
 	rm -rf build/layout.old && if [ -d build/layout ]; then mv build/layout build/layout.old; fi
 	mv build/layout.new build/layout && rm -rf build/layout.old

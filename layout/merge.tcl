@@ -1,11 +1,13 @@
-# Merges each device's fingers in Magic's netlist of the core (make layout)
-# usage: tclsh layout/merge.tcl MAGIC_NETLIST SCHEMATIC OUTPUT
+# Merges each device's fingers in Magic's netlist of a drawn block (make layout)
+# usage: tclsh layout/merge.tcl MAGIC_NETLIST SCHEMATIC STEM
+# writes STEM.bare.spice (pre_layout=0) and STEM.estimate.spice (pre_layout=1)
 
-lassign $argv extraction schematic output
-if {$output eq ""} {
-    puts stderr "usage: tclsh merge.tcl MAGIC_NETLIST SCHEMATIC OUTPUT"
+lassign $argv extraction schematic stem
+if {$stem eq ""} {
+    puts stderr "usage: tclsh merge.tcl MAGIC_NETLIST SCHEMATIC STEM"
     exit 2
 }
+set cell [file rootname [file tail $schematic]]
 
 proc read_lines {path} {
     set file [open $path]
@@ -36,7 +38,7 @@ set ports {}
 set drains [dict create]
 foreach line [read_lines $schematic] {
     set words [regexp -all -inline {\S+} [string tolower $line]]
-    if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq "lna_core"} {
+    if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {
         set ports [lrange $words 2 end]
     } elseif {[regexp {^x} [lindex $words 0]] && [regexp {^sg13_lv_[np]mos$} [lindex $words 5]]} {
         lassign $words name drain gate source bulk model
@@ -44,7 +46,7 @@ foreach line [read_lines $schematic] {
     }
 }
 if {$ports eq ""} {
-    error "$schematic has no .subckt lna_core"
+    error "$schematic has no .subckt $cell"
 }
 
 # Magic's devices and capacitors
@@ -151,52 +153,60 @@ proc number {value} {
     return [format %.6g $value]
 }
 
-set file [open $output w]
-puts $file "* lna_core, extracted by Magic with each device's fingers merged, written by layout/merge.tcl"
-puts $file "* [llength $order] merged MOS from $fingers fingers, $dummies dummy fingers left out, [llength $kept] other devices"
-puts $file ".subckt lna_core $ports"
-set index 0
-foreach key $order {
-    set model [lindex $key 0]
-    set gate [lindex $key 1]
-    set bulk [lindex $key 2]
-    set pair [lindex $key 3]
-    set device [dict get $merged $key]
-    set schematic_key [lrange $key 0 3]
-    set drain [expr {[dict exists $drains $schematic_key] ? [dict get $drains $schematic_key] : [lindex $pair 0]}]
-    set source [lindex $pair [expr {[lindex $pair 0] eq $drain}]]
-    set area [dict get $device area]
-    set perimeter [dict get $device perimeter]
-    # pre_layout=0, as in signoff's own extraction of this layout: the kit then
-    # drops its estimate of the contact-to-gate fringe and leaves it to extraction.
-    puts $file [format "Xm%d %s %s %s %s %s w=%su l=%s ng=%d as=%s ad=%s ps=%s pd=%s pre_layout=0" \
-        $index $drain $gate $source $bulk $model \
-        [number [expr {[dict get $device w] * 1e6}]] [lindex $key 4] [dict get $device ng] \
-        [number [dict get $area $source]] [number [dict get $area $drain]] \
-        [number [dict get $perimeter $source]] [number [dict get $perimeter $drain]]]
-    incr index
-}
-set index 0
-foreach device $kept {
-    lassign $device terminals model values
-    set words {}
-    dict for {key number} $values {
-        lappend words "$key=$number"
+# The two readings of one extraction. Magic extracts no gate overlap or
+# contact-to-gate capacitance, so pre_layout=0 (signoff's own form) leaves it
+# out, while pre_layout=1 adds the kit's estimate of it on top of the wiring
+# that Magic did extract. Neither is pessimistic for every row, so both run.
+proc write_reading {path cell ports order merged drains kept capacitors floating reading} {
+    set file [open $path w]
+    puts $file "* $cell, extracted by Magic with each device's fingers merged, pre_layout=$reading, written by layout/merge.tcl"
+    puts $file "* [llength $order] merged MOS, [llength $kept] other devices"
+    puts $file ".subckt $cell $ports"
+    set index 0
+    foreach key $order {
+        set model [lindex $key 0]
+        set gate [lindex $key 1]
+        set bulk [lindex $key 2]
+        set pair [lindex $key 3]
+        set device [dict get $merged $key]
+        set schematic_key [lrange $key 0 3]
+        set drain [expr {[dict exists $drains $schematic_key] ? [dict get $drains $schematic_key] : [lindex $pair 0]}]
+        set source [lindex $pair [expr {[lindex $pair 0] eq $drain}]]
+        set area [dict get $device area]
+        set perimeter [dict get $device perimeter]
+        puts $file [format "Xm%d %s %s %s %s %s w=%su l=%s ng=%d as=%s ad=%s ps=%s pd=%s pre_layout=%d" \
+            $index $drain $gate $source $bulk $model \
+            [number [expr {[dict get $device w] * 1e6}]] [lindex $key 4] [dict get $device ng] \
+            [number [dict get $area $source]] [number [dict get $area $drain]] \
+            [number [dict get $perimeter $source]] [number [dict get $perimeter $drain]] $reading]
+        incr index
     }
-    puts $file "Xp$index [join $terminals] $model [join $words]"
-    incr index
+    set index 0
+    foreach device $kept {
+        lassign $device terminals model values
+        set words {}
+        dict for {key number} $values {
+            lappend words "$key=$number"
+        }
+        puts $file "Xp$index [join $terminals] $model [join $words]"
+        incr index
+    }
+    set index 0
+    foreach capacitor $capacitors {
+        lassign $capacitor a b farads
+        puts $file "Cw$index $a $b [number $farads]"
+        incr index
+    }
+    set index 0
+    foreach node $floating {
+        puts $file "Rfloat$index $node vss 1e15"
+        incr index
+    }
+    puts $file ".ends $cell"
+    close $file
 }
-set index 0
-foreach capacitor $capacitors {
-    lassign $capacitor a b farads
-    puts $file "Cw$index $a $b [number $farads]"
-    incr index
+
+foreach {name reading} {bare 0 estimate 1} {
+    write_reading $stem.$name.spice $cell $ports $order $merged $drains $kept $capacitors $floating $reading
 }
-set index 0
-foreach node $floating {
-    puts $file "Rfloat$index $node vss 1e15"
-    incr index
-}
-puts $file ".ends lna_core"
-close $file
-puts "[file tail $output]: $fingers MOS fingers ([expr {$fingers - $dummies}] active) merged into [llength $order] instances, [llength $kept] other devices, [llength $capacitors] capacitors"
+puts "[file tail $stem]: $fingers MOS fingers ([expr {$fingers - $dummies}] active) merged into [llength $order] instances, [llength $kept] other devices, [llength $capacitors] capacitors"
