@@ -52,8 +52,8 @@ build/rtl/lna_ctrl: rtl/lna_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# datasheet figures at tt from a finished run, by default that of make signoff
-PLOTS_RUN ?= build/signoff/lna
+# datasheet curves from finished runs of both readings, by default those of make signoff
+PLOTS_RUN ?= build/signoff
 .PHONY: plots
 plots:
 	tclsh flow/plots.tcl $(PLOTS_RUN) build/plots

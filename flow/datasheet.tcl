@@ -1,6 +1,7 @@
 # Performance tables of doc/datasheet.md from a finished signoff run (make datasheet)
 # usage: tclsh flow/datasheet.tcl RUN_FOLDER "RUN DESCRIPTION"
-# RUN_FOLDER holds signoff's folders lna/ and lna_core/ (build/signoff after make check).
+# RUN_FOLDER holds signoff's folders of both readings, lna-bare/, lna-estimate/, lna_core-bare/ and so on
+# (build/signoff after make check).
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
@@ -11,6 +12,7 @@ if {$runs eq "" || $description eq ""} {
 }
 set target doc/datasheet.md
 set corners {tt ss_hot ss_cold ff_cold}
+set readings {bare estimate}
 
 proc slurp {path} {
     if {![file readable $path]} {
@@ -84,11 +86,12 @@ proc number {value {form ""}} {
 
 proc source_of {name} {
     switch -glob -- $name {
-        model_high - model_low { return "model against extracted core" }
+        model_high - model_low { return "model against extracted core and bias" }
         model_*  { return "model" }
         ctrl_*  { return "RTL in Icarus" }
         flow_*  { return "controller layout" }
-        default { return "extracted core" }
+        bias_*  { return "extracted bias" }
+        default { return "extracted core and bias" }
     }
 }
 
@@ -106,15 +109,19 @@ proc limit_text {row} {
     return [join $parts ", "]
 }
 
-# least, typical and greatest over corners or samples
+# least, typical and greatest over corners or samples and both readings;
+# a point is {where value reading}, and typical is tt on each reading
 proc spread {points {form ""}} {
     set numbers [lmap point $points {lindex $point 1}]
-    set typical -
-    foreach point $points {
-        if {[lindex $point 0] eq "tt"} {
-            set typical [number [lindex $point 1] $form]
+    set typical {}
+    foreach reading $::readings {
+        foreach point $points {
+            if {[lindex $point 0] eq "tt" && [lindex $point 2] eq $reading} {
+                lappend typical [number [lindex $point 1] $form]
+            }
         }
     }
+    set typical [expr {$typical eq {} ? "-" : [join $typical " / "]}]
     return [list [number [tcl::mathfunc::min {*}$numbers] $form] $typical [number [tcl::mathfunc::max {*}$numbers] $form]]
 }
 
@@ -131,11 +138,43 @@ proc within {row points} {
     return 1
 }
 
+# the point nearest its limit (the least for a lower limit, the greatest for
+# an upper one, the nearer end for both), as "where, reading"
+proc worst {row points} {
+    set best ""
+    foreach point $points {
+        lassign $point where value reading
+        set margins {}
+        if {[dict get $row min] ne ""} {
+            lappend margins [expr {$value - [dict get $row min]}]
+        }
+        if {[dict get $row max] ne ""} {
+            lappend margins [expr {[dict get $row max] - $value}]
+        }
+        if {$margins eq {}} {
+            return ""
+        }
+        set margin [tcl::mathfunc::min {*}$margins]
+        if {$best eq "" || $margin < $best} {
+            set best $margin
+            set place "$where, $reading"
+        }
+    }
+    return $place
+}
+
 # rows of the specification
 # The locked rows come first, then the project's own rows of each configuration.
 set judged {}
-foreach {config file} {lna lna.limits.toml lna lna.toml lna_core lna_core.limits.toml} {
-    set values [run_values [file join $runs $config spec values.csv]]
+foreach {config file} {lna lna.limits.toml lna lna.toml lna_core lna_core.limits.toml lna_bias lna_bias.limits.toml} {
+    set values [dict create]
+    foreach reading $readings {
+        dict for {name points} [run_values [file join $runs $config-$reading spec values.csv]] {
+            foreach point $points {
+                dict lappend values $name [list {*}$point $reading]
+            }
+        }
+    }
     foreach row [limit_rows signoff/$file] {
         set name [dict get $row name]
         set about [dict get $row about]
@@ -146,7 +185,7 @@ foreach {config file} {lna lna.limits.toml lna lna.toml lna_core lna_core.limits
             append about " ([dict get $row samples] samples at tt)"
         }
         if {![dict exists $values $name]} {
-            lappend judged "| $about | [limit_text $row] | | | | [dict get $row unit] | | not measured |"
+            lappend judged "| $about | [limit_text $row] | | | | [dict get $row unit] | | | not measured |"
             continue
         }
         set points [dict get $values $name]
@@ -155,7 +194,7 @@ foreach {config file} {lna lna.limits.toml lna lna.toml lna_core lna_core.limits
             set status [expr {[limit_text $row] eq "reported" ? "reported" : "$status (stretch)"}]
         }
         lassign [spread $points] least typical greatest
-        lappend judged "| $about | [limit_text $row] | $least | $typical | $greatest | [dict get $row unit] | [source_of $name] | $status |"
+        lappend judged "| $about | [limit_text $row] | $least | $typical | $greatest | [dict get $row unit] | [worst $row $points] | [source_of $name] | $status |"
     }
 }
 
@@ -174,20 +213,22 @@ set extra {}
 foreach entry $reported {
     lassign $entry bench name label unit form
     set points {}
-    foreach corner $corners {
-        set folder [file join $runs lna spec $bench $corner]
-        set log [lindex [glob -nocomplain $folder/post.log $folder/command.log] 0]
-        if {$log eq ""} {
-            error "datasheet: no log of bench $bench at $corner under $runs"
+    foreach reading $readings {
+        foreach corner $corners {
+            set folder [file join $runs lna-$reading spec $bench $corner]
+            set log [lindex [glob -nocomplain $folder/post.log $folder/command.log] 0]
+            if {$log eq ""} {
+                error "datasheet: no log of bench $bench at $corner on the $reading reading under $runs"
+            }
+            set figures [log_figures $log]
+            if {![dict exists $figures $name]} {
+                error "datasheet: bench $bench printed no $name at $corner on the $reading reading"
+            }
+            lappend points [list $corner [dict get $figures $name] $reading]
         }
-        set figures [log_figures $log]
-        if {![dict exists $figures $name]} {
-            error "datasheet: bench $bench printed no $name at $corner"
-        }
-        lappend points [list $corner [dict get $figures $name]]
     }
     lassign [spread $points $form] least typical greatest
-    set source [expr {$bench eq "model" ? "model" : "extracted core"}]
+    set source [expr {$bench eq "model" ? "model" : "extracted core and bias"}]
     lappend extra "| $label | $least | $typical | $greatest | $unit | $source |"
 }
 
@@ -195,13 +236,13 @@ set table "<!-- generated by flow/datasheet.tcl (make datasheet) from $descripti
 
 The figures below come from $description.
 
-| Row | Limit | Least | Typical | Greatest | Unit | From | Status |
-|---|---|---|---|---|---|---|---|
+| Row | Limit | Least | Typical (bare / estimate) | Greatest | Unit | Worst at | From | Status |
+|---|---|---|---|---|---|---|---|---|
 [join $judged \n]
 
 Figures with no limit, from the same run:
 
-| Figure | Least | Typical | Greatest | Unit | From |
+| Figure | Least | Typical (bare / estimate) | Greatest | Unit | From |
 |---|---|---|---|---|---|
 [join $extra \n]
 <!-- end of generated tables -->"

@@ -1,6 +1,6 @@
-"""Datasheet figures at tt from the CSV files of flow/plots.tcl.
+"""Datasheet figures from the CSV files of flow/plots.tcl.
 
-usage: python3 flow/plots.py RUN_FOLDER CSV_FOLDER IMAGE_FOLDER
+usage: python3 flow/plots.py SIGNOFF_FOLDER CSV_FOLDER IMAGE_FOLDER
 """
 
 import csv
@@ -19,6 +19,10 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parent.parent
 BAND = (2.40, 2.48)
+READINGS = ("bare", "estimate")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+# line style of each reading: bare (pre_layout=0) solid, estimate (pre_layout=1) dashed
+STYLE = {"bare": "-", "estimate": "--"}
 SIZE = (6.0, 4.0)
 DPI = 100
 
@@ -65,14 +69,15 @@ def revision_of(report):
     return f"revision {head}"
 
 
-def run_name(run, bench):
-    """Where a figure's data came from, for its caption."""
+def run_name(runs, bench):
+    """Where a figure's data came from, for its caption: the bare reading's run stands for both."""
+    run = runs / "lna-bare"
     raw = sorted((run / "spec" / bench / "tt").glob("*.raw"))[0]
     made = datetime.datetime.fromtimestamp(raw.stat().st_mtime).strftime("%Y-%m-%d %H:%M")
     report = run / "report.json"
     if report.is_file():
         facts = json.loads(report.read_text())
-        return (f"bench {bench} at tt of the signoff run in {shown(run)} ({facts.get('version', 'signoff')}, "
+        return (f"bench {bench} of the signoff runs in {shown(runs)}/lna-bare and lna-estimate ({facts.get('version', 'signoff')}, "
                 f"verdict {facts.get('verdict', 'unknown')}, {revision_of(report)}, simulated {made})")
     return f"bench {bench} at tt of the signoff sim run in {shown(run)} (simulated {made}, revision not recorded)"
 
@@ -93,37 +98,90 @@ def shade_band(axes):
     axes.axvspan(*BAND, color="0.9", zorder=0, label="2.40 to 2.48 GHz")
 
 
-def sparam_figures(run, folder, images):
+def by_reading(rows, reading):
+    picked = [row for row in rows if row["reading"] == reading]
+    if not picked:
+        sys.exit(f"plots: no rows of the {reading} reading")
+    return picked
+
+
+def sparam_figures(runs, folder, images):
     rows = read_csv(folder / "sparam.csv")
-    frequency = column(rows, "frequency_ghz")
-    source = run_name(run, "sp")
+    source = run_name(runs, "sp")
     for name, label in (("s21", "S21"), ("s11", "S11")):
         figure, axes = plt.subplots(figsize=SIZE)
         shade_band(axes)
-        axes.plot(frequency, column(rows, f"{name}_high_db"), label="High range (mode = 0)")
-        axes.plot(frequency, column(rows, f"{name}_low_db"), label="Low range (mode = 1)")
+        for reading in READINGS:
+            picked = by_reading(rows, reading)
+            frequency = column(picked, "frequency_ghz")
+            for colour, (rangeName, rangeLabel) in zip(("C0", "C1"), (("high", "High range"), ("low", "Low range"))):
+                axes.plot(frequency, column(picked, f"{name}_{rangeName}_db"), STYLE[reading], color=colour,
+                          label=f"{rangeLabel}, {reading}")
         axes.set_xlabel("Frequency (GHz)")
         axes.set_ylabel(f"{label} (dB)")
         axes.set_xlim(frequency[0], frequency[-1])
         axes.legend(loc="best", fontsize="small")
-        finish(figure, [axes], images / f"{name}.png", f"{label} of both ranges at tt, 50 ohm ports", source)
+        finish(figure, [axes], images / f"{name}.png",
+               f"{label} of both ranges at tt on both readings, 50 ohm ports", source)
 
 
-def noise_figure(run, folder, images):
+def corner_figure(runs, folder, images):
+    rows = read_csv(folder / "s21_corners.csv")
+    figure, axes = plt.subplots(1, 2, figsize=(8.0, 4.0), sharey=True)
+    for one, reading in zip(axes, READINGS):
+        picked = by_reading(rows, reading)
+        shade_band(one)
+        for colour, corner in zip(("C0", "C1", "C2", "C3"), CORNERS):
+            curve = [row for row in picked if row["corner"] == corner]
+            if not curve:
+                sys.exit(f"plots: no S21 at {corner} on the {reading} reading")
+            frequency = column(curve, "frequency_ghz")
+            one.plot(frequency, column(curve, "s21_high_db"), "-", color=colour, label=corner)
+            one.plot(frequency, column(curve, "s21_low_db"), ":", color=colour)
+        one.set_xlim(frequency[0], frequency[-1])
+        one.set_title(f"{reading} reading (solid high, dotted low range)", fontsize="small")
+        one.set_xlabel("Frequency (GHz)")
+    axes[0].set_ylabel("S21 (dB)")
+    axes[0].legend(loc="best", fontsize="small")
+    finish(figure, axes, images / "s21_corners.png",
+           "S21 of both ranges at the four corners on both readings", run_name(runs, "sp"))
+
+
+def mismatch_figure(runs, folder, images):
+    rows = read_csv(folder / "step_mismatch.csv")
+    figure, axes = plt.subplots(figsize=SIZE)
+    # one set of 0.05 dB bins for both readings
+    every = column(rows, "step_db")
+    low, high = 0.05 * (min(every) // 0.05), 0.05 * (max(every) // 0.05 + 1)
+    bins = [low + 0.05 * index for index in range(round((high - low) / 0.05) + 1)]
+    for reading in READINGS:
+        steps = column(by_reading(rows, reading), "step_db")
+        axes.hist(steps, bins=bins, alpha=0.6, label=f"{reading} reading, {len(steps)} samples")
+    axes.set_xlabel("Gain step at 2.44 GHz (dB)")
+    axes.set_ylabel("Samples")
+    axes.legend(loc="best", fontsize="small")
+    finish(figure, [axes], images / "step_mismatch.png",
+           "Gain step over the fixed-seed mismatch run at tt on both readings", run_name(runs, "sp"))
+
+
+def noise_figure(runs, folder, images):
     rows = read_csv(folder / "nf.csv")
-    frequency = column(rows, "frequency_ghz")
     figure, axes = plt.subplots(figsize=SIZE)
     shade_band(axes)
-    axes.plot(frequency, column(rows, "nf_high_db"), label="High range (mode = 0)")
-    axes.plot(frequency, column(rows, "nf_low_db"), label="Low range (mode = 1)")
+    for reading in READINGS:
+        picked = by_reading(rows, reading)
+        frequency = column(picked, "frequency_ghz")
+        axes.plot(frequency, column(picked, "nf_high_db"), STYLE[reading], color="C0", label=f"High range, {reading}")
+        axes.plot(frequency, column(picked, "nf_low_db"), STYLE[reading], color="C1", label=f"Low range, {reading}")
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("Noise figure (dB)")
     axes.set_xlim(frequency[0], frequency[-1])
     axes.legend(loc="best", fontsize="small")
-    finish(figure, [axes], images / "nf.png", "Noise figure of both ranges at tt, source at 290 K", run_name(run, "noise"))
+    finish(figure, [axes], images / "nf.png", "Noise figure of both ranges at tt on both readings, source at 290 K",
+           run_name(runs, "noise"))
 
 
-def envelope_figure(run, folder, images):
+def envelope_figure(runs, folder, images):
     rows = read_csv(folder / "envelope.csv")
     figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     for one, (edge, title) in zip(axes, (("to_low", "mode rises, into the low range"), ("to_high", "mode falls, into the high range"))):
@@ -135,17 +193,20 @@ def envelope_figure(run, folder, images):
         one.set_title(title, fontsize="small")
         one.set_xlabel("Time from the mode edge (ns)")
     axes[0].set_ylabel("Gain (dB)")
-    finish(figure, axes, images / "envelope.png", "Gain envelope of a -40 dBm tone at 2.44 GHz across both mode edges at tt", run_name(run, "settle"))
+    finish(figure, axes, images / "envelope.png",
+           "Gain envelope of a -40 dBm tone at 2.44 GHz across both mode edges at tt, bare reading", run_name(runs, "settle"))
 
 
 def main():
     if len(sys.argv) != 4:
-        sys.exit("usage: python3 flow/plots.py RUN_FOLDER CSV_FOLDER IMAGE_FOLDER")
-    run, folder, images = (Path(word) for word in sys.argv[1:])
+        sys.exit("usage: python3 flow/plots.py SIGNOFF_FOLDER CSV_FOLDER IMAGE_FOLDER")
+    runs, folder, images = (Path(word) for word in sys.argv[1:])
     images.mkdir(parents=True, exist_ok=True)
-    sparam_figures(run, folder, images)
-    noise_figure(run, folder, images)
-    envelope_figure(run, folder, images)
+    sparam_figures(runs, folder, images)
+    corner_figure(runs, folder, images)
+    mismatch_figure(runs, folder, images)
+    noise_figure(runs, folder, images)
+    envelope_figure(runs, folder, images)
 
 
 if __name__ == "__main__":

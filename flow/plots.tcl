@@ -1,21 +1,32 @@
-# Datasheet curves at tt from a finished signoff run: writes CSV files for flow/plots.py
-# usage: tclsh flow/plots.tcl RUN_FOLDER CSV_FOLDER
+# Datasheet curves from finished signoff runs of both readings: writes CSV files for flow/plots.py
+# usage: tclsh flow/plots.tcl SIGNOFF_FOLDER CSV_FOLDER
+# SIGNOFF_FOLDER holds lna-bare/ and lna-estimate/ (build/signoff after make check).
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root meas]
 package require meas
 
 if {$argc != 2} {
-    puts stderr "usage: tclsh flow/plots.tcl RUN_FOLDER CSV_FOLDER"
+    puts stderr "usage: tclsh flow/plots.tcl SIGNOFF_FOLDER CSV_FOLDER"
     exit 2
 }
-lassign $argv run out
+lassign $argv runs out
+set readings {bare estimate}
+set corners {tt ss_hot ss_cold ff_cold}
+# the tt curves are drawn from the bare reading, the S21 spread from both
+set run [file join $runs lna-bare]
 set corner tt
 file mkdir $out
 
-proc bench_file {bench name} {
-    set path [file join $::run spec $bench $::corner $name]
+proc bench_file {bench name {corner ""} {run ""}} {
+    if {$corner eq ""} {
+        set corner $::corner
+    }
+    if {$run eq ""} {
+        set run $::run
+    }
+    set path [file join $run spec $bench $corner $name]
     if {![file isfile $path]} {
-        error "plots: $path is missing; the run has no $bench bench at $::corner"
+        error "plots: $path is missing; the run has no $bench bench at $corner"
     }
     return $path
 }
@@ -42,52 +53,99 @@ proc spice_number {text} {
     return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
 }
 
-proc deck_text {bench} {
-    set channel [open [bench_file $bench run.sp]]
+proc deck_text {bench {corner ""} {run ""}} {
+    set channel [open [bench_file $bench run.sp $corner $run]]
     set text [read $channel]
     close $channel
     return $text
 }
 
-# S-parameters of both ranges
-set rows {}
-foreach range {high low} {
-    set plot [meas::plot [meas::readraw [bench_file sp sp_$range.raw]] "SP*"]
-    set frequencies($range) {}
-    foreach value [meas::vec $plot frequency] {
-        lappend frequencies($range) [lindex $value 0]
+# S-parameters of both ranges, in dB, from one sp run
+proc sparameters {corner run} {
+    foreach range {high low} {
+        set plot [meas::plot [meas::readraw [bench_file sp sp_$range.raw $corner $run]] "SP*"]
+        set frequencies($range) {}
+        foreach value [meas::vec $plot frequency] {
+            lappend frequencies($range) [lindex $value 0]
+        }
+        dict set result s21_$range [lmap value [meas::vec $plot s_2_1] {meas::db20 $value}]
+        dict set result s11_$range [lmap value [meas::vec $plot s_1_1] {meas::db20 $value}]
     }
-    set s21($range) [lmap value [meas::vec $plot s_2_1] {meas::db20 $value}]
-    set s11($range) [lmap value [meas::vec $plot s_1_1] {meas::db20 $value}]
+    if {$frequencies(high) ne $frequencies(low)} {
+        error "plots: the sp bench swept other frequencies in the two ranges at $corner"
+    }
+    dict set result frequency $frequencies(high)
+    return $result
 }
-if {$frequencies(high) ne $frequencies(low)} {
-    error "plots: the sp bench swept other frequencies in the two ranges"
+
+# S-parameters and noise figure at tt on both readings
+set rows {}
+foreach reading $readings {
+    set tt [sparameters tt [file join $runs lna-$reading]]
+    foreach f [dict get $tt frequency] a [dict get $tt s21_high] b [dict get $tt s11_high] c [dict get $tt s21_low] d [dict get $tt s11_low] {
+        lappend rows [list $reading [format %.6g [expr {$f / 1e9}]] [format %.4f $a] [format %.4f $b] [format %.4f $c] [format %.4f $d]]
+    }
 }
-foreach f $frequencies(high) a $s21(high) b $s11(high) c $s21(low) d $s11(low) {
-    lappend rows [list [format %.6g [expr {$f / 1e9}]] [format %.4f $a] [format %.4f $b] [format %.4f $c] [format %.4f $d]]
+write_csv sparam.csv {reading frequency_ghz s21_high_db s11_high_db s21_low_db s11_low_db} $rows
+
+# S21 of both ranges at every corner on both readings
+set rows {}
+foreach reading $readings {
+    foreach corner $corners {
+        set curves [sparameters $corner [file join $runs lna-$reading]]
+        foreach f [dict get $curves frequency] high [dict get $curves s21_high] low [dict get $curves s21_low] {
+            lappend rows [list $reading $corner [format %.6g [expr {$f / 1e9}]] [format %.4f $high] [format %.4f $low]]
+        }
+    }
 }
-write_csv sparam.csv {frequency_ghz s21_high_db s11_high_db s21_low_db s11_low_db} $rows
+write_csv s21_corners.csv {reading corner frequency_ghz s21_high_db s21_low_db} $rows
+
+# gain step of every mismatch sample on both readings, from signoff's values
+set rows {}
+foreach reading $readings {
+    set channel [open [file join $runs lna-$reading spec values.csv]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set count 0
+    foreach line [lrange $lines 1 end] {
+        lassign [split $line ,] row where value
+        if {$row eq "gain_step_mismatch"} {
+            if {![string is double -strict $value]} {
+                error "plots: unparsed mismatch value \"$line\" of the $reading reading"
+            }
+            lappend rows [list $reading $where $value]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "plots: the $reading run has no gain_step_mismatch samples"
+    }
+}
+write_csv step_mismatch.csv {reading sample step_db} $rows
 
 # Noise figure of both ranges, referred to 290 K as the noise post does
-if {![regexp -line {^\.temp\s+(\S+)} [deck_text noise] -> temperature]} {
-    error "plots: the noise deck at $corner has no .temp line"
-}
-foreach range {high low} {
-    set plot [meas::plot [meas::readraw [bench_file noise noise_$range.raw]] "Noise Spectral*"]
-    set noiseFrequencies($range) [meas::vec $plot frequency]
-    set nf($range) [lmap value [meas::vec $plot inoise_spectrum] {meas::nf_db $value 50 $temperature}]
-}
-if {$noiseFrequencies(high) ne $noiseFrequencies(low)} {
-    error "plots: the noise bench swept other frequencies in the two ranges"
-}
-if {[llength $noiseFrequencies(high)] < 10} {
-    error "plots: the noise bench has only [llength $noiseFrequencies(high)] frequencies, too few for a curve"
-}
 set rows {}
-foreach f $noiseFrequencies(high) a $nf(high) b $nf(low) {
-    lappend rows [list [format %.6g [expr {$f / 1e9}]] [format %.4f $a] [format %.4f $b]]
+foreach reading $readings {
+    set noiseRun [file join $runs lna-$reading]
+    if {![regexp -line {^\.temp\s+(\S+)} [deck_text noise tt $noiseRun] -> temperature]} {
+        error "plots: the noise deck at tt of the $reading reading has no .temp line"
+    }
+    foreach range {high low} {
+        set plot [meas::plot [meas::readraw [bench_file noise noise_$range.raw tt $noiseRun]] "Noise Spectral*"]
+        set noiseFrequencies($range) [meas::vec $plot frequency]
+        set nf($range) [lmap value [meas::vec $plot inoise_spectrum] {meas::nf_db $value 50 $temperature}]
+    }
+    if {$noiseFrequencies(high) ne $noiseFrequencies(low)} {
+        error "plots: the noise bench swept other frequencies in the two ranges"
+    }
+    if {[llength $noiseFrequencies(high)] < 10} {
+        error "plots: the noise bench has only [llength $noiseFrequencies(high)] frequencies, too few for a curve"
+    }
+    foreach f $noiseFrequencies(high) a $nf(high) b $nf(low) {
+        lappend rows [list $reading [format %.6g [expr {$f / 1e9}]] [format %.4f $a] [format %.4f $b]]
+    }
 }
-write_csv nf.csv {frequency_ghz nf_high_db nf_low_db} $rows
+write_csv nf.csv {reading frequency_ghz nf_high_db nf_low_db} $rows
 
 # Gain envelope around each mode edge, from the settle bench's tone
 set deck [deck_text settle]
