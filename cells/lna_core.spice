@@ -53,9 +53,9 @@ xgscb2 gsteer vss cap_cmim w=25.8u l=25.8u
 xgscc1 gsteer vss cap_cmim w=25.8u l=25.8u
 xgscc2 gsteer vss cap_cmim w=25.8u l=25.8u
 
-* replica of the input device, 8 of its fingers
+* replica of the input device, 8 of its fingers, drawn as two 4-finger islands among M1's
 * It sits at Vds = Vgs while M1 sees x, so M1 runs at about 21 times iref rather than 25.
-xmr iref iref vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmr iref iref vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.24p ad=3.04p ps=28.24u pd=19.04u
 * replica gate filter, 0.6 pF
 xcr iref vss cap_cmim w=20u l=20u
 * gate feed, 13.3 kohm, small in the NF budget against 50 ohm

@@ -100,7 +100,14 @@ set rows {
     {M3 vdd gsteer 12 20}
     {M3 vdd gsteer 13 20}
 }
-set replica_row 4
+
+# The replica is split into two 4-finger islands in the middle of the M2
+# rows, mirror images about M1's centroid, each between two M1 units. An
+# island takes its own diffusion, so those rows are longer by its width, two
+# gaps and the contact that the units beside it no longer share.
+set replica_rows {4 5}
+set island_after 16
+set island_width 3.06
 
 # Columns beside the array
 set ring_left 0.0
@@ -124,6 +131,14 @@ proc input_positions {count units} {
         lappend first [expr {($units - 1) / 2}]
     }
     return [concat $first $last]
+}
+
+# The same, with the two middle M1 units moved beside the replica's island
+proc beside_island {positions after} {
+    set half [expr {[llength $positions] / 2}]
+    lset positions [expr {$half - 1}] [expr {$after - 1}]
+    lset positions $half $after
+    return $positions
 }
 
 # Generator settings of a unit, with its gates contacted on one side. The
@@ -158,13 +173,6 @@ proc dummy {x y up} {
     }
 }
 
-# A metal 2 stub from a contact in a row to the tie in the drain gap
-proc to_tie {x edge way} {
-    draw_band m2 [expr {$x - 0.1}] [expr {$x + 0.1}] [band $edge $way -1.0 1.6]
-    lassign [band $edge $way 1.4 1.6] y1 y2
-    draw_via 1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-}
-
 # Rows
 set y $drain_gap
 set index 0
@@ -172,10 +180,15 @@ foreach row $rows {
     incr index
     lassign $row cascode drain gate inputs cascodes
     set units [expr {$cascodes + $inputs}]
+    set island [expr {$index in $replica_rows}]
+    set shift [expr {$island ? $island_width : 0.0}]
     set down [expr {$index % 2}]
-    set start [expr {$left_x + ($widest - $units) * $pitch}]
-    set end [expr {$start + $units * $unit + 0.3}]
+    set start [expr {$left_x + ($widest - $units) * $pitch - $shift / 2.0}]
+    set end [expr {$start + $units * $unit + 0.3 + $shift}]
     set positions [input_positions $inputs $units]
+    if {$island} {
+        set positions [beside_island $positions $island_after]
+    }
 
     set c_edge [expr {$down ? $y : $y + 2.0}]
     set c_way [expr {$down ? -1 : 1}]
@@ -184,14 +197,17 @@ foreach row $rows {
     set input_up [expr {$m_way > 0}]
     set cascode_up [expr {$c_way > 0}]
 
-    foreach key {y down start end c_edge c_way m_edge m_way gate drain} {
+    foreach key {y down start end c_edge c_way m_edge m_way gate drain cascode_up} {
         set row_$key\($index) [set $key]
     }
 
     # Units. Vias on the x contacts are short and central, those on the
     # cascode drains short and at the gap's end, because coupling from M2's
     # drain to x gives the output a negative conductance at 10 to 20 GHz.
+    # x goes on metal 3 over the row, s and the drains on metal 2 stubs into
+    # the gaps.
     for {set k 0} {$k < $units} {incr k} {
+        set x [expr {$start + $k * $unit + ($island && $k >= $island_after ? $shift : 0.0)}]
         if {$k in $positions} {
             set args [unit_args $input_up 2 40 100]
             set up $input_up
@@ -199,15 +215,13 @@ foreach row $rows {
             set args [unit_args $cascode_up 2 40 [lindex {+30 -30} $cascode_up]]
             set up $cascode_up
         }
-        draw_device sg13_lv_nmos [expr {$start + $k * $unit}] [unit_y $up $y] {*}$args
-    }
-
-    # x on metal 3 over the row, s and drain stubs on metal 2 into the gaps
-    for {set j 0} {$j <= 2 * $units} {incr j} {
-        set contact [expr {$start + 0.15 + $pitch * $j}]
-        if {$j % 2 == 0} {
+        draw_device sg13_lv_nmos $x [unit_y $up $y] {*}$args
+        foreach j {0 2} {
+            set contact [expr {$x + 0.15 + $pitch * $j}]
             draw_via 2 [expr {$contact - 0.1}] [expr {$y + 0.7}] [expr {$contact + 0.1}] [expr {$y + 1.3}]
-        } elseif {(($j - 1) / 2) in $positions} {
+        }
+        set contact [expr {$x + 0.15 + $pitch}]
+        if {$k in $positions} {
             draw_band m2 [expr {$contact - 0.1}] [expr {$contact + 0.1}] [band $m_edge $m_way -1.0 0.45]
         } else {
             draw_band m2 [expr {$contact - 0.1}] [expr {$contact + 0.1}] [band $c_edge $c_way -0.5 0.45]
@@ -217,42 +231,25 @@ foreach row $rows {
 
     # gate bars: g out to the left, the cascode gate out to the right
     set last [lindex [lsort -integer $positions] end]
-    draw_band m1 [lindex $g_join 0] [expr {$start + 0.15 + $pitch * (2 * $last + 2)}] [band $m_edge $m_way 0.14 0.74]
+    draw_band m1 [lindex $g_join 0] [expr {$start + 0.15 + $pitch * (2 * $last + 2) + $shift}] [band $m_edge $m_way 0.14 0.74]
     set join [expr {$gate eq "gcas" ? [lindex $gcas_join 1] : [lindex $gsteer_join 1]}]
-    if {$cascodes > 0} {
+    if {$island} {
+        # split around the island's gate, joined later by a jumper
+        set break_x [expr {$start + $island_after * $unit + 0.3}]
+        set island_x($index) [expr {$break_x + 0.21}]
+        draw_band m1 [expr {$start + 0.15}] [expr {$break_x - 0.05}] [band $c_edge $c_way 0.14 0.5]
+        draw_band m1 [expr {$break_x + $shift - 0.36}] $join [band $c_edge $c_way 0.14 0.5]
+    } elseif {$cascodes > 0} {
         draw_band m1 [expr {$start + 0.15}] $join [band $c_edge $c_way 0.14 0.5]
     }
 
-    # dummies: the left one ties to the ring through its cascode-side bar
+    # dummies: the left one ties to the ring through its cascode-side bar,
+    # the right one through its input-side bar
     set dummy_x [expr {$start - 0.21 - 1.32}]
     dummy $dummy_x $y $cascode_up
     draw_band m1 $ring_left [expr {$dummy_x + 1.17}] [band $c_edge $c_way 0.14 0.5]
     set dummy_x [expr {$end + 0.21}]
     dummy $dummy_x $y $input_up
-    if {$index == $replica_row} {
-        # The dummy between the row and the replica reaches vss through the
-        # tie in the drain gap, since the replica's gate bar blocks the ring.
-        set contact [expr {$dummy_x + 0.66}]
-        to_tie $contact $c_edge $c_way
-
-        # replica: contacts alternate vss (to the tie) and iref (to its line)
-        set replica_x [expr {$dummy_x + 1.32 + 0.21}]
-        draw_device sg13_lv_nmos $replica_x [unit_y $input_up $y] {*}[unit_args $input_up 8]
-        for {set j 0} {$j <= 8} {incr j} {
-            set contact [expr {$replica_x + 0.15 + $pitch * $j}]
-            if {$j % 2 == 0} {
-                to_tie $contact $c_edge $c_way
-            } else {
-                draw_band m2 [expr {$contact - 0.1}] [expr {$contact + 0.1}] [band $m_edge $m_way -1.0 1.2]
-            }
-        }
-        draw_band m1 [expr {$replica_x + 0.15}] [expr {$replica_x + 4.23}] [band $m_edge $m_way 0.14 1.5]
-        draw_band via1 [expr {$replica_x + 1.0}] [expr {$replica_x + 3.38}] [band $m_edge $m_way 1.0 1.4]
-        draw_band m2 $replica_x [expr {$ring_right + 4.0}] [band $m_edge $m_way 0.9 1.5]
-        set iref_y [band $m_edge $m_way 0.9 1.5]
-        set dummy_x [expr {$replica_x + 4.38 + 0.21}]
-        dummy $dummy_x $y $input_up
-    }
     draw_band m1 [expr {$dummy_x + 0.15}] [expr {$ring_right + 0.3}] [band $m_edge $m_way 0.14 0.5]
 
     set y [expr {$y + 2.0 + ($down ? $source_gap : $drain_gap)}]
@@ -288,10 +285,18 @@ foreach gap $gaps {
     lassign [row_span $neighbours] left right
     set middle [expr {($lower + $upper) / 2.0}]
 
-    # bus on metal 2 and 3
-    draw_rect m2 $left [expr {$lower + 0.25}] $right [expr {$upper - 0.25}]
-    draw_rect m3 $left [expr {$lower + 0.25}] $right [expr {$upper - 0.25}]
-    draw_rect via2 [expr {$left + 0.2}] [expr {$lower + 0.45}] [expr {$right - 0.2}] [expr {$upper - 0.45}]
+    # bus on metal 2 and 3, open over the replica's islands for their wiring
+    set pieces [list [list $left $right]]
+    if {$below in $replica_rows && $above in $replica_rows} {
+        set hole [list [expr {$island_x($below) - 1.21}] [expr {$island_x($below) + 3.44}]]
+        set pieces [list [list $left [lindex $hole 0]] [list [lindex $hole 1] $right]]
+    }
+    foreach piece $pieces {
+        lassign $piece x1 x2
+        draw_rect m2 $x1 [expr {$lower + 0.25}] $x2 [expr {$upper - 0.25}]
+        draw_rect m3 $x1 [expr {$lower + 0.25}] $x2 [expr {$upper - 0.25}]
+        draw_rect via2 [expr {$x1 + 0.2}] [expr {$lower + 0.45}] [expr {$x2 - 0.2}] [expr {$upper - 0.45}]
+    }
 
     if {$kind eq "source"} {
         # g bars joined at the left and taken up to the g column
@@ -332,65 +337,125 @@ foreach gap $gaps {
     }
 }
 
-# g and gsteer columns on metal 3. The g column runs on down to the g line
-# under the array and up to the gate-source cap's feed, the gsteer column up
-# to its decoupling caps.
-lassign $g_join x1 x2
-draw_rect m3 $x1 -6.6 $x2 39.5
-lassign $gsteer_join x1 x2
-draw_rect m3 $x1 [expr {[tcl::mathfunc::min {*}$gsteer_vias] - 0.05}] $x2 45.8
+# Replica islands. Their gates face the M2 rows' drain gap, where both
+# islands' vss contacts drop onto the tie and their iref contacts and gates
+# are joined on metal 2, then on metal 3 across the gap. iref leaves on
+# metal 5 over the array. The gcas bars hop over the islands on metal 3.
+set iref_x [list]
+foreach index $replica_rows {
+    set x $island_x($index)
+    set up $row_cascode_up($index)
+    draw_device sg13_lv_nmos $x [unit_y $up $row_y($index)] {*}[unit_args $up 4]
+    draw_band m1 [expr {$x + 0.15}] [expr {$x + 2.19}] [band $row_c_edge($index) $row_c_way($index) 0.14 0.5]
+    foreach stub_x [list [expr {$x - 0.5}] [expr {$x + 2.89}]] {
+        draw_band m1 [expr {$stub_x - 0.2}] [expr {$stub_x + 0.2}] [band $row_c_edge($index) $row_c_way($index) 0.14 1.05]
+        lassign [band $row_c_edge($index) $row_c_way($index) 0.6 0.95] y1 y2
+        draw_stack 1 3 [expr {$stub_x - 0.12}] $y1 [expr {$stub_x + 0.12}] $y2
+    }
+    draw_band m3 [expr {$x - 0.66}] [expr {$x + 3.04}] [band $row_c_edge($index) $row_c_way($index) 0.55 1.0]
+    foreach j {1 3} {
+        set contact [expr {$x + 0.15 + $pitch * $j}]
+        lassign [band $row_c_edge($index) $row_c_way($index) 0.2 0.44] y1 y2
+        draw_via 1 [expr {$contact - 0.1}] $y1 [expr {$contact + 0.1}] $y2
+    }
+}
+lassign $replica_rows lower_row upper_row
+set x $island_x($lower_row)
+set gap_middle [expr {($row_y($lower_row) + 2.0 + $row_y($upper_row)) / 2.0}]
+for {set j 0} {$j <= 4} {incr j} {
+    set contact [expr {$x + 0.15 + $pitch * $j}]
+    draw_rect m2 [expr {$contact - 0.1}] [expr {$row_y($lower_row) + 0.3}] [expr {$contact + 0.1}] [expr {$row_y($upper_row) + 1.7}]
+    if {$j % 2 == 0} {
+        draw_via 1 [expr {$contact - 0.1}] [expr {$gap_middle - 0.1}] [expr {$contact + 0.1}] [expr {$gap_middle + 0.1}]
+    } else {
+        draw_via 2 [expr {$contact - 0.1}] [expr {$gap_middle - 0.15}] [expr {$contact + 0.1}] [expr {$gap_middle + 0.15}]
+        lappend iref_x $contact
+    }
+}
+draw_rect m3 [expr {[lindex $iref_x 0] - 0.15}] [expr {$gap_middle - 0.2}] [expr {[lindex $iref_x 1] + 0.15}] [expr {$gap_middle + 0.2}]
+set middle_x [expr {$x + 1.17}]
+draw_stack 3 5 [expr {$middle_x - 0.2}] [expr {$gap_middle - 0.15}] [expr {$middle_x + 0.2}] [expr {$gap_middle + 0.15}]
 
-# substrate ring sides, the right one down to the pull-down's tie
-draw_tie $ring_left 1.32 [expr {$ring_left + 0.6}] [expr {$top_edge + $drain_gap - 1.32}]
-draw_tie $ring_right -8.1 [expr {$ring_right + 0.6}] [expr {$top_edge + $drain_gap - 1.32}]
+# iref over the array to the right of it, then down to its line to the feed
+set iref_down 44.0
+set iref_y {15.5 16.1}
+draw_rect m5 [expr {$middle_x - 0.25}] [expr {$gap_middle - 0.25}] [expr {$iref_down + 0.25}] [expr {$gap_middle + 0.25}]
+draw_stack 2 5 [expr {$iref_down - 0.15}] [expr {$gap_middle - 0.15}] [expr {$iref_down + 0.15}] [expr {$gap_middle + 0.15}]
+draw_rect m2 [expr {$iref_down - 0.2}] [lindex $iref_y 0] [expr {$iref_down + 0.2}] [expr {$gap_middle + 0.2}]
+draw_band m2 [expr {$iref_down - 0.2}] 57.7 $iref_y
 
-# Metal 4 columns over the array tie each net's rows and gaps together:
-# groups of x, s, d and vdd, each column 1 um wide (about 1.5 mA per column
-# at the most)
-set top [expr {$top_edge + $drain_gap}]
-set d_bar [list [expr {$top + 0.4}] [expr {$top + 2.4}]]
-set s_bar [list [expr {$top + 3.0}] [expr {$top + 5.0}]]
-set vdd_bar {-2.4 -0.4}
+# Dummy rows below the first row and above the last, across a drain gap like
+# every other pair of rows, so that the outer half-units see the same
+# neighbours as the inner ones. Their gates and contacts go to both rings.
+proc dummy_row {y up} {
+    global left_x unit widest ring_left ring_right
+    for {set k -2} {$k <= $widest + 1} {incr k} {
+        dummy [expr {$left_x + $k * $unit}] $y $up
+    }
+    set edge [expr {$up ? $y + 2.0 : $y}]
+    draw_band m1 $ring_left [expr {$ring_right + 0.3}] [band $edge [expr {$up ? 1 : -1}] 0.14 0.5]
+}
+dummy_row -2.0 0
+dummy_row [expr {$top_edge + $drain_gap}] 1
+set array_bottom -2.6
+set top [expr {$top_edge + $drain_gap + 2.5}]
 
-proc column_vias {x y1 y2} {
-    draw_via 3 [expr {$x + 0.2}] $y1 [expr {$x + 0.8}] $y2
+# Metal 4 columns over the array tie each net's rows and gaps together, in
+# four groups of x, s, d and vdd with a slot in the middle for iref. The s
+# and d columns add up to 8.8 um, the vdd columns to 6.8 um.
+set d_bar [list [expr {$top + 0.4}] [expr {$top + 4.4}]]
+set s_bar [list [expr {$top + 5.0}] [expr {$top + 9.0}]]
+set vdd_bar {-4.4 -0.4}
+set column_space 0.3
+set columns {x 0.8 s 2.2 d 2.2 vdd 1.7}
+set group_width [expr {0.8 + 2.2 + 2.2 + 1.7 + 3 * $column_space}]
+set slot 1.4
+set array_middle [expr {$left_x + ($widest * $unit + 0.3) / 2.0}]
+set left_group [expr {$array_middle - $slot / 2.0 - 2 * $group_width - $column_space}]
+set right_group [expr {$array_middle + $slot / 2.0}]
+set groups [list $left_group [expr {$left_group + $group_width + $column_space}] \
+    $right_group [expr {$right_group + $group_width + $column_space}]]
+
+proc column_vias {x width y1 y2} {
+    draw_via 3 [expr {$x + 0.2}] $y1 [expr {$x + $width - 0.2}] $y2
 }
 
-for {set group 0} {$group < 5} {incr group} {
-    set x [expr {$left_x + 1.0 + 6.4 * $group}]
+proc bar_vias {x width bar} {
+    draw_via 4 [expr {$x + 0.2}] [expr {[lindex $bar 0] + 0.2}] [expr {$x + $width - 0.2}] [expr {[lindex $bar 1] - 0.2}]
+}
 
-    # x: every row
-    draw_rect m4 $x [expr {$row_y(1) + 0.3}] [expr {$x + 1.0}] [expr {$row_y($row_count) + 1.7}]
-    for {set index 1} {$index <= $row_count} {incr index} {
-        column_vias $x [expr {$row_y($index) + 0.75}] [expr {$row_y($index) + 1.25}]
-    }
-
-    # s: every source gap, and the s bar above the array
-    set x [expr {$x + 1.6}]
-    draw_rect m4 $x [expr {$row_y(1) + 2.0}] [expr {$x + 1.0}] [lindex $s_bar 1]
-    draw_via 4 [expr {$x + 0.2}] [expr {[lindex $s_bar 0] + 0.2}] [expr {$x + 0.8}] [expr {[lindex $s_bar 1] - 0.2}]
-
-    # d: the drain gap of the M2 rows, and the d bar
-    set x [expr {$x + 1.6}]
-    draw_rect m4 $x [expr {$row_y(4) + 2.0}] [expr {$x + 1.0}] [lindex $d_bar 1]
-    draw_via 4 [expr {$x + 0.2}] [expr {[lindex $d_bar 0] + 0.2}] [expr {$x + 0.8}] [expr {[lindex $d_bar 1] - 0.2}]
-
-    # vdd: the other drain gaps, and the vdd bar below the array
-    set x [expr {$x + 1.6}]
-    draw_rect m4 $x [lindex $vdd_bar 0] [expr {$x + 1.0}] [expr {$group == 4 ? 41.65 : $top - 0.25}]
-    draw_via 4 [expr {$x + 0.2}] [expr {[lindex $vdd_bar 0] + 0.2}] [expr {$x + 0.8}] [expr {[lindex $vdd_bar 1] - 0.2}]
-
-    foreach gap $gaps {
-        lassign $gap kind lower upper below above
-        set y1 [expr {$lower + 0.5}]
-        set y2 [expr {$upper - 0.5}]
-        if {$kind eq "source"} {
-            column_vias [expr {$x - 3.2}] $y1 $y2
-        } elseif {$row_drain([lindex [concat $below $above] 0]) eq "d"} {
-            column_vias [expr {$x - 1.6}] $y1 $y2
-        } else {
-            column_vias $x $y1 $y2
+foreach group $groups {
+    set x $group
+    foreach {net width} $columns {
+        switch $net {
+            x {
+                draw_rect m4 $x [expr {$row_y(1) + 0.3}] [expr {$x + $width}] [expr {$row_y($row_count) + 1.7}]
+                for {set index 1} {$index <= $row_count} {incr index} {
+                    column_vias $x $width [expr {$row_y($index) + 0.75}] [expr {$row_y($index) + 1.25}]
+                }
+            }
+            s {
+                draw_rect m4 $x [expr {$row_y(1) + 2.0}] [expr {$x + $width}] [lindex $s_bar 1]
+                bar_vias $x $width $s_bar
+            }
+            d {
+                draw_rect m4 $x [expr {$row_y(4) + 2.0}] [expr {$x + $width}] [lindex $d_bar 1]
+                bar_vias $x $width $d_bar
+            }
+            vdd {
+                draw_rect m4 $x [lindex $vdd_bar 0] [expr {$x + $width}] [expr {$top - 0.25}]
+                bar_vias $x $width $vdd_bar
+                set last_vdd $x
+            }
         }
+        foreach gap $gaps {
+            lassign $gap kind lower upper below above
+            set drain $row_drain([lindex [concat $below $above] 0])
+            if {($kind eq "source" && $net eq "s") || ($kind eq "drain" && $drain eq $net)} {
+                column_vias $x $width [expr {$lower + 0.5}] [expr {$upper - 0.5}]
+            }
+        }
+        set x [expr {$x + $width + $column_space}]
     }
 }
 set bar_x [list $left_x [expr {$left_x + 34.0}]]
@@ -398,13 +463,28 @@ draw_band m5 -17.2 [lindex $bar_x 1] $s_bar
 draw_band m5 {*}$bar_x $d_bar
 draw_band m5 {*}$bar_x $vdd_bar
 
+# Everything above the array moves up with the bars
+set lift [expr {[lindex $s_bar 1] + 1.0 - 47.0}]
+
+# g and gsteer columns on metal 3. The g column runs on down to the g line
+# under the array and up to the gate-source cap's feed, the gsteer column up
+# to its decoupling caps.
+lassign $g_join x1 x2
+draw_rect m3 $x1 -6.6 $x2 [expr {39.5 + $lift}]
+lassign $gsteer_join x1 x2
+draw_rect m3 $x1 [expr {[tcl::mathfunc::min {*}$gsteer_vias] - 0.05}] $x2 [expr {45.8 + $lift}]
+
+# substrate ring sides, the right one down to the pull-down's tie
+draw_tie $ring_left $array_bottom [expr {$ring_left + 0.6}] [expr {$top + 0.1}]
+draw_tie $ring_right -8.1 [expr {$ring_right + 0.6}] [expr {$top + 0.1}]
+
 # Gate-source cap: its bottom plate is part of the s bar, its top plate is
 # fed from the g column through top metal 1
-draw_device cap_cmim -17.2 29.8 w 15 l 15
-draw_stack 3 5 1.8 37.0 2.7 39.0
-draw_rect m5 1.0 36.5 3.4 39.5
-draw_rect via5 1.6 37.2 2.8 38.8
-draw_rect m6 -10.0 36.5 3.4 39.5
+draw_device cap_cmim -17.2 [expr {29.8 + $lift}] w 15 l 15
+draw_stack 3 5 1.8 [expr {37.0 + $lift}] 2.7 [expr {39.0 + $lift}]
+draw_rect m5 1.0 [expr {36.5 + $lift}] 3.4 [expr {39.5 + $lift}]
+draw_rect via5 1.6 [expr {37.2 + $lift}] 2.8 [expr {38.8 + $lift}]
+draw_rect m6 -10.0 [expr {36.5 + $lift}] 3.4 [expr {39.5 + $lift}]
 
 # g line under the array to the gate feed and the power-down pull-down
 draw_stack 3 5 1.8 -6.5 2.7 -6.0
@@ -495,7 +575,7 @@ draw_rect nwell 54.9 29.3 73.8 42.1
 draw_tie 55.4 41.0 73.3 41.6 nsd nsc
 
 # vdd from the array's last vdd column to the well tie
-draw_rect m4 36.4 40.95 55.95 41.65
+draw_rect m4 $last_vdd 40.95 55.95 41.65
 draw_stack 1 4 55.5 41.15 55.9 41.45
 
 # pd down to the pull-down on metal 5, clear of the iref, gsteer and gcas
@@ -507,13 +587,12 @@ draw_rect m5 52.3 -4.7 57.6 -4.2
 # gcas from the array's join to its driver and its decoupling caps
 lassign $gcas_y y1 y2
 draw_rect m4 [lindex $gcas_join 0] [expr {$y1 - 0.05}] 75.0 [expr {$y2 + 0.05}]
-draw_rect m4 74.0 [expr {$y1 - 0.05}] 75.0 46.0
+draw_rect m4 74.0 [expr {$y1 - 0.05}] 75.0 [expr {46.0 + $lift}]
 draw_via 3 74.3 [lindex $out_line 0] 74.8 [lindex $out_line 1]
 
 # Gate feed: iref from the replica to the top of the rppd, g at its foot
 set feed_x 55.75
 draw_device rppd $feed_x -6.4 w 0.5 l 26 bar 0 guard 0
-draw_band m2 [lindex $gsteer_join 1] 57.7 $iref_y
 draw_rect m2 [expr {$feed_x + 0.15}] [lindex $iref_y 0] [expr {$feed_x + 0.35}] 20.45
 draw_rect m2 [expr {$feed_x + 0.15}] -6.5 57.25 -6.0
 draw_stack 2 5 56.35 -6.45 56.85 -6.05
@@ -540,7 +619,7 @@ draw_stack 1 5 77.25 21.35 78.25 21.65
 # as the schematic's pairs of 25.8 um halves. Bottom plates are one vss sheet on metal
 # 5, top plates of a net are bridged on top metal 1.
 set cap_x {-20.0 7.5 35.0 62.5}
-set cap_rows [list [list 47.0 {gsteer gsteer gcas gcas}] [list 74.5 {gsteer gsteer gsteer gsteer}]]
+set cap_rows [list [list [expr {47.0 + $lift}] {gsteer gsteer gcas gcas}] [list [expr {74.5 + $lift}] {gsteer gsteer gsteer gsteer}]]
 set previous {}
 foreach cap_row $cap_rows {
     lassign $cap_row y nets
@@ -560,33 +639,33 @@ foreach cap_row $cap_rows {
     }
     set previous $nets
 }
-draw_rect m5 -20.0 73.9 89.5 74.6
+draw_rect m5 -20.0 [expr {73.9 + $lift}] 89.5 [expr {74.6 + $lift}]
 
 # vss to the cap sheet from the left ring
-draw_rect m5 -20.0 25.0 -18.5 47.1
+draw_rect m5 -20.0 25.0 -18.5 [expr {47.1 + $lift}]
 draw_rect m5 -20.0 25.0 0.6 27.0
 draw_stack 1 5 0.1 25.3 0.5 26.7
 
 # gsteer caps fed from the gsteer column
-draw_rect m3 40.0 44.2 [lindex $gsteer_join 1] 45.8
-draw_stack 3 5 40.3 44.4 43.7 45.6
-draw_rect m5 40.0 44.0 44.0 46.0
-draw_rect via5 40.5 44.4 43.5 45.6
-draw_rect m6 31.0 44.0 44.0 45.8
-draw_rect m6 31.0 44.0 34.0 48.5
+draw_rect m3 40.0 [expr {44.2 + $lift}] [lindex $gsteer_join 1] [expr {45.8 + $lift}]
+draw_stack 3 5 40.3 [expr {44.4 + $lift}] 43.7 [expr {45.6 + $lift}]
+draw_rect m5 40.0 [expr {44.0 + $lift}] 44.0 [expr {46.0 + $lift}]
+draw_rect via5 40.5 [expr {44.4 + $lift}] 43.5 [expr {45.6 + $lift}]
+draw_rect m6 31.0 [expr {44.0 + $lift}] 44.0 [expr {45.8 + $lift}]
+draw_rect m6 31.0 [expr {44.0 + $lift}] 34.0 [expr {48.5 + $lift}]
 
 # gcas caps fed from the gcas riser
-draw_via 4 74.1 44.5 74.9 45.5
-draw_rect m5 73.5 44.0 75.5 46.0
-draw_rect via5 73.9 44.3 75.1 45.7
-draw_rect m6 73.2 44.0 75.8 48.5
+draw_via 4 74.1 [expr {44.5 + $lift}] 74.9 [expr {45.5 + $lift}]
+draw_rect m5 73.5 [expr {44.0 + $lift}] 75.5 [expr {46.0 + $lift}]
+draw_rect via5 73.9 [expr {44.3 + $lift}] 75.1 [expr {45.7 + $lift}]
+draw_rect m6 73.2 [expr {44.0 + $lift}] 75.8 [expr {48.5 + $lift}]
 
 # Ports, and the inner nets that benches probe
 draw_pin vdd m5 20.0 -1.4
 draw_pin vss m1 0.3 20.0
 draw_pin g m3 2.25 20.0
-draw_pin s m5 20.0 45.0
-draw_pin d m5 20.0 42.4
+draw_pin s m5 20.0 [expr {[lindex $s_bar 0] + 1.0}]
+draw_pin d m5 20.0 [expr {[lindex $d_bar 0] + 1.0}]
 draw_pin mode m3 [expr {$inverter_x + 0.4}] 27.0
 draw_pin pd m1 54.0 [expr {[lindex $pd_line 0] + 0.15}]
 draw_pin iref m2 53.5 [expr {[lindex $iref_y 0] + 0.3}]
