@@ -289,6 +289,7 @@ foreach gap $gaps {
     set pieces [list [list $left $right]]
     if {$below in $replica_rows && $above in $replica_rows} {
         set hole [list [expr {$island_x($below) - 1.21}] [expr {$island_x($below) + 3.44}]]
+        set bus_hole $hole
         set pieces [list [list $left [lindex $hole 0]] [list [lindex $hole 1] $right]]
     }
     foreach piece $pieces {
@@ -401,14 +402,18 @@ set array_bottom -2.6
 set top [expr {$top_edge + $drain_gap + 2.5}]
 
 # Metal 4 columns over the array tie each net's rows and gaps together, in
-# four groups of x, s, d and vdd with a slot in the middle for iref. The s
-# and d columns add up to 8.8 um, the vdd columns to 6.8 um.
+# four groups with a slot in the middle for iref. Each d column has a vdd
+# column on both sides, because capacitance from d to s or x takes Rollett K
+# down (12.8 fF more from d to s took it from 2.05 to 1.67 at ff_cold).
 set d_bar [list [expr {$top + 0.4}] [expr {$top + 4.4}]]
 set s_bar [list [expr {$top + 5.0}] [expr {$top + 9.0}]]
 set vdd_bar {-4.4 -0.4}
 set column_space 0.3
-set columns {x 0.8 s 2.2 d 2.2 vdd 1.7}
-set group_width [expr {0.8 + 2.2 + 2.2 + 1.7 + 3 * $column_space}]
+set columns {x 0.8 s 2.1 vdd 0.85 d 2.1 vdd 0.85}
+set group_width [expr {-$column_space}]
+foreach {net width} $columns {
+    set group_width [expr {$group_width + $width + $column_space}]
+}
 set slot 1.4
 set array_middle [expr {$left_x + ($widest * $unit + 0.3) / 2.0}]
 set left_group [expr {$array_middle - $slot / 2.0 - 2 * $group_width - $column_space}]
@@ -452,7 +457,19 @@ foreach group $groups {
             lassign $gap kind lower upper below above
             set drain $row_drain([lindex [concat $below $above] 0])
             if {($kind eq "source" && $net eq "s") || ($kind eq "drain" && $drain eq $net)} {
-                column_vias $x $width [expr {$lower + 0.5}] [expr {$upper - 0.5}]
+                # vias only where the bus is, clear of its hole at the islands
+                set x1 $x
+                set x2 [expr {$x + $width}]
+                if {$net eq "d"} {
+                    lassign $bus_hole hole_left hole_right
+                    if {$x2 > $hole_left - 0.3 && $x1 < $hole_left} {
+                        set x2 [expr {$hole_left - 0.3}]
+                    }
+                    if {$x1 < $hole_right + 0.3 && $x2 > $hole_right} {
+                        set x1 [expr {$hole_right + 0.3}]
+                    }
+                }
+                column_vias $x1 [expr {$x2 - $x1}] [expr {$lower + 0.5}] [expr {$upper - 0.5}]
             }
         }
         set x [expr {$x + $width + $column_space}]
