@@ -9,12 +9,12 @@ xcore vdd vss g s d mode pd iref lna_core
 
 * input coupling, 10 pF, inside the input resonance
 xcdc rf_in lgin cap_cmim w=81.6u l=81.6u
-xlg lgin g ind l=4.6n
+xlg lgin g ind l=4.85n
 xls s vss ind l=0.65n
 
 * output L-match, shunt Ld to vdd and series Co
-xld vdd d ind l=4.2n
-xco d rf_out cap_cmim w=26u l=26u
+xld vdd d ind l=4.8n
+xco d rf_out cap_cmim w=21u l=21u
 
 * drain damping, 150 ohm in series with 0.1 pF to vdd
 * The drawn cascode couples d to x, which gives the drain a negative

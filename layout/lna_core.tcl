@@ -82,23 +82,24 @@ set pitch 0.51
 set source_gap 2.5
 set drain_gap 3.0
 set left_x 5.0
-set widest 33
+set widest 34
 
 # Rows from the bottom: cascode, drain net, gate net, M1 units, cascode
-# units (20 make a half-unit of the schematic's cascode). In a row, M1 units
+# units (a row holds half of M2, or half of one M3 unit, whose 21 units of
+# two fingers against M2's 20 make the 1:3.15 ratio). In a row, M1 units
 # (x s x) and cascode units (x drain x) overlap on their x contacts, so M1's
 # drain and the cascodes' sources share diffusion. Odd rows turn their
 # cascode side down, so rows meet source side to source side (s bus, g bars)
 # and drain side to drain side (drain bus, cascode gate bars, tie).
 set rows {
-    {M3 vdd gsteer 13 20}
-    {M3 vdd gsteer 12 20}
-    {M3 vdd gsteer 13 20}
+    {M3 vdd gsteer 13 21}
+    {M3 vdd gsteer 12 21}
+    {M3 vdd gsteer 13 21}
     {M2 d gcas 12 20}
     {M2 d gcas 12 20}
-    {M3 vdd gsteer 13 20}
-    {M3 vdd gsteer 12 20}
-    {M3 vdd gsteer 13 20}
+    {M3 vdd gsteer 13 21}
+    {M3 vdd gsteer 12 21}
+    {M3 vdd gsteer 13 21}
 }
 
 # The replica is split into two 4-finger islands in the middle of the M2
@@ -475,7 +476,7 @@ foreach group $groups {
         set x [expr {$x + $width + $column_space}]
     }
 }
-set bar_x [list $left_x [expr {$left_x + 34.0}]]
+set bar_x [list $left_x [expr {$left_x + 34.5}]]
 draw_band m5 -17.2 [lindex $bar_x 1] $s_bar
 draw_band m5 {*}$bar_x $d_bar
 draw_band m5 {*}$bar_x $vdd_bar
