@@ -31,8 +31,13 @@ check: layout rtl test signoff
 
 # the shortest bench of each block at the crossings outside the locked corners, outside CI
 .PHONY: crossings
-crossings:
+crossings: layout
 	tclsh flow/crossings.tcl
+
+# the gain step over 100 mismatch samples at ss_cold, on the reading with the lower step, outside CI
+.PHONY: mismatch-corner
+mismatch-corner: layout
+	tclsh flow/mismatch_corner.tcl
 
 # the model's IIP3 from the typical two-tone, checked at 6 dB less input, outside CI
 .PHONY: model-iip3

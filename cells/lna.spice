@@ -3,17 +3,20 @@
 .include lna_bias.spice
 .include ind.spice
 
+* inductor tolerances, 1 in every locked corner (make crossings sets them to 0.95 and 1.05)
+.param lg_tol=1 ls_tol=1 ld_tol=1
+
 .subckt lna rf_in rf_out mode pd vdd vss
 xbias vdd vss pd iref lna_bias
 xcore vdd vss g s d mode pd iref lna_core
 
 * input coupling, 10 pF, inside the input resonance
 xcdc rf_in lgin cap_cmim w=81.6u l=81.6u
-xlg lgin g ind l=4.85n
-xls s vss ind l=0.65n
+xlg lgin g ind l={4.85n*lg_tol}
+xls s vss ind l={0.65n*ls_tol}
 
 * output L-match, shunt Ld to vdd and series Co
-xld vdd d ind l=4.8n
+xld vdd d ind l={4.8n*ld_tol}
 xco d rf_out cap_cmim w=21u l=21u
 
 * drain damping, 150 ohm in series with 0.1 pF to vdd

@@ -5,11 +5,15 @@ cd $root
 set config flow/crossings.toml
 set out build/signoff/crossings
 set note doc/notes/crossings.md
-set parallel 3
+set parallel 2
 set headroomFloor 50.0
 
 set crossings {ff_hot_1v08 tt_cold_1v08 ss_cold_1v32_bcs ff_hot_1v32_wcs ss_hot_1v32}
 set locked {tt ss_hot ss_cold ff_cold}
+set readings {bare estimate}
+# each inductor 5 % off its value at tt, against tt itself
+set tolerances {tt tt_lg_low tt_lg_high tt_ls_low tt_ls_high tt_ld_low tt_ld_high}
+set toleranceBenches {sp noise}
 
 # Figures of each bench as {name label unit scale min max}, an empty bound being none.
 set figures {
@@ -48,27 +52,34 @@ set devices {
     xout "Xout (lna_bias)"
 }
 
-# jobs
+# jobs, each {bench corner reading}. op runs on the schematic, so on one reading.
 set jobs {}
-foreach bench {sp noise bias start} {
-    foreach corner $crossings {
-        lappend jobs [list $bench $corner]
+foreach reading $readings {
+    foreach bench {sp noise bias start} {
+        foreach corner $crossings {
+            lappend jobs [list $bench $corner $reading]
+        }
+    }
+    foreach bench $toleranceBenches {
+        foreach corner $tolerances {
+            lappend jobs [list $bench $corner $reading]
+        }
     }
 }
 foreach corner [concat $locked $crossings] {
-    lappend jobs [list op $corner]
+    lappend jobs [list op $corner bare]
 }
 
 # Each job gets its own --out folder, because signoff empties a bench's default folder on every run.
 source [file join $root flow simjobs.tcl]
 set commands {}
 foreach job $jobs {
-    lassign $job bench corner
-    set command [list signoff sim $config $bench --corner $corner --samples 0 -j 1 --out $out/$bench.$corner]
+    lassign $job bench corner reading
+    set command [list signoff sim $config $bench --corner $corner --samples 0 -j 1 -D reading=$reading --out $out/$reading/$bench.$corner]
     if {$bench eq "op"} {
         lappend command --schematic
     }
-    lappend commands [list $bench.$corner $command]
+    lappend commands [list [join $job .] $command]
 }
 # the revision as the runs start
 set revision [string trim [exec git describe --always --dirty]]
@@ -81,9 +92,9 @@ set minutes [expr {([clock seconds] - $started) / 60.0}]
 
 # Figures come from the summary line "BENCH CORNER: name=value, ...", and any other text there is the failure.
 foreach job $jobs {
-    lassign $job bench corner
+    lassign $job bench corner reading
     set result($job) {}
-    set failure($job) "no summary line, see $out/$bench.$corner.log"
+    set failure($job) "no summary line, see $out/[join $job .].log"
     foreach line [split $output($job) \n] {
         if {[string first "$bench $corner: " $line] == 0} {
             set summary [string range $line [string length "$bench $corner: "] end]
@@ -111,13 +122,13 @@ foreach job $jobs {
 }
 
 set missing {}
-proc figure {bench corner name} {
-    set job [list $bench $corner]
+proc figure {bench corner name {reading bare}} {
+    set job [list $bench $corner $reading]
     if {[dict exists $::result($job) $name] && [string is double -strict [dict get $::result($job) $name]]} {
         return [dict get $::result($job) $name]
     }
     set reason [expr {$::failure($job) ne "" ? $::failure($job) : "not printed"}]
-    lappend ::missing "$bench.$name at $corner ($reason)"
+    lappend ::missing "$bench.$name at $corner, $reading reading ($reason)"
     return ""
 }
 
@@ -138,7 +149,7 @@ proc decimals {unit} {
 
 # Corner words from the deck that signoff wrote for the op bench.
 proc cornerRow {corner} {
-    set deck $::out/op.$corner/spec/op/$corner/run.sp
+    set deck $::out/bare/op.$corner/spec/op/$corner/run.sp
     if {![file isfile $deck]} {
         lappend ::missing "corner $corner (no deck at $deck)"
         return [list $corner ? ? ? ?]
@@ -183,30 +194,40 @@ proc tableRow {cells} {
     return "| [join $cells { | }] |"
 }
 
-# block benches against the specification's limits
-set misses {}
-set blockLines [list [tableRow [concat Bench Figure Unit Limit $crossings]] [tableRow [lrepeat [expr {[llength $crossings] + 4}] ---]]]
-foreach {bench rows} $figures {
-    foreach row $rows {
-        lassign $row name label unit scale min max
-        set cells [list "`$bench`" $label $unit [limitText $unit $min $max]]
-        foreach corner $crossings {
-            set value [figure $bench $corner $name]
-            if {$value eq ""} {
-                lappend cells "missing"
-                continue
-            }
-            set value [expr {$value * $scale}]
-            set text [format "%.*f" [decimals $unit] $value]
-            if {($min ne "" && $value < $min) || ($max ne "" && $value > $max)} {
-                append text " (missed)"
-                lappend misses "$label from `$bench` at $corner is $text $unit against [limitText $unit $min $max]"
-            }
-            lappend cells $text
+# block benches against the specification's limits, one row a figure and reading
+proc benchTable {benches corners} {
+    set lines [list [tableRow [concat Bench Figure Reading Unit Limit $corners]] [tableRow [lrepeat [expr {[llength $corners] + 5}] ---]]]
+    foreach {bench rows} $::figures {
+        if {$bench ni $benches} {
+            continue
         }
-        lappend blockLines [tableRow $cells]
+        foreach row $rows {
+            lassign $row name label unit scale min max
+            foreach reading $::readings {
+                set cells [list "`$bench`" $label $reading $unit [limitText $unit $min $max]]
+                foreach corner $corners {
+                    set value [figure $bench $corner $name $reading]
+                    if {$value eq ""} {
+                        lappend cells "missing"
+                        continue
+                    }
+                    set value [expr {$value * $scale}]
+                    set text [format "%.*f" [decimals $unit] $value]
+                    if {($min ne "" && $value < $min) || ($max ne "" && $value > $max)} {
+                        append text " (missed)"
+                        lappend ::misses "$label from `$bench` at $corner on the $reading reading is $text $unit against [limitText $unit $min $max]"
+                    }
+                    lappend cells $text
+                }
+                lappend lines [tableRow $cells]
+            }
+        }
     }
+    return $lines
 }
+set misses {}
+set blockLines [benchTable {sp noise bias start} $crossings]
+set toleranceLines [benchTable $toleranceBenches $tolerances]
 
 # headroom
 set thin {}
@@ -272,7 +293,7 @@ set text "# Crossings outside the locked corners
 
 This file is generated by `flow/crossings.tcl` (`make crossings`) and is rewritten on every run.
 
-CI holds the design to the specification at four locked corners. The supply (1.08 to 1.32 V), temperature (-40 to 85 C) and passives ranges also cross at corners that CI never runs, so each block's shortest bench is run once at five of them: `sp` and `noise` for the core, the bias block deck `bias` for `lna_bias`, and `start` for the whole IP. The `op` bench gives the drain headroom of the devices that run short of it at 1.08 V, at the five crossings and at the four locked corners.
+CI holds the design to the specification at four locked corners. The supply (1.08 to 1.32 V), temperature (-40 to 85 C) and passives ranges also cross at corners that CI never runs, so each block's shortest bench is run once at five of them: `sp` and `noise` for the core, the bias block deck `bias` for `lna_bias`, and `start` for the whole IP. The lumped inductors have their own tolerance, so `sp` and `noise` also run at tt with Lg, Ls and Ld each 5 % low and 5 % high, one at a time. Every bench runs on both readings of the core's extraction, bare (pre_layout=0) and with the kit's overlap estimate (pre_layout=1). The `op` bench gives the drain headroom of the devices that run short of it at 1.08 V, at the five crossings and at the four locked corners.
 
 ## Run
 
@@ -281,9 +302,9 @@ CI holds the design to the specification at four locked corners. The supply (1.0
 | Command | `make crossings` |
 | Date | $date |
 | Revision | $revision |
-| Tool | $version, `signoff sim flow/crossings.toml BENCH --corner CORNER --samples 0`, with `--schematic` for `op` |
+| Tool | $version, `signoff sim flow/crossings.toml BENCH --corner CORNER --samples 0 -D reading=READING`, with `--schematic` for `op` |
 | Run time | [format %.1f $minutes] minutes, $parallel runs at a time |
-| Runs | build/signoff/crossings/BENCH.CORNER |
+| Runs | build/signoff/crossings/READING/BENCH.CORNER |
 
 Each bench ran on the netlists below, as signoff printed them. A block that is not listed as a schematic ran from its layout.
 
@@ -299,8 +320,14 @@ A figure outside the specification's limit is marked as missed. The specificatio
 
 [join $blockLines \n]
 
+## Inductor tolerance
+
+The same figures at tt with one inductor 5 % off its value (tt_lg_low is Lg times 0.95, and so on), beside tt itself. Each inductor keeps its Q of 10, so its series resistance moves with it.
+
+[join $toleranceLines \n]
+
 "
-append text [listing $misses "Every figure with a limit meets it at every crossing." "These figures miss their limits:"]
+append text [listing $misses "Every figure with a limit meets it at every crossing and inductor case." "These figures miss their limits:"]
 append text "
 ## Headroom
 

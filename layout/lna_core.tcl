@@ -406,9 +406,9 @@ set top [expr {$top_edge + $drain_gap + 2.5}]
 # four groups with a slot in the middle for iref. Each d column has a vdd
 # column on both sides, because capacitance from d to s or x takes Rollett K
 # down (12.8 fF more from d to s took it from 2.05 to 1.67 at ff_cold).
-set d_bar [list [expr {$top + 0.4}] [expr {$top + 4.4}]]
-set s_bar [list [expr {$top + 5.0}] [expr {$top + 9.0}]]
-set vdd_bar {-4.4 -0.4}
+set d_bar [list [expr {$top + 0.4}] [expr {$top + 4.8}]]
+set s_bar [list [expr {$top + 5.4}] [expr {$top + 9.8}]]
+set vdd_bar {-4.8 -0.4}
 set column_space 0.3
 set columns {x 0.8 s 2.1 vdd 0.85 d 2.1 vdd 0.85}
 set group_width [expr {-$column_space}]
