@@ -30,7 +30,7 @@ The drain resistance is the parallel-equivalent resistance of Ld (Q of 10) and t
 
 The core is now simulated on two readings of its extraction, bare (pre_layout=0) and with the kit's overlap estimate (pre_layout=1), and every figure has to hold on both. At the first cut's values (Lg 4.6 nH, Ld 4.2 nH, Co 26 um) the step ran from 10.98 dB (estimate, ss_cold) to 12.07 dB (bare, ff_cold), the low-range S11 reached -11.1 dB (bare, ff_cold) and the high-range S22 -5.3 dB (bare, ss_cold). The estimate lowers the step by 0.4 dB at every corner, and the corners spread it by another 0.7 dB, so the two readings together set a spread of 1.1 dB even at 110 ohm. We centred for these targets of our own, in this order: the step inside 12 +- 0.8 dB (aim +- 0.5), S11 at most -12 dB in both ranges (aim -15 dB), gain at least 13 dB (aim 14 dB), Rollett K at least 1.5, NF at most 2.0 dB, and then S22.
 
-The attempts ran the `sp`, `stab` and `noise` decks that `signoff sim signoff/lna.toml` wrote for the four locked corners on both readings, with the lines of the top level changed, on the redrawn core (2026-12-24). The last row ran through `signoff sim` itself.
+The attempts ran the `sp`, `stab` and `noise` decks that `signoff sim signoff/lna.toml` wrote for the four locked corners on both readings, with the lines of the top level or of the merged core changed, on the redrawn core of revision dee2be1 (2026-12-24). The last row ran through `signoff sim` itself, at revision c25425b.
 
 | Attempt | Change | Step (dB) | S11 high, low (dB) | Gain (dB) | S22 high (dB) |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ The attempts ran the `sp`, `stab` and `noise` decks that `signoff sim signoff/ln
 
 With the 1:3 ratio, the L-match and Lg alone could not put the step's low end at 11.2 dB while both S11 stayed under -12 dB. A smaller Co raises the low end but moves the high-range input match, which depends on the drain load through M2's input resistance. The drain damping raises the step a little, but a smaller Cd took K to 1.37 and no damping to 0.76, so it stays at 150 ohm and 0.1 pF. The measured terms above say why a ratio trim is the right knob. In the low range M1 carries 7 % more current and M2 takes less than its share into the tank, so the current that reaches the tank is more than a quarter of M1's, and a wider M3 takes the extra back. Each M3 unit is now 84 fingers against M2's 80 (a width ratio of 1:3.15), drawn as M3 rows of 21 units. The specification's 1:3 ratio is kept in kind, three units of one finger, but their width is trimmed by this measured 5 %.
 
-The final values are Lg 4.85 nH, Ls 0.65 nH, Ld 4.8 nH and Co 21 um (0.665 pF). Figures per corner and reading, from `signoff sim signoff/lna.toml BENCH --corner C --samples 0 -j 1 -D reading=R` (signoff 1.6c, 2026-12-24):
+The final values are Lg 4.85 nH, Ls 0.65 nH, Ld 4.8 nH and Co 21 um (0.665 pF). Figures per corner and reading, from `signoff sim signoff/lna.toml BENCH --corner C --samples 0 -j 1 -D reading=R` for the benches `sp`, `noise`, `stab`, `settle`, `start` and `top` (signoff 1.6c, 2026-12-24, revision c25425b):
 
 | Figure | Reading | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -66,6 +66,18 @@ The final values are Lg 4.85 nH, Ls 0.65 nH, Ld 4.8 nH and Co 21 um (0.665 pF). 
 | | estimate | -14.83 | -11.56 | -10.54 | -14.67 |
 | Low-range S22, band worst (dB) | bare | -13.34 | -13.54 | -11.35 | -10.51 |
 | | estimate | -15.53 | -14.48 | -12.06 | -12.04 |
+| Settling into the low range (ns) | bare | 5.9 | 9.2 | 7.5 | 4.3 |
+| | estimate | 5.9 | 9.2 | 9.2 | 4.3 |
+| Settling into the high range (ns) | bare | 1.0 | 2.6 | 1.0 | 1.0 |
+| | estimate | 1.0 | 2.6 | 1.0 | 1.0 |
+| Gate kick at the edge into the low range (mV) | bare | 2.35 | 2.03 | 1.78 | 2.72 |
+| | estimate | 2.89 | 2.51 | 2.18 | 3.32 |
+| Restart after power-down (us) | bare | 0.86 | 1.06 | 1.09 | 0.69 |
+| | estimate | 0.87 | 1.07 | 1.11 | 0.70 |
+| Supply power, high range (mW) | bare | 9.58 | 7.55 | 5.72 | 11.61 |
+| | estimate | 9.58 | 7.55 | 5.72 | 11.61 |
+| Whole IP under the controller, high-range gain (dB) | bare | 16.47 | 15.24 | 15.21 | 17.35 |
+| | estimate | 15.01 | 13.77 | 13.71 | 15.89 |
 
 Every target is met: the step lies within 11.29 to 12.73 dB, S11 is at most -12.05 dB, the gain at least 13.75 dB, K at least 2.30 and NF at most 1.85 dB. Three aims are not. The step's spread of 1.44 dB is wider than the 1.0 dB that 12 +- 0.5 dB allows, and no drain resistance we tried gave a spread under 1.1 dB on both readings. The worst S11 stays near -12 dB, because the two readings put the high-range input resonance 0.25 GHz apart (2.48 GHz bare, 2.25 GHz with the estimate, at tt), and Lg can only split the difference. The worst gain is 13.75 dB, and 14 dB needs a drain resistance that takes the step's high end past 12.8 dB. At tt the high-range S21 now peaks at 2.36 GHz (bare) and 2.29 GHz (estimate), against 2.28 GHz at the first cut, and the S11 minima lie at 2.48 and 2.25 GHz (high range) and 2.76 and 2.48 GHz (low range).
 
