@@ -4,27 +4,39 @@ The core (`lna_core`) is drawn by one Magic script, `layout/lna_core.tcl`, which
 
 ![The drawn core](lna_core.png)
 
-*Generated from `build/layout/lna_core.gds` by `$PYTHON_EXE layout/plot.py build/layout/lna_core.gds doc/lna_core.png` (KLayout's LayoutView, with diffusion, poly, metals and MIM shown). The core is 109.5 by 109.6 um.*
+*Generated from `build/layout/lna_core.gds` by `$PYTHON_EXE layout/plot.py build/layout/lna_core.gds doc/lna_core.png` (KLayout's LayoutView, with diffusion, poly, metals and MIM shown). The core is 109.5 by 116.9 um.*
 
 ## Array
 
 M1 and the cascodes share their diffusion. Each row is one strip of two-finger units of 2 um fingers: an M1 unit (x s x) and a cascode unit (x drain x) overlap on their outer x contacts, so every drain finger of M1 ends in a diffusion that it shares with a cascode finger or with another M1 finger. The x contacts are still joined by metal, because in the high range the current of M1's fingers in the M3 rows has to reach M2.
 
-There are eight rows, each with one cascode half-unit (40 fingers, 80 um) and 24 or 26 of M1's fingers spread evenly and symmetrically among them. From the bottom the half-units run M3 M3 M3 M2 M2 M3 M3 M3, so M2 and M3 share one centroid and the 1:3 ratio holds under a linear gradient in either direction. A two-finger dummy tied to vss ends each row at both sides. The replica (8 fingers) sits at the right end of the fourth row, between two dummies, with the same finger and the same gate side as M1's units.
+There are eight rows, each with one cascode half-unit and 24 or 26 of M1's fingers spread evenly and symmetrically among them. From the bottom the half-units run M3 M3 M3 M2 M2 M3 M3 M3, so M2 and M3 share one centroid and their ratio holds under a linear gradient in either direction. An M2 half-unit is 40 fingers and an M3 half-unit 42, because each M3 unit is 5 % wider than M2 (the note on the gain step's terms). A two-finger dummy tied to vss ends each row at both sides, and a full row of dummies lies below the first row and above the last, across a drain gap with its tie, so that the outer half-units have a row beside them just as the inner ones do.
 
-Rows face each other in pairs. A source gap (2.5 um) holds the s bus and both rows' g bars, and a drain gap (3 um) holds the drain bus, the cascode gate bars and a substrate tie. With a tie in every drain gap and a ring around the array, every part of M1's n+ lies within 3.3 um of a tie (`flow/layout_rules.py`, worst LU.b distance of the whole core).
+The replica (8 fingers) is split into two 4-finger islands in the middle of the two M2 rows. They are mirror images about M1's centroid, each 2.5 um from it, and each sits between two of M1's units, with the same 2 um fingers in the same direction, its gate contacted on the drain-gap side, and 0.21 um of diffusion gap on each side. The M1 units beside it are the two middle units of the row, moved in by one place. The islands' gates face the M2 rows' drain gap, where their vss contacts drop onto the tie, their iref contacts and gates are joined on metal 2 and metal 3 across the gap, and iref leaves on metal 5 over the array. The d bus is open over the islands, and the gcas bars hop over them on metal 3.
+
+Rows face each other in pairs. A source gap (2.5 um) holds the s bus and both rows' g bars, and a drain gap (3 um) holds the drain bus, the cascode gate bars and a substrate tie. With a tie in every drain gap and a ring around the array, every part of M1's n+ lies within 3.4 um of a tie (`flow/layout_rules.py`, worst LU.b distance of the whole core).
 
 ## Wiring
 
-The RF nets run wide and short, on several layers in parallel. Metal 4 columns over the array join each net's rows and gaps, five per net, each 1 um wide. At M1's 8 mA that is under 2 mA a column, and we sized the wiring at about 1 mA per um of width as our own margin.
+The RF nets run wide and short, on several layers in parallel. Metal 4 columns over the array join each net's rows and gaps, in four groups with a 1.4 um slot in the middle, where iref rises to metal 5. Each group holds, from the left, x (0.8 um), s (2.1 um), vdd (0.85 um), d (2.1 um) and vdd (0.85 um), 0.3 um apart, so that a d column has vdd on both sides. Capacitance from d to s or to x gives the drain a negative conductance, and 12.8 fF more from d to s took the least high-range K from 2.05 to 1.67 (the note on the d and s columns). The d and s columns carry at most 1 mA per um of width, which is our own margin for the wiring:
+
+| Net | Columns | Current, tt | Current, ff_cold | Per um, ff_cold |
+|---|---|---|---|---|
+| s | 4 of 2.1 um | 7.5 mA | 8.3 mA | 0.99 mA |
+| d (high range) | 4 of 2.1 um | 7.5 mA | 8.3 mA | 0.99 mA |
+| vdd (low range, M3) | 8 of 0.85 um | 5.7 mA | 6.3 mA | 0.93 mA |
+| x (high range, three rows' share of M1) | 4 of 0.8 um | 2.9 mA | 3.2 mA | 0.98 mA |
+
+The currents are M1's, taken as the supply current of the `start` bench (7.99 mA at tt, 8.79 mA at ff_cold) less about 0.5 mA for the reference and the replica. The bars that join the columns above and below the array are 4.4 um wide. With the connection to Ls, Ld or the supply at the pin (x = 20 um), a bar segment carries at most half of the s or d current, or five eighths of the vdd current, which is at most 0.94 mA per um at ff_cold.
 
 | Net | Wiring |
 |---|---|
-| x | a 0.8 um metal 3 strap over each row, five metal 4 columns |
-| s | a 2 um bus on metal 2 and 3 in each source gap, five columns, a 2 um metal 5 bar above the array, into which the gate-source cap's bottom plate merges |
-| d | a 2.5 um bus on metal 2 and 3 in the M2 rows' drain gap, five columns, a 2 um metal 5 bar above the array |
-| vdd | buses in the other drain gaps, five columns, a metal 5 bar below the array |
+| x | a 0.8 um metal 3 strap over each row, four metal 4 columns |
+| s | a 2 um bus on metal 2 and 3 in each source gap, four columns, a 4.4 um metal 5 bar above the array, into which the gate-source cap's bottom plate merges |
+| d | a 2.5 um bus on metal 2 and 3 in the M2 rows' drain gap, four columns, a 4.4 um metal 5 bar above the array |
+| vdd | buses in the other drain gaps, eight columns, a 4.4 um metal 5 bar below the array |
 | g | 0.6 um metal 1 bars beside each row, joined at the left into a metal 3 column, and a metal 5 line under the array to the gate feed |
+| iref | metal 2 and 3 at the islands, metal 5 over the array to its right side, and metal 2 to the gate feed |
 | gsteer, gcas | metal 1 bars joined at the right, a metal 3 column for gsteer and a metal 4 riser for gcas, top metal 1 to the caps |
 
 The vias on the x contacts and on the cascode drains are short, and placed apart, to keep the coupling from M2's drain to x small. That coupling sets the high-range stability of the whole IP, as the design note "The drawn cascode's drain-to-x coupling breaks high-range stability" explains.
@@ -39,22 +51,36 @@ The figures below come from the same run as the gain step.
 
 | Figure | Value |
 |---|---|
-| Area (`lna_core.area_um2`) | 12,004 um² |
-| Devices in Magic's extraction | 589 MOS fingers (34 of them dummies), 10 MIM caps, 1 rppd |
+| Area (`lna_core.area_um2`) | 12,804 um² |
+| Devices in Magic's extraction | 751 MOS fingers (184 of them dummies), 10 MIM caps, 1 rppd |
 | Devices after merging fingers | 15 MOS, 10 MIM caps, 1 rppd |
-| Wiring capacitance (`lna_core.wiring_fF`) | 767 fF |
-| Capacitance on x | 350 fF, of which 145 fF to s, 121 fF to vdd and 38 fF to d |
+| Wiring capacitance (`lna_core.wiring_fF`) | 860 fF |
+| Capacitance on x | 369 fF, of which 153 fF to s, 127 fF to vdd and 38 fF to d |
 
-The gain step on the extracted core, from `signoff run signoff/lna_core.toml` (signoff 1.6c, 2026-12-24) in a clean clone of commit 7c94708 run by `.ci/run`:
+The gain step on the extracted core, from `signoff run signoff/lna_core.toml -j 2 -D reading=READING` (signoff 1.6c, 2026-12-24) at revision f83ec17, one run on each reading:
 
-| Corner | tt | ss_hot | ss_cold | ff_cold |
+| Reading | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Gain step (dB), 10.5 to 13.5 | 11.80 | 11.38 | 11.31 | 12.07 |
+| bare | 12.37 | 11.84 | 11.71 | 12.73 |
+| estimate | 11.86 | 11.36 | 11.29 | 12.20 |
 
-The kit's DRC found no errors and LVS matched in the same run. The merged netlist made a tone transient no slower than the schematic did: `top` at tt took 30 s on either (`signoff sim signoff/lna.toml top --corner tt`, with and without `--schematic`, 2026-12-24).
+Both runs ended in SIGNOFF PASS, with the kit's DRC clean, LVS matched and both planted faults caught. The merged netlist made a tone transient no slower than the schematic did: `top` at tt took 30 s on either (`signoff sim signoff/lna.toml top --corner tt`, with and without `--schematic`, on the first cut of the layout).
 
 ## Building it
 
-`make layout` draws the core, adds EXTBlock over the rppd (`layout/extblock.py`, since Magic writes none and reads the resistor back only where the layer lies in its own cell), extracts it with Magic from a flattened copy (`layout/extract.tcl`), and merges each device's fingers into one instance (`layout/merge.tcl`). Magic writes every finger as its own device, 200 for M1 alone, which slowed a tone transient tenfold. The merged instance has the total w, the finger count as ng and the summed junction areas and perimeters, and because the kit's mismatch scales with a whole instance's area it keeps the right mismatch. signoff simulates `build/layout/lna_core.merged.spice`, checks that it matches the schematic and that it holds Magic's capacitance.
+`make layout` draws the core, adds EXTBlock over the rppd (`layout/extblock.py`, since Magic writes none and reads the resistor back only where the layer lies in its own cell), extracts it with Magic from a flattened copy (`layout/extract.tcl`), and merges each device's fingers into one instance (`layout/merge.tcl`). Magic writes every finger as its own device, 200 for M1 alone, which slowed a tone transient tenfold. The merged instance has the total w, the finger count as ng and the summed junction areas and perimeters, and because the kit's mismatch scales with a whole instance's area it keeps the right mismatch. The fingers stay merged for a second reason: the kit divides a device's outer fringe capacitance by ng, so one instance per device, as signoff's own extraction writes it, is the form the model is calibrated for, and 200 instances of one finger would carry 200 times M1's fringe.
 
-Two planted faults come with the layout. `tests/faults/steer_two_units.patch` draws M3 as two units in both views, which still passes LVS and takes the step to 9.2 to 9.9 dB. `tests/faults/missing_ties.patch` draws the array's ties (the drain-gap lines and the ring) as metal only, which leaves M1's n+ up to 49 um from the nearest tie, the drivers' tie to the right of the array.
+## Two readings of the extraction
+
+Magic extracts the wiring and its coupling to the devices' terminals, but not the gate overlap and contact-to-gate capacitance inside a transistor: its rules couple poly only to active, well and metal. The kit's MOS model adds its own estimate of that capacitance when `pre_layout=1`, its default, and leaves it out when `pre_layout=0`, which is what signoff's own extraction writes. On M1 the difference is large (Cgg 468 against 320 fF, Cgd 213 against 146 fF at its operating point), and the true value lies between the two. So the merge writes both readings of one extraction:
+
+| Netlist | pre_layout | Holds |
+|---|---|---|
+| `build/layout/lna_core.bare.spice` | 0 | only what Magic extracted |
+| `build/layout/lna_core.estimate.spice` | 1 | Magic's wiring plus the kit's overlap estimate |
+
+Neither reading is pessimistic for every figure, so both run. With the estimate, the larger Cgs lowers the gain, raises the NF, lowers the step's low end and moves the high-range input match. Without it, node x has less capacitance, so the negative conductance that the cascode's drain-to-x coupling gives the drain (about gm Cdx / Cx) is larger, and Rollett K, the step's high end and the low-range S11 come out worse. For example, at ff_cold the least high-range K is 2.30 bare and 2.55 with the estimate, while at ss_cold the high-range gain is 15.24 dB bare and 13.75 dB with the estimate. Every configuration that simulates the core names its netlist as `build/layout/lna_core.$reading.spice`, with `reading = "bare"` in its `[vars]` and the reading in its run name, and `make signoff` runs each of them with `-D reading=bare` and `-D reading=estimate`. Every row must hold on both.
+
+## Planted faults
+
+Two planted faults come with the layout. `tests/faults/steer_two_units.patch` draws M3 as two units in both views, which still passes LVS and takes the step to 9.59 to 10.63 dB (bare) and 9.27 to 10.22 dB (estimate), under 10.5 dB at three and four of the corners. `tests/faults/missing_ties.patch` draws the array's ties (the drain-gap lines and the ring) as metal only, which leaves M1's n+ up to 49 um from the nearest tie, the drivers' tie to the right of the array.
