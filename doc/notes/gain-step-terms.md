@@ -42,7 +42,7 @@ The attempts ran the `sp`, `stab` and `noise` decks that `signoff sim signoff/ln
 | 3 | attempt 1 with M3 units of 84 fingers (1:3.15) | 11.34 to 12.81 | -12.14, -11.97 | 13.86 | -9.8 |
 | final | M3 units of 84 fingers, drawn, Lg 4.85 nH, Ld 4.8 nH, Co 21 um | 11.29 to 12.73 | -12.05, -12.24 | 13.75 | -9.5 |
 
-With the 1:3 ratio, the L-match and Lg alone could not put the step's low end at 11.2 dB while both S11 stayed under -12 dB. A smaller Co raises the low end but moves the high-range input match, which depends on the drain load through M2's input resistance. The drain damping raises the step a little, but a smaller Cd took K to 1.37 and no damping to 0.76, so it stays at 150 ohm and 0.1 pF. The measured terms above say why a ratio trim is the right knob. In the low range M1 carries 7 % more current and M2 takes less than its share into the tank, so the current that reaches the tank is more than a quarter of M1's, and a wider M3 takes the extra back. Each M3 unit is now 84 fingers against M2's 80 (a width ratio of 1:3.15), drawn as M3 rows of 21 units. The specification's 1:3 ratio is kept in kind, three units of one finger, but their width is trimmed by this measured 5 %.
+With the 1:3 ratio, the L-match and Lg alone could not put the step's low end at 11.2 dB while both S11 stayed under -12 dB. A smaller Co raises the low end but moves the high-range input match, which depends on the drain load through M2's input resistance. The drain damping raises the step a little, but a smaller Cd took K to 1.37 and no damping to 0.76, so it stays at 150 ohm and 0.1 pF. The measured terms above say why a ratio trim is the right knob. In the low range M1's signal current rises (its DC current by 7 %, since x sits 0.126 V higher), and this outweighs the smaller share that M2 passes into the tank, so the tank gets more than a quarter of M1's high-range signal current. A wider M3 takes the extra back at every corner alike. Each M3 unit is now 84 fingers against M2's 80 (a width ratio of 1:3.15), drawn as M3 rows of 21 units. The specification's 1:3 ratio is kept in kind, three units of one finger, but their width is trimmed by this measured 5 %.
 
 The final values are Lg 4.85 nH, Ls 0.65 nH, Ld 4.8 nH and Co 21 um (0.665 pF). Figures per corner and reading, from `signoff sim signoff/lna.toml BENCH --corner C --samples 0 -j 1 -D reading=R` for the benches `sp`, `noise`, `stab`, `settle`, `start` and `top` (signoff 1.6c, 2026-12-24, revision c25425b):
 
@@ -83,7 +83,7 @@ Every target is met: the step lies within 11.29 to 12.73 dB, S11 is at most -12.
 
 ## Drain resistance and S22
 
-S22 is set by the drain resistance, the parallel-equivalent resistance of Ld (Q of 10) and of Co into 50 ohm at 2.44 GHz. A higher one matches the output better and raises the gain, and it widens the step's spread, because M2's output resistance into the tank is the term that moves most over the corners. With the M3 units at 84 fingers, Lg 4.85 nH and the Ld that resonates each Co (same decks as above):
+S22 is set by the drain resistance, the parallel-equivalent resistance of Ld (Q of 10) and of Co into 50 ohm at 2.44 GHz. A higher one matches the output better and raises the gain, and it widens the step's spread, because M2's output resistance into the tank is the term that moves most over the corners. With the M3 units at 84 fingers, Lg 4.85 nH and the Ld that resonates each Co (the decks of revision c25425b, changed as in the attempts):
 
 | Co (um), Ld (nH) | Drain resistance (ohm) | Step (dB) | Gain, worst (dB) | S11, worst (dB) | S22 high, worst (dB) |
 |---|---|---|---|---|---|
