@@ -93,4 +93,4 @@ S22 is set by the drain resistance, the parallel-equivalent resistance of Ld (Q 
 | 19.5, 5.1 | 221 | 11.33 to 12.92 | 14.07 | -11.72 | -10.8 |
 | 18, 5.4 | 272 | 11.40 to 13.14 | 14.28 | -11.27 | -9.1 |
 
-K does not move with the L-match (2.30 in every row). We took 182 ohm, the highest drain resistance that keeps the step inside 12 +- 0.8 dB with margin and S11 under -12 dB. It gives S22 of -9.5 dB in the high range at its worst corner, against -5.3 dB at the first cut's 110 ohm. The next step up (221 ohm) would give -10.8 dB and 0.3 dB more gain, but puts the step's high end at 12.92 dB and S11 at -11.7 dB.
+K does not move with the L-match (2.30 in every row). We took 182 ohm, the highest drain resistance that keeps the step inside 12 +- 0.8 dB with margin and S11 under -12 dB. It gives S22 of -9.5 dB in the high range at its worst corner, against -5.3 dB at the first cut's 110 ohm. The next step up (221 ohm) would give -10.8 dB and 0.3 dB more gain, but puts the step's high end at 12.92 dB and S11 at -11.7 dB. The higher drain resistance also costs linearity, since the drain swings further for the same input. The high-range IIP3 at tt is now -1.8 dBm bare and -0.3 dBm with the estimate, against 2.5 dBm at the first cut, and the low-range IIP3 6.1 and 6.6 dBm (`signoff sim signoff/lna.toml twotone --corner tt -D reading=R`, revision 77d349c). Both stay well above the stretch rows' -10 and -6 dBm.
