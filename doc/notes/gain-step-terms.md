@@ -79,7 +79,7 @@ The final values are Lg 4.85 nH, Ls 0.65 nH, Ld 4.8 nH and Co 21 um (0.665 pF). 
 | Whole IP under the controller, high-range gain (dB) | bare | 16.47 | 15.24 | 15.21 | 17.35 |
 | | estimate | 15.01 | 13.77 | 13.71 | 15.89 |
 
-Every target is met: the step lies within 11.29 to 12.73 dB, S11 is at most -12.05 dB, the gain at least 13.75 dB, K at least 2.30 and NF at most 1.85 dB. Three aims are not. The step's spread of 1.44 dB is wider than the 1.0 dB that 12 +- 0.5 dB allows, and no drain resistance we tried gave a spread under 1.1 dB on both readings. The worst S11 stays near -12 dB, because the two readings put the high-range input resonance 0.25 GHz apart (2.48 GHz bare, 2.25 GHz with the estimate, at tt), and Lg can only split the difference. The worst gain is 13.75 dB, and 14 dB needs a drain resistance that takes the step's high end past 12.8 dB. At tt the high-range S21 now peaks at 2.36 GHz (bare) and 2.29 GHz (estimate), against 2.28 GHz at the first cut, and the S11 minima lie at 2.48 and 2.25 GHz (high range) and 2.76 and 2.48 GHz (low range).
+Every target is met: the step lies within 11.29 to 12.73 dB, S11 is at most -12.05 dB, the gain at least 13.75 dB, K at least 2.30 and NF at most 1.85 dB. Three aims are not. The step's spread of 1.44 dB is wider than the 1.0 dB that 12 +- 0.5 dB allows, and no drain resistance we tried gave a spread under 1.1 dB on both readings. The worst S11 stays near -12 dB, because the two readings put the high-range input resonance 0.25 GHz apart (2.48 GHz bare, 2.25 GHz with the estimate, at tt), and Lg can only split the difference. Ls and a larger gate-source top-up did not close the gap either (same decks, revision c25425b). Ls at 0.75 nH moves the two ranges' worst S11 apart (-13.57 and -11.01 dB at Lg 4.85 nH), and 100 fF more between g and s with Lg retuned to 4.2 nH gives -12.58 and -12.20 dB for 0.2 dB less gain. The worst gain is 13.75 dB, and 14 dB needs a drain resistance that takes the step's high end past 12.8 dB. At tt the high-range S21 now peaks at 2.36 GHz (bare) and 2.29 GHz (estimate), against 2.28 GHz at the first cut, and the S11 minima lie at 2.48 and 2.25 GHz (high range) and 2.76 and 2.48 GHz (low range).
 
 ## Drain resistance and S22
 
