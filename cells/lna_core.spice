@@ -10,10 +10,12 @@ xcgs g s cap_cmim w=15u l=15u
 * main cascode, one 160 um unit, keeps x near 0.46 V at tt
 xm2 d gcas x vss sg13_lv_nmos w=160u l=0.13u ng=80 as=3.1e-11 ad=3.04e-11 ps=195u pd=190.4u
 
-* steering cascode, three units of the same finger for the 1:3 split
-xm3a vdd gsteer x vss sg13_lv_nmos w=160u l=0.13u ng=80 as=3.1e-11 ad=3.04e-11 ps=195u pd=190.4u
-xm3b vdd gsteer x vss sg13_lv_nmos w=160u l=0.13u ng=80 as=3.1e-11 ad=3.04e-11 ps=195u pd=190.4u
-xm3c vdd gsteer x vss sg13_lv_nmos w=160u l=0.13u ng=80 as=3.1e-11 ad=3.04e-11 ps=195u pd=190.4u
+* steering cascode, three units of M2's finger, each 5 % wider than M2 (1:3.15)
+* The extra width makes up for M1's current rise and M2's output resistance in the low
+* range, which held the step 0.3 to 0.5 dB under 20 log 4 with equal units.
+xm3a vdd gsteer x vss sg13_lv_nmos w=168u l=0.13u ng=84 as=3.255e-11 ad=3.192e-11 ps=204.75u pd=199.92u
+xm3b vdd gsteer x vss sg13_lv_nmos w=168u l=0.13u ng=84 as=3.255e-11 ad=3.192e-11 ps=204.75u pd=199.92u
+xm3c vdd gsteer x vss sg13_lv_nmos w=168u l=0.13u ng=84 as=3.255e-11 ad=3.192e-11 ps=204.75u pd=199.92u
 
 * mode inverter
 xmbp modeb mode vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -53,9 +55,9 @@ xgscb2 gsteer vss cap_cmim w=25.8u l=25.8u
 xgscc1 gsteer vss cap_cmim w=25.8u l=25.8u
 xgscc2 gsteer vss cap_cmim w=25.8u l=25.8u
 
-* replica of the input device, 8 of its fingers
+* replica of the input device, 8 of its fingers, drawn as two 4-finger islands among M1's
 * It sits at Vds = Vgs while M1 sees x, so M1 runs at about 21 times iref rather than 25.
-xmr iref iref vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmr iref iref vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.24p ad=3.04p ps=28.24u pd=19.04u
 * replica gate filter, 0.6 pF
 xcr iref vss cap_cmim w=20u l=20u
 * gate feed, 13.3 kohm, small in the NF budget against 50 ohm
