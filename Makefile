@@ -17,10 +17,11 @@ test:
 	tclsh tests/all.tcl rules
 	tclsh tests/all.tcl model
 
-# our own LU.b and wide-line spacing measurement on the drawn core
+# our own LU.b and wide-line spacing measurement on the drawn blocks
 rules:
 	@test -n "$$PYTHON_EXE" || { echo "rules: PYTHON_EXE is not set"; exit 1; }
-	$$PYTHON_EXE flow/layout_rules.py build/layout/lna_core.gds
+	@status=0; for cell in $(LAYOUT_BLOCKS); do \
+	    $$PYTHON_EXE flow/layout_rules.py build/layout/$$cell.gds || status=1; done; exit $$status
 
 signoff:
 	@status=0; for config in $(CONFIGS); do for reading in $(READINGS); do \
@@ -81,23 +82,32 @@ startup-points:
 converge:
 	tclsh flow/converge.tcl
 
-# The drawn core: GDS, Magic's extraction, and the two readings of it with merged
-# fingers that signoff simulates (bare: pre_layout=0, estimate: pre_layout=1)
+# The drawn blocks: GDS, Magic's extraction, the two readings of it with
+# merged fingers that signoff simulates (bare: pre_layout=0, estimate:
+# pre_layout=1), and a LEF abstract
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_BLOCKS := lna_core lna_bias
 
 .PHONY: layout
-layout: build/layout/lna_core.bare.spice
+layout: build/layout/built
 
 # built in a folder of its own and moved in whole, so that a bench started
 # meanwhile never reads half a netlist
-LAYOUT_SOURCES := layout/lna_core.tcl layout/extblock.py layout/extract.tcl layout/merge.tcl cells/lna_core.spice
-build/layout/lna_core.bare.spice: $(LAYOUT_SOURCES)
+LAYOUT_SOURCES := $(foreach cell,$(LAYOUT_BLOCKS),layout/$(cell).tcl cells/$(cell).spice) \
+	layout/extblock.py layout/extract.tcl layout/merge.tcl layout/lef.tcl
+build/layout/built: $(LAYOUT_SOURCES)
 	rm -rf build/layout.new && mkdir -p build/layout.new
-	LAYOUT_DIR=build/layout.new $(MAGIC) layout/lna_core.tcl > build/layout.new/draw.log 2>&1
-	test -s build/layout.new/lna_core.gds || { tail -20 build/layout.new/draw.log; exit 1; }
-	$${PYTHON_EXE:?needs a Python with the klayout module} layout/extblock.py build/layout.new/lna_core.gds
-	LAYOUT_DIR=build/layout.new $(MAGIC) layout/extract.tcl > build/layout.new/extract.log 2>&1
-	test -s build/layout.new/lna_core.magic.spice || { tail -20 build/layout.new/extract.log; exit 1; }
-	tclsh layout/merge.tcl build/layout.new/lna_core.magic.spice cells/lna_core.spice build/layout.new/lna_core
+	@for cell in $(LAYOUT_BLOCKS); do \
+	    echo "layout: $$cell"; \
+	    LAYOUT_DIR=build/layout.new $(MAGIC) layout/$$cell.tcl > build/layout.new/$$cell.draw.log 2>&1; \
+	    test -s build/layout.new/$$cell.gds || { tail -20 build/layout.new/$$cell.draw.log; exit 1; }; \
+	    $${PYTHON_EXE:?needs a Python with the klayout module} layout/extblock.py build/layout.new/$$cell.gds || exit 1; \
+	    LAYOUT_DIR=build/layout.new LAYOUT_CELL=$$cell $(MAGIC) layout/extract.tcl > build/layout.new/$$cell.extract.log 2>&1; \
+	    test -s build/layout.new/$$cell.magic.spice || { tail -20 build/layout.new/$$cell.extract.log; exit 1; }; \
+	    tclsh layout/merge.tcl build/layout.new/$$cell.magic.spice cells/$$cell.spice build/layout.new/$$cell || exit 1; \
+	    LAYOUT_DIR=build/layout.new LAYOUT_CELL=$$cell $(MAGIC) layout/lef.tcl > build/layout.new/$$cell.lef.log 2>&1; \
+	    test -s build/layout.new/$$cell.lef || { tail -20 build/layout.new/$$cell.lef.log; exit 1; }; \
+	done
+	touch build/layout.new/built
 	rm -rf build/layout.old && if [ -d build/layout ]; then mv build/layout build/layout.old; fi
 	mv build/layout.new build/layout && rm -rf build/layout.old

@@ -55,7 +55,20 @@ let start_ramp = (start_ramp + abs(start_ramp)) / 2
 let start_pd = settle_pd - pd_fall
 let start_pd = (start_pd + abs(start_pd)) / 2
 
-print iblock_run vsg_off start_ramp start_pd
+* restart of the output current, last exit from a 2% band around its final
+* value after the pd edge; the run's length when it never comes back
+let iout_half = iout_run / 2
+if iout_end > iout_half
+    let iout_deviation = abs(ireplica - iout_end) / iout_end
+    meas tran settle_out when iout_deviation=0.02 cross=last from=28u to=40u
+    let restart = settle_out - pd_fall
+    let restart = (restart + abs(restart)) / 2
+else
+    let restart = 40u
+end
+let restart_us = restart * 1e6
+
+print iblock_run vsg_off start_ramp start_pd restart_us
 .endc
 
 .end

@@ -1,14 +1,20 @@
-# Magic's extraction of the drawn core, flattened and capacitance only (make layout)
+# Magic's extraction of a drawn block, flattened and capacitance only (make layout)
+# The block is named by LAYOUT_CELL (default lna_core) and read from LAYOUT_DIR.
 
 drc off
 crashbackups stop
+set cell lna_core
+if {[info exists env(LAYOUT_CELL)] && $env(LAYOUT_CELL) ne ""} {
+    set cell $env(LAYOUT_CELL)
+}
+
 # a flat copy, as signoff extracts it
-gds read [file join $env(LAYOUT_DIR) lna_core.gds]
-load lna_core
+gds read [file join $env(LAYOUT_DIR) $cell.gds]
+load $cell
 select top cell
 expand
-flatten lna_core_flat
-load lna_core_flat
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 
 # capacitance only, since Magic extracts no inductance
@@ -21,5 +27,5 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice -o lna_core.magic.spice
+ext2spice -o $cell.magic.spice
 quit -noprompt

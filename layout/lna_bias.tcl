@@ -339,20 +339,21 @@ foreach contact $contacts {
     stub_to_m1 $contact $strip_top $vdd_via
 }
 
-# Small pMOS beside the row, gates at the bottom: each gate drops through
-# its pad to its track, each drain leaves its contact sideways on metal 1.
-set x 45.2
-foreach {name drain gate} {Xpbias_off pbias pdb Xinv_p pdb pd} {
-    draw_device sg13_lv_pmos $x $y w 1 l 0.13 nf 1 topc 0 botc 1 viagate 0 doports 0
-    stub_to_m1 [expr {$x + 0.46}] [expr {$y + 1.34}] $vdd_via
+# Small pMOS beside the row, gates at the bottom: the gate drops through
+# its pad to its track, the drain leaves its contact sideways on metal 1.
+proc small_pmos {x y drain gate width} {
+    global vdd_via
+    draw_device sg13_lv_pmos $x $y w $width l 0.13 nf 1 topc 0 botc 1 viagate 0 doports 0
+    stub_to_m1 [expr {$x + 0.46}] [expr {$y + $width + 0.34}] $vdd_via
     draw_rect m1 [expr {$x + 0.585}] [expr {$y - 0.35}] [expr {$x + 0.845}] [expr {$y + 0.23}]
     draw_via 1 [expr {$x + 0.615}] [expr {$y - 0.3}] [expr {$x + 0.815}] [expr {$y - 0.1}]
     to_track [expr {$x + 0.715}] [expr {$y - 0.2}] au_$gate
     draw_rect m1 [expr {$x + 0.82}] [expr {$y + 0.9}] [expr {$x + 1.75}] [expr {$y + 1.2}]
     draw_via 1 [expr {$x + 1.5}] [expr {$y + 0.95}] [expr {$x + 1.7}] [expr {$y + 1.15}]
     to_track [expr {$x + 1.6}] [expr {$y + 1.05}] au_$drain
-    set x [expr {$x + 2.2}]
 }
+small_pmos 45.2 $y pbias pdb 1
+small_pmos 47.4 $y pdb pd 1
 
 # Xpullup, the long weak device, gate pd. Its gate contact covers half the
 # gate, because at full length its metal comes within 0.15 um of the
