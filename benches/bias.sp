@@ -44,27 +44,50 @@ meas tran shift_off find v(xbias.shift) at=27.99u
 meas tran iout_off find v(iout) at=27.99u
 let vsg_off = vdd_off - pbias_off
 
-* start-up time, last exit from a 2% band around the final supply current
+* start-up times, last exit from a 2% band around the final supply current.
+* A band that is never left counts as zero and one not reached by the end of
+* its window as the window's length, so no measure is left without a value.
 let half_vdd = vdd_off / 2
 meas tran pd_fall when v(pd)=$&half_vdd fall=1 from=27u
 let deviation = abs(isupply - isupply_end) / isupply_end
-meas tran settle_ramp when deviation=0.02 cross=last from=0 to=20u
-meas tran settle_pd when deviation=0.02 cross=last from=28u to=40u
-let start_ramp = settle_ramp - 10u
-let start_ramp = (start_ramp + abs(start_ramp)) / 2
-let start_pd = settle_pd - pd_fall
-let start_pd = (start_pd + abs(start_pd)) / 2
-
-* restart of the output current, last exit from a 2% band around its final
-* value after the pd edge; the run's length when it never comes back
-let iout_half = iout_run / 2
-if iout_end > iout_half
-    let iout_deviation = abs(ireplica - iout_end) / iout_end
-    meas tran settle_out when iout_deviation=0.02 cross=last from=28u to=40u
-    let restart = settle_out - pd_fall
-    let restart = (restart + abs(restart)) / 2
+meas tran ramp_last find deviation at=19.99u
+if ramp_last > 0.02
+    let start_ramp = 10u
 else
-    let restart = 40u
+    meas tran settle_ramp when deviation=0.02 cross=last from=0 to=20u
+    let start_ramp = settle_ramp - 10u
+    let start_ramp = (start_ramp + abs(start_ramp)) / 2
+end
+meas tran pd_worst max deviation from=28u to=40u
+meas tran pd_last find deviation at=39.99u
+if pd_worst < 0.02
+    let start_pd = 0
+else
+    if pd_last > 0.02
+        let start_pd = 40u - pd_fall
+    else
+        meas tran settle_pd when deviation=0.02 cross=last from=28u to=40u
+        let start_pd = settle_pd - pd_fall
+        let start_pd = (start_pd + abs(start_pd)) / 2
+    end
+end
+
+* Restart, from the pd edge to the output current's last exit from a 2% band
+* around its final value. A reference that ends under half the design
+* current (360 uA at tt) has not restarted and gives the run's length.
+let restart = 40u
+if iout_end > 180e-6
+    let iout_deviation = abs(ireplica - iout_end) / iout_end
+    meas tran out_worst max iout_deviation from=28u to=40u
+    meas tran out_last find iout_deviation at=39.99u
+    if out_worst < 0.02
+        let restart = 0
+    end
+    if out_worst >= 0.02 and out_last <= 0.02
+        meas tran settle_out when iout_deviation=0.02 cross=last from=28u to=40u
+        let restart = settle_out - pd_fall
+        let restart = (restart + abs(restart)) / 2
+    end
 end
 let restart_us = restart * 1e6
 
