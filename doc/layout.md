@@ -58,3 +58,56 @@ The kit's DRC found no errors and LVS matched in the same run. The merged netlis
 `make layout` draws the core, adds EXTBlock over the rppd (`layout/extblock.py`, since Magic writes none and reads the resistor back only where the layer lies in its own cell), extracts it with Magic from a flattened copy (`layout/extract.tcl`), and merges each device's fingers into one instance (`layout/merge.tcl`). Magic writes every finger as its own device, 200 for M1 alone, which slowed a tone transient tenfold. The merged instance has the total w, the finger count as ng and the summed junction areas and perimeters, and because the kit's mismatch scales with a whole instance's area it keeps the right mismatch. signoff simulates `build/layout/lna_core.merged.spice`, checks that it matches the schematic and that it holds Magic's capacitance.
 
 Two planted faults come with the layout. `tests/faults/steer_two_units.patch` draws M3 as two units in both views, which still passes LVS and takes the step to 9.2 to 9.9 dB. `tests/faults/missing_ties.patch` draws the array's ties (the drain-gap lines and the ring) as metal only, which leaves M1's n+ up to 49 um from the nearest tie, the drivers' tie to the right of the array.
+
+# Drawn bias reference
+
+The bias reference (`lna_bias`) is drawn by its own Magic script, `layout/lna_bias.tcl`, in the same way as the core: cells from the kit's device generators, placed by coordinates and wired by hand. From the bottom it holds the two rppd resistors, the nMOS row of the trim, start-up and power-down devices, the beta-multiplier row and the pMOS row inside its n-well ring.
+
+![The drawn bias reference](lna_bias.png)
+
+*Generated from `build/layout/lna_bias.gds` by `$PYTHON_EXE layout/plot.py build/layout/lna_bias.gds doc/lna_bias.png`, with the same layers shown as for the core.*
+
+## Floorplan
+
+The resistors are turned to run along x at the foot of the block, Xdegen (2 by 27.7 um) with a dummy of its own size on each side and above them Xtrim_res (0.5 by 55 um) with its own pair of dummies. Both dummy heads of every dummy go to vss, and each resistor's vss head is on the left, next to the substrate ring.
+
+The lower nMOS row holds the shift diode (two units of two 8 um fingers) and Xtrim on one shift gate bar, then Xsense, Xkick and the five devices whose gate is pd (the clamps on start, nbias and shift, the iout discharge and the pd inverter's nMOS) on one metal 1 pd line. The pd inverter's pMOS, Xpbias_off and the 8 um long Xpullup sit at the right end of the pMOS row, inside the same well.
+
+Between the rows run two routing channels. Each net has its own metal 3 track across a channel, and every contact reaches its net's track by a metal 2 stub, so a stub crosses other tracks without touching them. A row's stubs into a channel end on tracks of their own (the pMOS row on the upper tracks of channel A, the beta-multiplier row on the lower ones), so stubs from the two sides never meet. Metal 4 columns at the right edge join each net's tracks in both channels, and two more columns take degen and trim down to their resistors.
+
+| Pin | Layer | Where |
+|---|---|---|
+| `vdd` | Metal1 | n-well ring |
+| `vss` | Metal1 | substrate ring |
+| `pd` | Metal4 | column at the right edge |
+| `iout` | Metal4 | column at the right edge |
+
+The inner nets that benches probe (nbias, pbias, shift) and the others of the reference (start, pdb, degen, trim) are labelled on their tracks.
+
+## Matching
+
+The beta multiplier's 1:4 pair is one row of two-finger units of 8 by 1 um, in the order Xwide, Xwide, Xdiode, Xwide, Xwide, on one nbias gate bar and with a dummy unit tied to vss at each end. Both devices have their centroid in the middle of the row, so the ratio holds under a linear gradient along it, and every active finger has a neighbour on both sides.
+
+The pMOS load, mirror, shift mirror and output share one diffusion of 41 fingers of 8 by 0.5 um under one pbias gate bar. Each unit has vdd on its outer contacts and its drain in the middle, so any unit can belong to any device. From the left the units run Xout four times, Xmirror, Xout four times, Xload twice, Xout four times, Xmirror and Xout four times, so Xload, Xmirror and Xout share the row's middle as centroid and the output units surround the load's. Xshift_mirror is a single finger, which cannot take the middle of a unit, so it starts the row beside the left dummy. Its ratio sets only the trim current, a quarter of the load's. A dummy unit tied to vdd ends the row at both sides.
+
+An n-well ring of n+ ties on vdd surrounds the pMOS, and a substrate ring on vss surrounds the block, with a tie line under each nMOS row. The worst LU.b distance of the block is 8.8 um (`make rules`).
+
+## Figures
+
+The figures come from `signoff run signoff/lna_bias.toml -j 2 -D reading=bare` and `-D reading=estimate` (signoff 1.6c, 2026-12-24) at commit 51813cc, with the merge's device counts from `make layout` at the same commit.
+
+| Figure | Value |
+|---|---|
+| Area (`lna_bias.area_um2`) | 3,944 um² (LEF size 66.86 by 59.36 um) |
+| Devices in Magic's extraction | 75 MOS fingers (8 of them dummies), 6 rppd (4 of them dummies) |
+| Devices after merging fingers | 18 MOS, 6 rppd (the 4 dummies with both heads on vss) |
+| Wiring capacitance (`lna_bias.wiring_fF`) | 350 fF |
+
+The kit's DRC found no errors, LVS matched and the LEF check passed in both runs. The restart after power-down (`bias.restart_us`, output current within 2% of its final value from the falling edge of pd, the reference alone with the core's replica as its load):
+
+| Reading | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| bare, restart (us), at most 10 | 0.099 | 0.149 | 0.151 | 0.069 |
+| estimate, restart (us), at most 10 | 0.110 | 0.163 | 0.165 | 0.076 |
+
+`make layout` builds both blocks side by side in `build/layout.new` and moves the folder in whole. For each block it draws the GDS, adds EXTBlock, extracts and merges as for the core, and writes a LEF abstract (`layout/lef.tcl`). A GDS read back into Magic has labels but no ports, so the LEF script makes ports of the schematic's pins only and leaves the inner labels as labels. The three planted faults of the reference (a strong start-up pull-up, a start-up that never fires, a power-down that leaves the reference running) each patch the schematic and the Magic script alike, so the faulty block still passes LVS. The dead start-up fails `bias_restart` here, since at ss_cold the reference does not come back from the zero-current state after power-down.
