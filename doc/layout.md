@@ -110,4 +110,4 @@ The kit's DRC found no errors, LVS matched and the LEF check passed in both runs
 | bare, restart (us), at most 10 | 0.099 | 0.149 | 0.151 | 0.069 |
 | estimate, restart (us), at most 10 | 0.110 | 0.163 | 0.165 | 0.076 |
 
-`make layout` builds both blocks side by side in `build/layout.new` and moves the folder in whole. For each block it draws the GDS, adds EXTBlock, extracts and merges as for the core, and writes a LEF abstract (`layout/lef.tcl`). A GDS read back into Magic has labels but no ports, so the LEF script makes ports of the schematic's pins only and leaves the inner labels as labels. The three planted faults of the reference (a strong start-up pull-up, a start-up that never fires, a power-down that leaves the reference running) each patch the schematic and the Magic script alike, so the faulty block still passes LVS. The dead start-up fails `bias_restart` here, since at ss_cold the reference does not come back from the zero-current state after power-down.
+`make layout` builds both blocks side by side in `build/layout.new` and moves the folder in whole. For each block it draws the GDS, adds EXTBlock, extracts and merges as for the core, and writes a LEF abstract (`layout/lef.tcl`). A GDS read back into Magic has labels but no ports, so the LEF script makes ports of the schematic's pins only and leaves the inner labels as labels. The three planted faults of the reference (a strong start-up pull-up, a start-up that never fires, a power-down that leaves the reference running) each patch the schematic and the Magic script alike, so the faulty block still passes LVS. The dead start-up fails `bias_restart` here, since at ss_cold and ff_cold the reference does not come back from the zero-current state after power-down.
