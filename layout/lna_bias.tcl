@@ -117,14 +117,11 @@ proc dummy_jumpers {contacts edge} {
     }
 }
 
-# Generator settings. Every multi-finger device has its gates joined and
-# contacted on the side given; every diffusion contact carries its own via
-# 1 and metal 2 strip, which the wiring extends.
+# Generator settings of a multi-finger device, its gates joined and
+# contacted on top. Every diffusion contact carries its own via 1 and metal
+# 2 strip, which the wiring extends.
 proc gate_top {fingers w l} {
     return [list w $w l $l nf $fingers conn_gates 1 topc 1 botc 0 viagate 0 doports 0]
-}
-proc gate_bottom {fingers w l} {
-    return [list w $w l $l nf $fingers conn_gates 1 topc 0 botc 1 viagate 0 doports 0]
 }
 
 # Floorplan, from the bottom: the resistors, a substrate tie, the nMOS
@@ -180,7 +177,6 @@ foreach resistor $resistors {
     set low [expr {$y + 0.07}]
     set high [expr {$y + $width - 0.07}]
     set right_head [expr {$resistor_x + $head_length - 0.185}]
-    set head_y($name,$y) [list $right_head [expr {($low + $high) / 2.0}]]
 
     # vss head on the left, to the ring
     draw_rect m2 0.1 $low [expr {$resistor_x + 0.375}] $high
