@@ -1,6 +1,11 @@
 `timescale 1ps / 1fs
 
 // Drives lna_model with up to two tones and writes one line per sample
+
+`ifndef LNA_MODEL_CORNER
+`define LNA_MODEL_CORNER lna_model_params_tt_bare
+`endif
+
 module model_drive;
     parameter real TS = 25.0e-12;
     parameter int NOISELESS = 0;
@@ -17,8 +22,8 @@ module model_drive;
     // A noiseless copy has both noise figures at 0 dB, so only the cubic acts.
     lna_model #(
         .TS(TS),
-        .NF_HIGH_DB(NOISELESS ? 0.0 : lna_model_params::NF_HIGH_DB),
-        .NF_LOW_DB(NOISELESS ? 0.0 : lna_model_params::NF_LOW_DB)
+        .NF_HIGH_DB(NOISELESS != 0 ? 0.0 : `LNA_MODEL_CORNER::NF_HIGH_DB),
+        .NF_LOW_DB(NOISELESS != 0 ? 0.0 : `LNA_MODEL_CORNER::NF_LOW_DB)
     ) dut (
         .rf_in(rf_in),
         .mode(mode),
@@ -34,6 +39,7 @@ module model_drive;
     real tone_stop;
     real stop;
     int range_low;
+    bit quiet;
     string path;
     integer channel;
     integer count;
@@ -55,13 +61,17 @@ module model_drive;
         tone_stop = required("tone_stop");
         stop = required("stop");
         range_low = int'(required("mode"));
-        if (!$value$plusargs("out=%s", path))
-            $fatal(1, "model_drive: +out=FILE is missing");
-        channel = $fopen(path, "w");
-        if (channel == 0)
-            $fatal(1, "model_drive: cannot write %s", path);
+        // +quiet runs without writing, to time the model alone
+        quiet = $test$plusargs("quiet") != 0;
+        if (!quiet) begin
+            if (!$value$plusargs("out=%s", path))
+                $fatal(1, "model_drive: +out=FILE is missing");
+            channel = $fopen(path, "w");
+            if (channel == 0)
+                $fatal(1, "model_drive: cannot write %s", path);
+        end
 
-        mode = range_low ? 1'b1 : 1'b0;
+        mode = range_low != 0 ? 1'b1 : 1'b0;
         pd = 1'b0;
         count = $rtoi(stop / TS) + 1;
 
@@ -70,7 +80,8 @@ module model_drive;
         // input for the next sample is set.
         #(TS / 2.0 / TIME_UNIT);
         for (k = 0; k < count; k = k + 1) begin
-            $fwrite(channel, "%.12e %.9e %.9e\n", k * TS, rf_in, rf_out);
+            if (!quiet)
+                $fwrite(channel, "%.12e %.9e %.9e\n", k * TS, rf_in, rf_out);
             t = (k + 1) * TS;
             if (t < tone_stop)
                 rf_in = amplitude1 * $sin(2.0 * PI * frequency1 * t) + amplitude2 * $sin(2.0 * PI * frequency2 * t);
@@ -78,7 +89,8 @@ module model_drive;
                 rf_in = 0.0;
             #(TS / TIME_UNIT);
         end
-        $fclose(channel);
+        if (!quiet)
+            $fclose(channel);
         $finish;
     end
 endmodule

@@ -173,3 +173,45 @@ proc modelbench::edge_timing {time out tone edge next} {
     set delay [expr {max(0.0, $t10 - $edge - [SmoothedCrossing 0.1 $tau $period])}]
     return [list $delay $tau]
 }
+
+# Phase in degrees of a complex vector at f, interpolated as meas::at does.
+proc modelbench::phase_deg {plot name f} {
+    set frequencies {}
+    foreach value [meas::vec $plot frequency] {
+        lappend frequencies [lindex $value 0]
+    }
+    set z [meas::at $frequencies [meas::vec $plot $name] $f]
+    if {[llength $z] != 2} {
+        error "modelbench::phase_deg: $name is not complex"
+    }
+    lassign $z re im
+    if {$re == 0.0 && $im == 0.0} {
+        error "modelbench::phase_deg: $name is zero at $f Hz"
+    }
+    return [expr {atan2($im, $re) * 180.0 / acos(-1.0)}]
+}
+
+# The real localparams of package NAME in a file, as a dict.
+proc modelbench::package_values {path name} {
+    if {![file isfile $path]} {
+        error "modelbench::package_values: no file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^package $name;\$" $text] || ![regexp -line {^endpackage$} $text]} {
+        error "modelbench::package_values: $path holds no package $name"
+    }
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*localparam real (\w+) = ([^;]+);\s*$} $line -> key value]} {
+            if {![string is double -strict $value]} {
+                error "modelbench::package_values: $key in $path is \"$value\", not a number"
+            }
+            dict set values $key $value
+        } elseif {[regexp {localparam} $line]} {
+            error "modelbench::package_values: unparsed line in $path: \"$line\""
+        }
+    }
+    return $values
+}

@@ -2,6 +2,11 @@
 
 create_clock -name clk -period 31.25 [get_ports clk]
 
+# The flow adds no uncertainty of its own, so it is set here to reach the
+# signed-off slacks, not only the repair margin.
+set_clock_uncertainty -setup 0.3 [get_clocks clk]
+set_clock_uncertainty -hold 0.1 [get_clocks clk]
+
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
