@@ -39,10 +39,15 @@ crossings:
 model-iip3: layout
 	tclsh flow/model_iip3.tcl
 
-# the model's default parameters from the model bench at tt, outside CI
+# the model's parameter packages from the model bench at every corner and reading, outside CI
 .PHONY: model-params
 model-params: layout
-	tclsh flow/model_params.tcl
+	tclsh flow/model_params.tcl $(MODEL_RUNS)
+
+# the model's saturated outputs from the single-tone sweep at tt, outside CI
+.PHONY: model-sat
+model-sat: layout
+	tclsh flow/model_sat.tcl
 
 # the controller compiled for ngspice's d_cosim (Icarus), read by the top bench
 .PHONY: rtl

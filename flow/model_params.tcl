@@ -4,6 +4,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root flow simjobs.tcl]
 
+# usage: tclsh flow/model_params.tcl ?RUNS_AT_ONCE?, two by default; each
+# model bench runs up to three ngspice processes of its own
+set parallel [expr {$argc > 0 ? [lindex $argv 0] : 2}]
 set corners {tt ss_hot ss_cold ff_cold}
 set readings {bare estimate}
 set out build/model_params
@@ -21,13 +24,12 @@ foreach corner $corners {
     }
 }
 set started [clock seconds]
-set results [simjobs::run $jobs 2 $out]
+set results [simjobs::run $jobs $parallel $out]
 
 # Every run must have reached its comparison, so a half-done run never lands.
 set failed 0
 foreach job $jobs {
     lassign $job key command
-    lassign [split $key _] corner
     set corner [string range $key 0 [expr {[string last _ $key] - 1}]]
     set reading [string range $key [expr {[string last _ $key] + 1}] end]
     set log [file join $out $key spec model $corner command.log]
@@ -76,4 +78,4 @@ foreach job $jobs {
     close $channel
     puts "wrote $target"
 }
-puts [format "model-params: %d runs, two at a time, in %.1f min" [llength $jobs] [expr {([clock seconds] - $started) / 60.0}]]
+puts [format "model-params: %d runs, %d at a time, in %.1f min" [llength $jobs] $parallel [expr {([clock seconds] - $started) / 60.0}]]
