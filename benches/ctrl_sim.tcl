@@ -13,8 +13,9 @@ file mkdir $work
 
 # the model's packages come before the model
 set sources {
-    model/lna_model_params.sv
+    model/params/lna_model_params_tt_bare.sv
     model/lna_model_iip3.sv
+    model/lna_model_sat.sv
     model/lna_model.sv
     rtl/lna_ctrl.sv
     benches/ctrl_tb.sv

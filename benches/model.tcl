@@ -14,16 +14,17 @@ proc figure {name value {format %.4f}} {
     puts [format "%s = $format" $name $value]
 }
 
+# the extraction's reading, bare or estimate, names the committed package
+set reading [lindex $argv 0]
+if {$reading ni {bare estimate}} {
+    fail "give the extraction's reading, bare or estimate, not \"$reading\""
+}
+
 # corner and inputs
 foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail "$name is not set"
     }
-}
-# the extraction's reading, bare or estimate, names the committed package
-set reading [lindex $argv 0]
-if {$reading ni {bare estimate}} {
-    fail "give the extraction's reading, bare or estimate, not \"$reading\""
 }
 set corner $::env(SIGNOFF_CORNER)
 set vdd $::env(SIGNOFF_VDD)

@@ -93,4 +93,20 @@ module model_drive;
             $fclose(channel);
         $finish;
     end
+
+    // optional mode edges: +low_at=T and +high_at=T in seconds
+    real low_at;
+    real high_at;
+
+    initial
+        if ($value$plusargs("low_at=%g", low_at)) begin
+            #(low_at / TIME_UNIT);
+            mode = 1'b1;
+        end
+
+    initial
+        if ($value$plusargs("high_at=%g", high_at)) begin
+            #(high_at / TIME_UNIT);
+            mode = 1'b0;
+        end
 endmodule

@@ -60,8 +60,10 @@ module lna_model #(
     localparam real TS_MIN = 1.0e-15;
     localparam real TS_MAX = 1.0 / (8.0 * 2.48e9);
 
-    // input history for the phase delays, a carrier period and the taps
-    localparam int HISTORY = (TS >= TS_MIN && TS <= TS_MAX) ? $rtoi($ceil(1.0 / (CARRIER * TS))) + 4 : 4;
+    // input history for the phase delays: a carrier period, the interpolation's
+    // six taps and the least delay of two samples
+    localparam int TAPS = 6;
+    localparam int HISTORY = (TS >= TS_MIN && TS <= TS_MAX) ? $rtoi($ceil(1.0 / (CARRIER * TS))) + TAPS + 2 : TAPS + 2;
 
     // peak wave of a power in dBm on 50 ohm
     function automatic real peak_wave(input real power_dbm);
@@ -73,13 +75,13 @@ module lna_model #(
         return $sqrt(BOLTZMANN * T0 * Z0 * ($pow(10.0, nf_db / 10.0) - 1.0) / (2.0 * TS));
     endfunction
 
-    // The phase at 2.44 GHz as a delay of at least one sample, so that the
-    // interpolation has a sample on each side.
+    // The phase at 2.44 GHz as a delay of at least two samples, so that the
+    // interpolation has three samples on each side.
     function automatic real phase_delay(input real phase_deg);
         real turns;
-        turns = -phase_deg / 360.0 - TS * CARRIER;
+        turns = -phase_deg / 360.0 - 2.0 * TS * CARRIER;
         turns = turns - $floor(turns);
-        return TS + turns / CARRIER;
+        return 2.0 * TS + turns / CARRIER;
     endfunction
 
     // range coefficients
@@ -93,10 +95,6 @@ module lna_model #(
     localparam real S11_LOW = $pow(10.0, S11_LOW_DB / 20.0);
     localparam real SIGMA_HIGH = noise_sigma(NF_HIGH_DB);
     localparam real SIGMA_LOW = noise_sigma(NF_LOW_DB);
-    localparam real DELAY_HIGH = phase_delay(PHASE_HIGH_DEG);
-    localparam real DELAY_LOW = phase_delay(PHASE_LOW_DEG);
-    localparam real S11_DELAY_HIGH = phase_delay(S11_PHASE_HIGH_DEG);
-    localparam real S11_DELAY_LOW = phase_delay(S11_PHASE_LOW_DEG);
 
     // y = a1 x - a3 x^3, held beyond the cubic's peak input sqrt(a1 / (3 a3)),
     // then clipped at pi/4 of the saturated output's peak
@@ -148,33 +146,46 @@ module lna_model #(
         return radius * $cos(angle);
     endfunction
 
-    // input history and its delayed reading
+    // input history and its delayed readings
 
-    real history[0:HISTORY-1];
+    // Each sample is kept twice, HISTORY apart, so that a reading never wraps.
+    real history[0:2*HISTORY-1];
     int newest = 0;
 
-    // rf_in a delay ago, by four-point Lagrange interpolation
-    function automatic real delayed(input real delay);
+    // the four delays: S21 and S11 of each range
+    localparam logic [1:0] GAIN_HIGH = 2'd0;
+    localparam logic [1:0] GAIN_LOW = 2'd1;
+    localparam logic [1:0] REFLECTED_HIGH = 2'd2;
+    localparam logic [1:0] REFLECTED_LOW = 2'd3;
+    real tap_weight[0:3][0:TAPS-1];
+    int tap_start[0:3];
+
+    // Six-point Lagrange weights on the samples from whole - 2 to whole + 3
+    // samples back, for a delay of (whole + mu) TS. At 8 samples a period the
+    // gain error stays under 0.01 dB.
+    task automatic set_taps(input logic [1:0] which, input real delay);
         real position;
         real mu;
         int whole;
-        int index;
-        real newer;
-        real nearer;
-        real farther;
-        real older;
         position = delay / TS;
         whole = $rtoi($floor(position));
         mu = position - whole;
-        index = newest - whole + 1 + HISTORY;
-        newer = history[index % HISTORY];
-        nearer = history[(index - 1) % HISTORY];
-        farther = history[(index - 2) % HISTORY];
-        older = history[(index - 3) % HISTORY];
-        return -mu * (mu - 1.0) * (mu - 2.0) / 6.0 * newer
-             + (mu + 1.0) * (mu - 1.0) * (mu - 2.0) / 2.0 * nearer
-             - (mu + 1.0) * mu * (mu - 2.0) / 2.0 * farther
-             + (mu + 1.0) * mu * (mu - 1.0) / 6.0 * older;
+        tap_start[which] = whole - 2;
+        for (int i = 0; i < TAPS; i++) begin
+            tap_weight[which][i] = 1.0;
+            for (int j = 0; j < TAPS; j++)
+                if (j != i)
+                    tap_weight[which][i] = tap_weight[which][i] * (mu + 2.0 - j) / (i - j);
+        end
+    endtask
+
+    // rf_in one of the four delays ago
+    function automatic real delayed(input logic [1:0] which);
+        int index;
+        index = newest - tap_start[which] + HISTORY;
+        return tap_weight[which][0] * history[index] + tap_weight[which][1] * history[index - 1]
+             + tap_weight[which][2] * history[index - 2] + tap_weight[which][3] * history[index - 3]
+             + tap_weight[which][4] * history[index - 4] + tap_weight[which][5] * history[index - 5];
     endfunction
 
     // range state: share 0 is the high range, 1 the low range
@@ -197,8 +208,12 @@ module lna_model #(
     real restart_end = 0.0;
     bit checked = 1'b0;
 
+    // Under Verilator 5.046, $realtime inside a product is rounded to whole time units,
+    // so it goes through a variable first.
     function automatic real now();
-        return $realtime * TIME_UNIT;
+        real t;
+        t = $realtime;
+        return t * TIME_UNIT;
     endfunction
 
     task automatic settle_to(input real t);
@@ -223,8 +238,12 @@ module lna_model #(
             $fatal(1, "lna_model: a noise figure is negative (%g, %g dB)", NF_HIGH_DB, NF_LOW_DB);
         if (TO_LOW_DELAY < 0.0 || TO_LOW_TAU < 0.0 || TO_HIGH_DELAY < 0.0 || TO_HIGH_TAU < 0.0 || RESTART < 0.0)
             $fatal(1, "lna_model: a delay, time constant or restart time is negative");
-        for (int k = 0; k < HISTORY; k++)
+        for (int k = 0; k < 2 * HISTORY; k++)
             history[k] = 0.0;
+        set_taps(GAIN_HIGH, phase_delay(PHASE_HIGH_DEG));
+        set_taps(GAIN_LOW, phase_delay(PHASE_LOW_DEG));
+        set_taps(REFLECTED_HIGH, phase_delay(S11_PHASE_HIGH_DEG));
+        set_taps(REFLECTED_LOW, phase_delay(S11_PHASE_LOW_DEG));
     end
 
     // unknown pins
@@ -320,8 +339,9 @@ module lna_model #(
         end
         settle_to(t);
 
-        newest = (newest + 1) % HISTORY;
+        newest = newest == HISTORY - 1 ? 0 : newest + 1;
         history[newest] = rf_in;
+        history[newest + HISTORY] = rf_in;
 
         // The noise goes in after the delay, which would otherwise filter it.
         // A range with no share is left out.
@@ -331,12 +351,12 @@ module lna_model #(
         high_reflected = 0.0;
         low_reflected = 0.0;
         if (share < 1.0) begin
-            high_out = limited(delayed(DELAY_HIGH) + SIGMA_HIGH * z, A1_HIGH, A3_HIGH, CLIP_HIGH);
-            high_reflected = S11_HIGH * delayed(S11_DELAY_HIGH);
+            high_out = limited(delayed(GAIN_HIGH) + SIGMA_HIGH * z, A1_HIGH, A3_HIGH, CLIP_HIGH);
+            high_reflected = S11_HIGH * delayed(REFLECTED_HIGH);
         end
         if (share > 0.0) begin
-            low_out = limited(delayed(DELAY_LOW) + SIGMA_LOW * z, A1_LOW, A3_LOW, CLIP_LOW);
-            low_reflected = S11_LOW * delayed(S11_DELAY_LOW);
+            low_out = limited(delayed(GAIN_LOW) + SIGMA_LOW * z, A1_LOW, A3_LOW, CLIP_LOW);
+            low_reflected = S11_LOW * delayed(REFLECTED_LOW);
         end
 
         // While the range changes, both ranges' outputs are mixed by the share.

@@ -82,6 +82,16 @@ module lna_model_bb #(
     localparam real SIGMA_LOW = noise_sigma(NF_LOW_DB);
     localparam real RADIANS = PI / 180.0;
 
+    // complex gains' phases and the reflections, as I and Q parts
+    localparam real TURN_HIGH_I = $cos(PHASE_HIGH_DEG * RADIANS);
+    localparam real TURN_HIGH_Q = $sin(PHASE_HIGH_DEG * RADIANS);
+    localparam real TURN_LOW_I = $cos(PHASE_LOW_DEG * RADIANS);
+    localparam real TURN_LOW_Q = $sin(PHASE_LOW_DEG * RADIANS);
+    localparam real S11_HIGH_I = S11_HIGH * $cos(S11_PHASE_HIGH_DEG * RADIANS);
+    localparam real S11_HIGH_Q = S11_HIGH * $sin(S11_PHASE_HIGH_DEG * RADIANS);
+    localparam real S11_LOW_I = S11_LOW * $cos(S11_PHASE_LOW_DEG * RADIANS);
+    localparam real S11_LOW_Q = S11_LOW * $sin(S11_PHASE_LOW_DEG * RADIANS);
+
     // Where the carrier view's held and clipped cubic goes flat: the level and
     // the input at which a1 x - a3 x^3 reaches it, by bisection.
     real level_high;
@@ -125,12 +135,6 @@ module lna_model_bb #(
                            + level * $cos(angle));
     endfunction
 
-    // (i + j q) exp(j angle)
-    task automatic rotate(input real i, input real q, input real angle, output real out_i, output real out_q);
-        out_i = i * $cos(angle) - q * $sin(angle);
-        out_q = i * $sin(angle) + q * $cos(angle);
-    endtask
-
     // gaussian draws
 
     // splitmix64 and Box-Muller, the same sequence in every simulator
@@ -167,8 +171,12 @@ module lna_model_bb #(
     real restart_end = 0.0;
     bit checked = 1'b0;
 
+    // Under Verilator 5.046, $realtime inside a product is rounded to whole time units,
+    // so it goes through a variable first.
     function automatic real now();
-        return $realtime * TIME_UNIT;
+        real t;
+        t = $realtime;
+        return t * TIME_UNIT;
     endfunction
 
     task automatic settle_to(input real t);
@@ -267,10 +275,12 @@ module lna_model_bb #(
         real high_q;
         real low_i;
         real low_q;
+        real input_i;
+        real input_q;
         real magnitude;
         real scale;
-        real reflected_high;
-        real reflected_low;
+        real reflected_i;
+        real reflected_q;
 
         // A level given in a declaration raises no event, so each sample looks at the pins too.
         if (!checked) begin
@@ -303,18 +313,30 @@ module lna_model_bb #(
         noise_i = radius * $cos(angle);
         noise_q = radius * $sin(angle);
 
-        // each range: envelope nonlinearity, then the complex gain's phase
-        high_i = rf_in_i + SIGMA_HIGH * noise_i;
-        high_q = rf_in_q + SIGMA_HIGH * noise_q;
-        magnitude = $sqrt(high_i * high_i + high_q * high_q);
-        scale = magnitude > 0.0 ? fundamental(magnitude, A1_HIGH, A3_HIGH, level_high, knee_high) / magnitude : A1_HIGH;
-        rotate(scale * high_i, scale * high_q, PHASE_HIGH_DEG * RADIANS, high_i, high_q);
-
-        low_i = rf_in_i + SIGMA_LOW * noise_i;
-        low_q = rf_in_q + SIGMA_LOW * noise_q;
-        magnitude = $sqrt(low_i * low_i + low_q * low_q);
-        scale = magnitude > 0.0 ? fundamental(magnitude, A1_LOW, A3_LOW, level_low, knee_low) / magnitude : A1_LOW;
-        rotate(scale * low_i, scale * low_q, PHASE_LOW_DEG * RADIANS, low_i, low_q);
+        // Each range's envelope nonlinearity scales the input, then its phase
+        // turns it. A range with no share is left out.
+        high_i = 0.0;
+        high_q = 0.0;
+        low_i = 0.0;
+        low_q = 0.0;
+        if (share < 1.0) begin
+            input_i = rf_in_i + SIGMA_HIGH * noise_i;
+            input_q = rf_in_q + SIGMA_HIGH * noise_q;
+            magnitude = $sqrt(input_i * input_i + input_q * input_q);
+            scale = magnitude > knee_high ? fundamental(magnitude, A1_HIGH, A3_HIGH, level_high, knee_high) / magnitude
+                                          : A1_HIGH - 0.75 * A3_HIGH * magnitude * magnitude;
+            high_i = scale * (input_i * TURN_HIGH_I - input_q * TURN_HIGH_Q);
+            high_q = scale * (input_i * TURN_HIGH_Q + input_q * TURN_HIGH_I);
+        end
+        if (share > 0.0) begin
+            input_i = rf_in_i + SIGMA_LOW * noise_i;
+            input_q = rf_in_q + SIGMA_LOW * noise_q;
+            magnitude = $sqrt(input_i * input_i + input_q * input_q);
+            scale = magnitude > knee_low ? fundamental(magnitude, A1_LOW, A3_LOW, level_low, knee_low) / magnitude
+                                         : A1_LOW - 0.75 * A3_LOW * magnitude * magnitude;
+            low_i = scale * (input_i * TURN_LOW_I - input_q * TURN_LOW_Q);
+            low_q = scale * (input_i * TURN_LOW_Q + input_q * TURN_LOW_I);
+        end
 
         // While the range changes, both ranges' outputs are mixed by the share.
         if (pd === 1'b0 && t >= restart_end) begin
@@ -325,12 +347,10 @@ module lna_model_bb #(
             rf_out_q = 0.0;
         end
 
-        reflected_high = S11_HIGH * (1.0 - share);
-        reflected_low = S11_LOW * share;
-        rotate(reflected_high * rf_in_i, reflected_high * rf_in_q, S11_PHASE_HIGH_DEG * RADIANS, high_i, high_q);
-        rotate(reflected_low * rf_in_i, reflected_low * rf_in_q, S11_PHASE_LOW_DEG * RADIANS, low_i, low_q);
-        rf_reflected_i = high_i + low_i;
-        rf_reflected_q = high_q + low_q;
+        reflected_i = (1.0 - share) * S11_HIGH_I + share * S11_LOW_I;
+        reflected_q = (1.0 - share) * S11_HIGH_Q + share * S11_LOW_Q;
+        rf_reflected_i = reflected_i * rf_in_i - reflected_q * rf_in_q;
+        rf_reflected_q = reflected_i * rf_in_q + reflected_q * rf_in_i;
     endtask
 
     // The first sample waits for the other processes of time zero, so that

@@ -10,18 +10,38 @@ source [file join $root benches model_figures.tcl]
 
 set cases [file join $root tests cases model]
 set model [file join $root model lna_model.sv]
+set envelope [file join $root model lna_model_bb.sv]
 set drive [file join $root benches model_drive.sv]
+set envelopeDrive [file join $cases envelope_drive.sv]
 set known [file join $cases known_params.sv]
+set knownName lna_model_params_known
+
+# the committed defaults
+set defaultName lna_model_params_tt_bare
+set defaultParams [file join $root model params $defaultName.sv]
+set iip3File [file join $root model lna_model_iip3.sv]
+set satFile [file join $root model lna_model_sat.sv]
+set defaults [list $defaultParams $iip3File $satFile]
 
 # Cases that still fail after an honest attempt carry this constraint.
 testConstraint knownMiss 0
 
+# Every model test runs under both simulators, and a missing one fails.
+set simulators {icarus verilator}
+foreach tool {iverilog vvp verilator} {
+    if {[auto_execok $tool] eq ""} {
+        error "the model tests need $tool, which is not on the PATH"
+    }
+}
+
 # the parameters in known_params.sv
 array set knownParam {
     gain_high 20.0 gain_low 6.0
+    phase_high -150.0 phase_low 100.0
     nf_high 2.0 nf_low 8.0
     s11_high -15.0 s11_low -9.0
     iip3_high -5.0 iip3_low 3.0
+    psat_high 5.0 psat_low 6.0
     to_low_delay 3.0e-9 to_low_tau 2.0e-9
     to_high_delay 1.0e-9 to_high_tau 0.5e-9
     restart 200.0e-9
@@ -29,21 +49,75 @@ array set knownParam {
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] scratch.tcl]
 
-# Compile sources with Icarus into dir/name, top module top, and return the image.
-proc compile {dir name top sources args} {
-    set image [file join $dir $name]
-    if {[catch {exec iverilog -g2012 -s $top {*}$args -o $image {*}$sources 2>@1} message]} {
-        error "iverilog failed on $name: $message"
+# Compile sources with SIMULATOR into dir, top module top, with top-level
+# parameters and macros given as name value lists, and return the image.
+proc compile {simulator dir name top sources {parameters {}} {defines {}}} {
+    switch -- $simulator {
+        icarus {
+            set image [file join $dir $name]
+            set command [list iverilog -g2012 -s $top -o $image]
+            foreach {key value} $parameters {
+                lappend command -P$top.$key=$value
+            }
+            foreach {key value} $defines {
+                lappend command -D$key=$value
+            }
+        }
+        verilator {
+            # -O1, because the C++ build takes longer than any run here
+            set build [file join $dir $name.verilator]
+            set image [file join $build $name]
+            set command [list verilator --binary --build-jobs 2 -CFLAGS -O1 --top-module $top \
+                -Mdir $build -o $name]
+            foreach {key value} $parameters {
+                lappend command -G$key=$value
+            }
+            foreach {key value} $defines {
+                lappend command +define+$key=$value
+            }
+        }
+        default {
+            error "no simulator $simulator"
+        }
+    }
+    if {[catch {exec {*}$command {*}$sources 2>@1} message]} {
+        error "$simulator failed on $name: $message"
+    }
+    if {![file executable $image] && ![file isfile $image]} {
+        error "$simulator wrote no image $image"
     }
     return $image
 }
 
-# Run an image and return the samples that it wrote, as modelbench::read_samples does.
-proc run {image path args} {
-    if {[catch {exec vvp -n $image {*}$args +out=$path 2>@1} message]} {
-        error "vvp failed on [file tail $image]: $message"
+# Run an image and return what it printed.
+proc execute {simulator image args} {
+    switch -- $simulator {
+        icarus {
+            set command [list vvp -n $image]
+        }
+        verilator {
+            set command [list $image]
+        }
+        default {
+            error "no simulator $simulator"
+        }
     }
-    return [modelbench::read_samples $path]
+    if {[catch {exec {*}$command {*}$args 2>@1} message]} {
+        error "[file tail $image] failed under $simulator: $message"
+    }
+    return $message
+}
+
+# Run an image and return the samples that it wrote, as {times inputs outputs}
+# or, from runColumns, as one list a column.
+proc run {simulator image path args} {
+    execute $simulator $image {*}$args +out=$path
+    return [modelbench::read_columns $path 3]
+}
+
+proc runColumns {simulator image path columns args} {
+    execute $simulator $image {*}$args +out=$path
+    return [modelbench::read_columns $path $columns]
 }
 
 # the model's own equations, for the expected values
@@ -51,12 +125,13 @@ proc peakWave {dbm} {
     return [expr {sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, $dbm / 10.0))}]
 }
 
-proc cubicOut {x gainDb iip3Dbm} {
+proc cubicOut {x gainDb iip3Dbm psatDbm} {
     set a1 [expr {pow(10.0, $gainDb / 20.0)}]
     set a3 [expr {4.0 * $a1 / (3.0 * [peakWave $iip3Dbm] ** 2)}]
+    set clip [expr {acos(-1.0) / 4.0 * [peakWave $psatDbm]}]
     set peak [expr {sqrt($a1 / (3.0 * $a3))}]
     set x [expr {min($peak, max(-$peak, $x))}]
-    return [expr {$a1 * $x - $a3 * $x ** 3}]
+    return [expr {min($clip, max(-$clip, $a1 * $x - $a3 * $x ** 3))}]
 }
 
 # "ok", or a line saying how far off the value is.

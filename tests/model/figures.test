@@ -127,4 +127,133 @@ test figures-edge-flat "a tone that moves less than 1 dB fails" -body {
     modelbench::edge_timing $times $values 2.44e9 60e-9 100e-9
 } -returnCodes error -match glob -result "*less than 1 dB*"
 
+# tone phasors
+
+proc sampledTone {count ts amplitude phase} {
+    set times {}
+    set values {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend times [expr {$k * $ts}]
+        lappend values [expr {$amplitude * sin(2.0 * acos(-1.0) * 2.44e9 * $k * $ts + $phase)}]
+    }
+    return [list $times $values]
+}
+
+test figures-phasor "a sine's phasor is {A sin(p) -A cos(p)} at 25 and 50 ps" -body {
+    set results {}
+    foreach ts {25e-12 50e-12} {
+        lassign [sampledTone 6000 $ts 0.3 0.5] times values
+        lassign [modelbench::phasor $times $values 2.44e9 10e-9 [expr {10e-9 + 100 / 2.44e9}]] re im
+        lappend results [within $re [expr {0.3 * sin(0.5)}] 1e-4] [within $im [expr {-0.3 * cos(0.5)}] 1e-4]
+    }
+    set results
+} -result {ok ok ok ok}
+
+test figures-phasor-periods "a window that is not a whole number of periods fails" -body {
+    lassign [sampledTone 6000 25e-12 0.3 0.5] times values
+    modelbench::phasor $times $values 2.44e9 10e-9 20e-9
+} -returnCodes error -match glob -result "*periods*"
+
+test figures-phasor-iq "an offset tone's complex amplitude, and nothing at another offset" -body {
+    set times {}
+    set real {}
+    set imaginary {}
+    for {set k 0} {$k < 100} {incr k} {
+        set t [expr {$k * 10e-9}]
+        set angle [expr {2.0 * acos(-1.0) * 5e6 * $t + 0.7}]
+        lappend times $t
+        lappend real [expr {0.2 * cos($angle)}]
+        lappend imaginary [expr {0.2 * sin($angle)}]
+    }
+    lassign [modelbench::phasor_iq $times $real $imaginary 5e6 0.0 400e-9] re im
+    lassign [modelbench::phasor_iq $times $real $imaginary -5e6 0.0 400e-9] otherRe otherIm
+    list [within $re [expr {0.2 * cos(0.7)}] 1e-12] [within $im [expr {0.2 * sin(0.7)}] 1e-12] [expr {hypot($otherRe, $otherIm) < 1e-12}]
+} -result {ok ok 1}
+
+test figures-nf-iq "complex noise of the source's own density gives 3 dB, behind gain too" -body {
+    set sourceIq [expr {1.380649e-23 * 290.0 * 50.0 / 10e-9}]
+    set times {}
+    set real {}
+    set imaginary {}
+    for {set k 0} {$k < 10000} {incr k} {
+        lappend times [expr {$k * 10e-9}]
+        lappend real [expr {($k % 2 ? -1.0 : 1.0) * sqrt($sourceIq)}]
+        lappend imaginary [expr {(($k / 2) % 2 ? -1.0 : 1.0) * sqrt($sourceIq)}]
+    }
+    set scaled {}
+    foreach value $real {
+        lappend scaled [expr {10.0 * $value}]
+    }
+    set expected [expr {10.0 * log10(1.0 + 10000.0 / 9999.0)}]
+    list [within [modelbench::noise_figure_iq $times $real $imaginary 0.0 10e-9 0.0] $expected 1e-9] \
+        [within [modelbench::noise_figure_iq $times $scaled $scaled 20.0 10e-9 0.0] $expected 1e-9]
+} -result {ok ok}
+
+# edge times
+
+test figures-edge-times "a change of gain and phase gives back its 10% and 90% times within 40 ps" -body {
+    set times {}
+    set values {}
+    set pi [expr {acos(-1.0)}]
+    for {set k 0} {$k < 8000} {incr k} {
+        set t [expr {$k * 25e-12}]
+        set s [expr {$t < 60e-9 ? 0.0 : 1.0 - exp(-($t - 60e-9) / 1e-9)}]
+        lappend times $t
+        lappend values [expr {(1.0 - $s) * 0.3 * sin(2.0 * $pi * 2.44e9 * $t) + $s * 0.1 * sin(2.0 * $pi * 2.44e9 * $t + 1.0)}]
+    }
+    lassign [modelbench::edge_times $times $values 2.44e9 58e-9 150e-9] t10 t90
+    list [within $t10 [expr {60e-9 + 1e-9 * log(1.0 / 0.9)}] 40e-12] [within $t90 [expr {60e-9 + 1e-9 * log(10.0)}] 40e-12]
+} -result {ok ok}
+
+test figures-edge-times-iq "envelope samples give back a step's 10% and 90% times between samples" -body {
+    set times {}
+    set real {}
+    set imaginary {}
+    for {set k 0} {$k < 2000} {incr k} {
+        set t [expr {$k * 0.1e-9}]
+        set s [expr {$t < 60.05e-9 ? 0.0 : 1.0}]
+        lappend times $t
+        lappend real [expr {1.0 - 0.8 * $s}]
+        lappend imaginary [expr {0.5 * $s}]
+    }
+    lassign [modelbench::edge_times_iq $times $real $imaginary 50e-9 150e-9] t10 t90
+    list [within $t10 60.01e-9 1e-13] [within $t90 60.09e-9 1e-13]
+} -result {ok ok}
+
+test figures-edge-times-iq-flat "an envelope that does not change fails" -body {
+    set times {}
+    for {set k 0} {$k < 100} {incr k} {
+        lappend times [expr {$k * 0.1e-9}]
+    }
+    modelbench::edge_times_iq $times [lrepeat 100 1.0] [lrepeat 100 0.0] 4e-9 8e-9
+} -returnCodes error -match glob -result "*hardly changes*"
+
+# packages and phases
+
+test figures-package "a package's real localparams are read, and a garbled one fails" -setup {
+    set dir [scratchDir package]
+    set good [file join $dir good.sv]
+    set bad [file join $dir bad.sv]
+    set channel [open $good w]
+    puts $channel "package p;\n    localparam real A_DB = 1.5;\n    localparam real B = -2.0e-9;\nendpackage"
+    close $channel
+    set channel [open $bad w]
+    puts $channel "package p;\n    localparam real A_DB = one;\nendpackage"
+    close $channel
+} -body {
+    list [modelbench::package_values $good p] [catch {modelbench::package_values $bad p} message] \
+        [string match "*not a number*" $message] [catch {modelbench::package_values $good q}]
+} -cleanup {
+    file delete -force $dir
+} -result {{A_DB 1.5 B -2.0e-9} 1 1 1}
+
+test figures-phase "the phase of a complex vector is read in degrees, in all four quadrants" -body {
+    set results {}
+    foreach {re im expected} {1 1 45 -1 1 135 -1 -1 -135 1 -1 -45} {
+        set plot [dict create plotname SP data [dict create frequency {{2.43e9 0} {2.45e9 0}} s_2_1 [list [list $re $im] [list $re $im]]]]
+        lappend results [within [modelbench::phase_deg $plot s_2_1 2.44e9] $expected 1e-9]
+    }
+    set results
+} -result {ok ok ok ok}
+
 cleanupTests

@@ -1,9 +1,6 @@
 # The committed defaults, and what a missing input does
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set paramsFile [file join $root model lna_model_params.sv]
-set iip3File [file join $root model lna_model_iip3.sv]
-
 # a localparam of a generated package
 proc packageValue {path name} {
     set channel [open $path]
@@ -15,47 +12,43 @@ proc packageValue {path name} {
     return $value
 }
 
-test inputs-defaults "with the committed packages the model's gains are theirs within 0.01 dB" -setup {
-    set dir [scratchDir defaults]
-} -body {
-    set image [compile $dir defaults model_drive [list $paramsFile $iip3File $model $drive]]
-    set results {}
-    foreach range {high low} {
-        lassign [run $image [file join $dir defaults_$range.txt] +mode=[expr {$range eq "low"}] \
-            +amplitude1=3.16228e-3 +frequency1=2.44e9 +amplitude2=0 +frequency2=2.44e9 \
-            +tone_stop=1 +stop=120e-9] times inputs outputs
-        set gain [expr {20.0 * log10([meas::tone $times $outputs 2.44e9 10e-9 110e-9] / [meas::tone $times $inputs 2.44e9 10e-9 110e-9])}]
-        lappend results [within $gain [packageValue $paramsFile GAIN_[string toupper $range]_DB] 0.01]
+foreach simulator $simulators {
+    test inputs-defaults-$simulator "with the committed packages the model's gains are theirs within 0.01 dB ($simulator)" -setup {
+        set dir [scratchDir defaults]
+    } -body {
+        set image [compile $simulator $dir defaults model_drive [concat $defaults [list $model $drive]]]
+        set results {}
+        foreach range {high low} {
+            lassign [run $simulator $image [file join $dir defaults_$range.txt] +mode=[expr {$range eq "low"}] \
+                +amplitude1=3.16228e-3 +frequency1=2.44e9 +amplitude2=0 +frequency2=2.44e9 \
+                +tone_stop=1 +stop=120e-9] times inputs outputs
+            set gain [expr {20.0 * log10([meas::tone $times $outputs 2.44e9 10e-9 110e-9] / [meas::tone $times $inputs 2.44e9 10e-9 110e-9])}]
+            lappend results [within $gain [packageValue $defaultParams GAIN_[string toupper $range]_DB] 0.01]
+        }
+        set results
+    } -cleanup {
+        file delete -force $dir
+    } -result {ok ok}
+
+    foreach {label dropped} [list params $defaultParams iip3 $iip3File sat $satFile] {
+        test inputs-no-$label-$simulator "the model does not compile without its $label package ($simulator)" -setup {
+            set dir [scratchDir no$label]
+        } -body {
+            compile $simulator $dir no$label model_drive [concat [lsearch -all -inline -not -exact $defaults $dropped] [list $model $drive]]
+        } -cleanup {
+            file delete -force $dir
+        } -returnCodes error -match glob -result "$simulator failed on no$label:*"
     }
-    set results
-} -cleanup {
-    file delete -force $dir
-} -result {ok ok}
 
-test inputs-no-params "the model does not compile without its parameter package" -setup {
-    set dir [scratchDir noparams]
-} -body {
-    compile $dir noparams model_drive [list $iip3File $model $drive]
-} -cleanup {
-    file delete -force $dir
-} -returnCodes error -match glob -result "iverilog failed on noparams:*"
-
-test inputs-no-iip3 "the model does not compile without its IIP3 package" -setup {
-    set dir [scratchDir noiip3]
-} -body {
-    compile $dir noiip3 model_drive [list $paramsFile $model $drive]
-} -cleanup {
-    file delete -force $dir
-} -returnCodes error -match glob -result "iverilog failed on noiip3:*"
-
-test inputs-no-plusarg "the drive testbench stops when an input level is not given" -setup {
-    set dir [scratchDir noplusarg]
-} -body {
-    set image [compile $dir noplusarg model_drive [list $known $model $drive]]
-    run $image [file join $dir out.txt] +amplitude1=1e-3 +frequency1=2.44e9
-} -cleanup {
-    file delete -force $dir
-} -returnCodes error -match glob -result "*amplitude2*missing*"
+    test inputs-no-plusarg-$simulator "the drive testbench stops when an input level is not given ($simulator)" -setup {
+        set dir [scratchDir noplusarg]
+    } -body {
+        set image [compile $simulator $dir noplusarg model_drive [list $known $model $drive] {} [list LNA_MODEL_CORNER $knownName]]
+        run $simulator $image [file join $dir out.txt] +amplitude1=1e-3 +frequency1=2.44e9
+    } -cleanup {
+        file delete -force $dir
+    } -returnCodes error -match glob -result "*amplitude2*missing*"
+}
 
 # The bench checks its inputs before any simulation.
 test inputs-bench-header "the model bench fails when the corner's header is missing" -setup {
@@ -67,12 +60,20 @@ test inputs-bench-header "the model bench fails when the corner's header is miss
     puts $channel "* empty"
     close $channel
 } -body {
-    list [catch {exec tclsh [file join $root benches model.tcl] 2>@1} message] [string match "*missing input*header.spice*" $message]
+    list [catch {exec tclsh [file join $root benches model.tcl] bare 2>@1} message] [string match "*missing input*header.spice*" $message]
 } -cleanup {
     foreach name [array names ::env SIGNOFF_*] {
         unset ::env($name)
     }
     array set ::env $saved
+    file delete -force $dir
+} -result {1 1}
+
+test inputs-bench-reading "the model bench fails without the extraction's reading" -setup {
+    set dir [scratchDir reading]
+} -body {
+    list [catch {exec tclsh [file join $root benches model.tcl] 2>@1} message] [string match "*bare or estimate*" $message]
+} -cleanup {
     file delete -force $dir
 } -result {1 1}
 
@@ -88,7 +89,7 @@ test inputs-bench-spice "the model bench fails when ngspice cannot read the corn
     puts $channel "* empty"
     close $channel
 } -body {
-    list [catch {exec tclsh [file join $root benches model.tcl] 2>@1} message] [string match "*ngspice stopped on model_sp.sp*" $message]
+    list [catch {exec tclsh [file join $root benches model.tcl] bare 2>@1} message] [string match "*ngspice stopped on model_sp.sp*" $message]
 } -cleanup {
     foreach name [array names ::env SIGNOFF_*] {
         unset ::env($name)

@@ -2,8 +2,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set dir [scratchDir steps]
-set image [compile $dir steps steps_tb [list $known $model [file join $cases steps_tb.sv]]]
-lassign [run $image [file join $dir steps.txt]] times outputs reflected
 
 # edges of steps_tb, and its 1 mV input
 set toLow 20.0101e-9
@@ -33,8 +31,8 @@ proc expectedOut {t} {
         return 0.0
     }
     set s [share $t]
-    set high [cubicOut $x $knownParam(gain_high) $knownParam(iip3_high)]
-    set low [cubicOut $x $knownParam(gain_low) $knownParam(iip3_low)]
+    set high [cubicOut $x $knownParam(gain_high) $knownParam(iip3_high) $knownParam(psat_high)]
+    set low [cubicOut $x $knownParam(gain_low) $knownParam(iip3_low) $knownParam(psat_low)]
     return [expr {(1.0 - $s) * $high + $s * $low}]
 }
 
@@ -51,40 +49,49 @@ proc worstOut {t0 t1} {
     return [list [expr {$worst < 1e-9}] [expr {$count > 1000}]]
 }
 
-test steps-to-low "a rising mode edge moves to the low range after TO_LOW_DELAY with TO_LOW_TAU" -body {
-    worstOut 0 $toHigh
-} -result {1 1}
+# The first nanosecond fills the model's input history, so the checks start after it.
+foreach simulator $simulators {
+    set image [compile $simulator $dir steps_$simulator steps_tb [list $known $model [file join $cases steps_tb.sv]] {} [list LNA_MODEL_CORNER $knownName]]
+    lassign [run $simulator $image [file join $dir steps.txt]] times outputs reflected
 
-test steps-to-high "a falling mode edge moves back after TO_HIGH_DELAY with TO_HIGH_TAU" -body {
-    worstOut $toHigh $pdRise
-} -result {1 1}
+    test steps-to-low-$simulator "a rising mode edge moves to the low range after TO_LOW_DELAY with TO_LOW_TAU" -body {
+        worstOut 1e-9 $toHigh
+    } -result {1 1}
 
-test steps-pd "pd gives zero output from the first sample after it rises" -body {
-    set before [expectedOut [expr {$pdRise - 1e-9}]]
-    list [expr {$before > 5e-3}] {*}[worstOut [expr {$pdRise - 5e-9}] $pdFall]
-} -result {1 1 1}
+    test steps-to-high-$simulator "a falling mode edge moves back after TO_HIGH_DELAY with TO_HIGH_TAU" -body {
+        worstOut $toHigh $pdRise
+    } -result {1 1}
 
-test steps-restart "the gain returns RESTART after pd falls, not before" -body {
-    set first {}
-    foreach t $times y $outputs {
-        if {$t > $pdFall && $y != 0.0} {
-            set first $t
-            break
+    test steps-pd-$simulator "pd gives zero output from the first sample after it rises" -body {
+        set before [expectedOut [expr {$pdRise - 1e-9}]]
+        list [expr {$before > 5e-3}] {*}[worstOut [expr {$pdRise - 5e-9}] $pdFall]
+    } -result {1 1 1}
+
+    test steps-restart-$simulator "the gain returns RESTART after pd falls, not before" -body {
+        set first {}
+        foreach t $times y $outputs {
+            if {$t > $pdFall && $y != 0.0} {
+                set first $t
+                break
+            }
         }
-    }
-    set back [expr {$pdFall + $knownParam(restart)}]
-    list [expr {$first >= $back && $first < $back + 25e-12}] {*}[worstOut $pdFall 400e-9]
-} -result {1 1 1}
+        set back [expr {$pdFall + $knownParam(restart)}]
+        list [expr {$first >= $back && $first < $back + 25e-12}] {*}[worstOut $pdFall 400e-9]
+    } -result {1 1 1}
 
-test steps-s11 "the reflected wave follows each range's S11 through the edges and power-down" -body {
-    set worst 0.0
-    foreach t $times r $reflected {
-        set s [share $t]
-        set expected [expr {((1.0 - $s) * pow(10.0, $knownParam(s11_high) / 20.0) + $s * pow(10.0, $knownParam(s11_low) / 20.0)) * $x}]
-        set worst [expr {max($worst, abs($r - $expected))}]
-    }
-    expr {$worst < 1e-10}
-} -result 1
+    test steps-s11-$simulator "the reflected wave follows each range's S11 through the edges and power-down" -body {
+        set worst 0.0
+        foreach t $times r $reflected {
+            if {$t < 1e-9} {
+                continue
+            }
+            set s [share $t]
+            set expected [expr {((1.0 - $s) * pow(10.0, $knownParam(s11_high) / 20.0) + $s * pow(10.0, $knownParam(s11_low) / 20.0)) * $x}]
+            set worst [expr {max($worst, abs($r - $expected))}]
+        }
+        expr {$worst < 1e-10}
+    } -result 1
+}
 
 file delete -force $dir
 cleanupTests

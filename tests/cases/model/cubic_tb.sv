@@ -1,11 +1,19 @@
 `timescale 1ps / 1fs
 
 // A noiseless sweep of rf_in from -1 V to 1 V, one input level a sample
+
+`ifndef LNA_MODEL_CORNER
+`define LNA_MODEL_CORNER lna_model_params_known
+`endif
+
 module cubic_tb;
     parameter real TS = 25.0e-12;
     parameter int LEVELS = 4001;
 
     localparam real TIME_UNIT = 1.0e-12;
+
+    // a phase that the model takes as a delay of exactly two samples
+    localparam real TWO_SAMPLES_DEG = -720.0 * TS * 2.44e9 - 1.0e-6;
 
     real rf_in = -1.0;
     real rf_out;
@@ -13,7 +21,13 @@ module cubic_tb;
     logic mode;
     logic pd = 1'b0;
 
-    lna_model #(.TS(TS), .NF_HIGH_DB(0.0), .NF_LOW_DB(0.0)) dut (
+    lna_model #(
+        .TS(TS),
+        .NF_HIGH_DB(0.0),
+        .NF_LOW_DB(0.0),
+        .PHASE_HIGH_DEG(TWO_SAMPLES_DEG),
+        .PHASE_LOW_DEG(TWO_SAMPLES_DEG)
+    ) dut (
         .rf_in(rf_in),
         .mode(mode),
         .pd(pd),
@@ -24,19 +38,18 @@ module cubic_tb;
     string path;
     integer channel;
     integer low;
-    integer k;
 
     initial begin
         if (!$value$plusargs("mode=%d", low))
             $fatal(1, "cubic_tb: +mode=0|1 is missing");
         if (!$value$plusargs("out=%s", path))
             $fatal(1, "cubic_tb: +out=FILE is missing");
-        mode = low ? 1'b1 : 1'b0;
+        mode = low != 0 ? 1'b1 : 1'b0;
         channel = $fopen(path, "w");
         if (channel == 0)
             $fatal(1, "cubic_tb: cannot write %s", path);
         #(TS / 2.0 / TIME_UNIT);
-        for (k = 0; k < LEVELS; k = k + 1) begin
+        for (int k = 0; k < LEVELS; k++) begin
             $fwrite(channel, "%.12e %.9e %.9e\n", k * TS, rf_in, rf_out);
             rf_in = -1.0 + 2.0 * (k + 1) / (LEVELS - 1);
             #(TS / TIME_UNIT);

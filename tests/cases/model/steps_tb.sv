@@ -1,6 +1,11 @@
 `timescale 1ps / 1fs
 
 // Mode and pd edges under a constant input, every sample written out
+
+`ifndef LNA_MODEL_CORNER
+`define LNA_MODEL_CORNER lna_model_params_known
+`endif
+
 module steps_tb;
     parameter real TS = 25.0e-12;
 
@@ -22,7 +27,6 @@ module steps_tb;
 
     string path;
     integer channel;
-    integer k;
 
     // Edges fall between the model's instants, a little after 20, 60, 100 and 150 ns.
     initial begin
@@ -39,7 +43,7 @@ module steps_tb;
         if (channel == 0)
             $fatal(1, "steps_tb: cannot write %s", path);
         #(TS / 2.0 / TIME_UNIT);
-        for (k = 0; k * TS < 400.0e-9; k = k + 1) begin
+        for (int k = 0; k * TS < 400.0e-9; k++) begin
             $fwrite(channel, "%.12e %.9e %.9e\n", k * TS, rf_out, rf_reflected);
             #(TS / TIME_UNIT);
         end
