@@ -238,6 +238,12 @@ module lna_model #(
             $fatal(1, "lna_model: a noise figure is negative (%g, %g dB)", NF_HIGH_DB, NF_LOW_DB);
         if (TO_LOW_DELAY < 0.0 || TO_LOW_TAU < 0.0 || TO_HIGH_DELAY < 0.0 || TO_HIGH_TAU < 0.0 || RESTART < 0.0)
             $fatal(1, "lna_model: a delay, time constant or restart time is negative");
+        // The cubic's held peak, a1 A/3 at an IIP3 of peak A, lies below the clip
+        // when IIP3 is low against the saturated output, and then sets the limit.
+        if (2.0 / 3.0 * A1_HIGH * $sqrt(A1_HIGH / (3.0 * A3_HIGH)) < CLIP_HIGH)
+            $warning("lna_model: the high range's cubic flattens below its clip, so it saturates under PSAT_HIGH_DBM");
+        if (2.0 / 3.0 * A1_LOW * $sqrt(A1_LOW / (3.0 * A3_LOW)) < CLIP_LOW)
+            $warning("lna_model: the low range's cubic flattens below its clip, so it saturates under PSAT_LOW_DBM");
         for (int k = 0; k < 2 * HISTORY; k++)
             history[k] = 0.0;
         set_taps(GAIN_HIGH, phase_delay(PHASE_HIGH_DEG));
