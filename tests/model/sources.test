@@ -69,10 +69,13 @@ foreach simulator $simulators {
         } -returnCodes error -match glob -result $expected
     }
 
+    # The known low range flattens below its clip, which only warns.
     test sources-ts-good-$simulator "the default sample periods run ($simulator)" -body {
         set image [compile $simulator $dir ts_good_$simulator pins_tb $pins {} $defines]
-        regexp -nocase {warning|fatal|error} [execute $simulator $image]
-    } -result 0
+        set printed [execute $simulator $image]
+        list [expr {[regexp -nocase {fatal|error} $printed] || [regexp {TS (of|must)} $printed]}] [regexp {lna_model: the low range's cubic flattens below its clip} $printed] \
+            [regexp {lna_model_bb: the low range's cubic flattens below its clip} $printed] [regexp {high range's cubic} $printed]
+    } -result {0 1 1 0}
 }
 
 # Icarus is four-state, so it sees the X and Z. Verilator reads them as 0

@@ -29,7 +29,7 @@ The maximum input in operation is 0 dBm available in either range. Up to it the 
 
 ## Real-number model: two views
 
-Two SystemVerilog views of the whole IP are supplied. `lna_model` (`model/lna_model.sv`) is the carrier view, which samples the RF wave itself. `lna_model_bb` (`model/lna_model_bb.sv`) is its complex-envelope twin around 2.44 GHz, which samples the envelope and runs about 500 times faster. Both take the same parameters and give the same gain, phase, noise figure, IIP3, compression, mode-edge timing and restart.
+Two SystemVerilog views of the whole IP are supplied. `lna_model` (`model/lna_model.sv`) is the carrier view, which samples the RF wave itself. `lna_model_bb` (`model/lna_model_bb.sv`) is its complex-envelope twin around 2.44 GHz, which samples the envelope and runs about 400 times faster. Both take the same parameters and give the same gain, phase, noise figure, IIP3, compression, mode-edge timing and restart.
 
 In the carrier view every range's phase at 2.44 GHz is a delay of the input (six-point Lagrange interpolation between samples), so a range change steps the phase exactly as in the envelope view. Its cubic is clipped at pi/4 of the saturated output's peak, so that a hard-driven tone gives the saturated output as its fundamental. The envelope view applies the cubic in its envelope form, a1 x - 3/4 a3 |x|^2 x, and above the knee the fundamental of the carrier view's clipped cubic, so both views follow one curve over a single-tone sweep and tend to the same saturated output.
 
@@ -107,7 +107,7 @@ Under Verilator (5.046), with the same files:
         model/params/lna_model_params_ss_hot_bare.sv model/lna_model_iip3.sv model/lna_model_sat.sv \
         model/lna_model.sv model/lna_model_bb.sv radio_tb.sv
 
-Both views draw their noise from their own generator (splitmix64 and Box-Muller), so a given `SEED` gives the same samples in both simulators. Over the same 5 us with a tone and noise the carrier view took 0.94 to 1.3 s per simulated microsecond in Icarus and about 0.012 s in Verilator, the envelope view at 10 ns about 570 and 440 times less.
+Both views draw their noise from their own generator (splitmix64 and Box-Muller), so a given `SEED` gives the same samples in both simulators. Over the same 5 us with a tone and noise the carrier view at 25 ps took 5.2 s in Icarus and 0.10 s in Verilator, and the envelope view at 10 ns 430 and 410 times less (`tests/model/views.test`, on a shared machine).
 
 ### X and Z on the pins
 
