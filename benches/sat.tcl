@@ -84,13 +84,13 @@ foreach range {high low} {
         fail [format "the %s range's sweep ends at %.2f dBm, short of 5 dB past its compression point (%.2f dBm)" \
             $range [lindex $inputs end] $past]
     }
-    set psat [meas::at $inputs $outputs $past]
+    set psat($range) [meas::at $inputs $outputs $past]
     set op1db [meas::at $inputs $outputs $p1db]
 
     puts [format "gain_small_%s_db = %.4f" $range $small]
     puts [format "p1db_%s_dbm = %.3f" $range $p1db]
     puts [format "op1db_%s_dbm = %.3f" $range $op1db]
-    puts [format "psat_%s_dbm = %.3f" $range $psat]
+    puts [format "psat_%s_dbm = %.3f" $range $psat($range)]
     set k 0
     foreach pin $inputs pout $outputs {
         incr k
@@ -98,6 +98,23 @@ foreach range {high low} {
         puts [format "sweep_%s_%d_out_dbm = %.3f" $range $k $pout]
     }
 }
+
+# the committed saturated outputs against these, so a stale package fails its row
+set package [file join $root model lna_model_sat.sv]
+if {[catch {open $package} channel]} {
+    fail "no committed package $package"
+}
+set text [read $channel]
+close $channel
+set gap 0.0
+foreach range {high low} {
+    if {![regexp "localparam real PSAT_[string toupper $range]_DBM = (\[^;\]+);" $text -> committed]
+            || ![string is double -strict $committed]} {
+        fail "$package gives no PSAT_[string toupper $range]_DBM"
+    }
+    set gap [expr {max($gap, abs($committed - $psat($range)))}]
+}
+puts [format "psat_package_gap_db = %.3f" $gap]
 
 # Gear integration damps a tone with fewer than about 60 points a period.
 puts [format "points_per_period = %.1f" $density]
