@@ -1,6 +1,6 @@
 # Datasheet text for the model views, compression and ready
 
-This is text for the datasheet's sections on the controller, the figures and the real-number model. Its figures come from the runs named with them, made at revision 6a88bba and after on the drawn core as it stood before the retune, and must be taken again from the regenerated packages.
+This is text for the datasheet's sections on the controller, the figures and the real-number model. Its figures come from the runs named with them, on the drawn core as it stood before the retune (the packages name revisions 55b354a, 9d049c6 and 43a289c), and must be taken again once the packages are regenerated.
 
 ## Controller: when ready is valid
 
@@ -107,7 +107,7 @@ Under Verilator (5.046), with the same files:
         model/params/lna_model_params_ss_hot_bare.sv model/lna_model_iip3.sv model/lna_model_sat.sv \
         model/lna_model.sv model/lna_model_bb.sv radio_tb.sv
 
-Both views draw their noise from their own generator (splitmix64 and Box-Muller), so a given `SEED` gives the same samples in both simulators. Over the same 5 us with a tone and noise the carrier view at 25 ps took 5.2 s in Icarus and 0.10 s in Verilator, and the envelope view at 10 ns 430 and 410 times less (`tests/model/views.test`, on a shared machine).
+Both views draw their noise from their own generator (splitmix64 and Box-Muller), so a given `SEED` gives the same samples in both simulators. Over the same 5 us with a tone and noise the carrier view at 25 ps took 5.2 s in Icarus and 0.10 s in Verilator, and the envelope view at 10 ns 300 to 430 times less (`tests/model/views.test`, three runs on a shared machine).
 
 ### X and Z on the pins
 
