@@ -411,7 +411,7 @@ if {[file isfile $committedPackage]} {
 proc compile {name args} {
     set image [file join $::dir $name]
     file delete $image
-    if {[catch {exec iverilog -g2012 -s model_drive -DLNA_MODEL_CORNER=$::packageName {*}$args -o $image \
+    if {[catch {exec iverilog -g2012 -s model_drive -DLNA_MODEL_CORNER=$::packageName -DLNA_MODEL_IIP3=lna_model_iip3_$::reading {*}$args -o $image \
             $::paramsFile $::iip3Package $::satPackage $::modelSource $::driveSource 2>@1} message]} {
         fail "iverilog stopped on $name: $message"
     }

@@ -1,4 +1,5 @@
-# The model's IIP3 from the typical two-tone: writes model/lna_model_iip3.sv
+# The model's IIP3 from the typical two-tone on each reading of the extraction:
+# writes model/lna_model_iip3.sv with one package a reading
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root flow simjobs.tcl]
@@ -13,65 +14,82 @@ set runs {
     {nominal   {}             -27}
     {minus_6db tone=14.125m  -33}
 }
+set readings {bare estimate}
 
 set commands {}
-foreach run $runs {
-    lassign $run key setting
-    set command [list signoff sim $config twotone --corner tt --samples 0 -j 1 --out $out/$key]
-    if {$setting ne ""} {
-        lappend command --at $setting
+foreach reading $readings {
+    foreach run $runs {
+        lassign $run key setting
+        set command [list signoff sim $config twotone --corner tt --samples 0 -j 1 -D reading=$reading --out $out/$reading.$key]
+        if {$setting ne ""} {
+            lappend command --at $setting
+        }
+        lappend commands [list $reading.$key $command]
     }
-    lappend commands [list $key $command]
 }
 set revision [string trim [exec git describe --always --dirty]]
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
-set results [simjobs::run $commands 2 $out]
+set results [simjobs::run $commands 4 $out]
 
-foreach run $runs {
-    lassign $run key setting level
-    lassign [dict get $results $key] status output
-    set logs [glob -nocomplain $out/$key/spec/twotone/*/post.log]
-    if {$status != 0 || [llength $logs] != 1} {
-        error "model-iip3: run $key failed (status $status, [llength $logs] post logs), see $out/$key.log"
-    }
-    set figures($key) [simjobs::post_figures [lindex $logs 0]]
-    foreach name {iip3_high_dbm iip3_low_dbm pin_high_dbm pin_low_dbm im3_high_dbm im3_low_dbm} {
-        if {![dict exists $figures($key) $name]} {
-            error "model-iip3: run $key printed no $name"
+foreach reading $readings {
+    foreach run $runs {
+        lassign $run key setting level
+        set name $reading.$key
+        lassign [dict get $results $name] status output
+        set logs [glob -nocomplain $out/$name/spec/twotone/*/post.log]
+        if {$status != 0 || [llength $logs] != 1} {
+            error "model-iip3: run $name failed (status $status, [llength $logs] post logs), see $out/$name.log"
         }
-    }
-    if {abs([dict get $figures($key) pin_high_dbm] - $level) > 0.05} {
-        error "model-iip3: run $key drove [dict get $figures($key) pin_high_dbm] dBm a tone, not $level dBm"
+        set figures($name) [simjobs::post_figures [lindex $logs 0]]
+        foreach figure {iip3_high_dbm iip3_low_dbm pin_high_dbm pin_low_dbm im3_high_dbm im3_low_dbm} {
+            if {![dict exists $figures($name) $figure]} {
+                error "model-iip3: run $name printed no $figure"
+            }
+        }
+        if {abs([dict get $figures($name) pin_high_dbm] - $level) > 0.05} {
+            error "model-iip3: run $name drove [dict get $figures($name) pin_high_dbm] dBm a tone, not $level dBm"
+        }
     }
 }
 
 # both levels side by side
 set failed 0
-puts [format "%-6s %14s %14s %10s %16s" range "IIP3 -27 dBm" "IIP3 -33 dBm" difference "IM3 fall (dB)"]
-foreach range {high low} {
-    set nominal [dict get $figures(nominal) iip3_${range}_dbm]
-    set lower [dict get $figures(minus_6db) iip3_${range}_dbm]
-    set fall [expr {[dict get $figures(nominal) im3_${range}_dbm] - [dict get $figures(minus_6db) im3_${range}_dbm]}]
-    set difference [expr {$lower - $nominal}]
-    puts [format "%-6s %14.3f %14.3f %+10.3f %16.2f" $range $nominal $lower $difference $fall]
-    if {abs($difference) > 0.5} {
-        puts stderr "model-iip3: the $range range's IIP3 moves by [format %.3f $difference] dB with 6 dB less input, so the product is not third order"
-        set failed 1
+puts [format "%-9s %-6s %14s %14s %10s %16s" reading range "IIP3 -27 dBm" "IIP3 -33 dBm" difference "IM3 fall (dB)"]
+foreach reading $readings {
+    foreach range {high low} {
+        set nominal [dict get $figures($reading.nominal) iip3_${range}_dbm]
+        set lower [dict get $figures($reading.minus_6db) iip3_${range}_dbm]
+        set fall [expr {[dict get $figures($reading.nominal) im3_${range}_dbm] - [dict get $figures($reading.minus_6db) im3_${range}_dbm]}]
+        set difference [expr {$lower - $nominal}]
+        puts [format "%-9s %-6s %14.3f %14.3f %+10.3f %16.2f" $reading $range $nominal $lower $difference $fall]
+        if {abs($difference) > 0.5} {
+            puts stderr "model-iip3: the $range range's IIP3 on the $reading reading moves by [format %.3f $difference] dB with 6 dB less input, so the product is not third order"
+            set failed 1
+        }
     }
 }
+# The two readings differ by more than the model's IIP3 may stray from the
+# live two-tone, so each has its own package (macro LNA_MODEL_IIP3).
+set channel [open $target w]
+puts $channel "// Generated by flow/model_iip3.tcl (make model-iip3); do not edit."
+puts $channel "// From the twotone bench at tt, -27 dBm available a tone, on $date at $revision, on both readings;"
+foreach reading $readings {
+    puts $channel [format "// at -33 dBm a tone the $reading reading gave %.3f and %.3f dBm." \
+        [dict get $figures($reading.minus_6db) iip3_high_dbm] [dict get $figures($reading.minus_6db) iip3_low_dbm]]
+}
+puts $channel "`timescale 1ps / 1fs"
+foreach reading $readings {
+    puts $channel "package lna_model_iip3_$reading;"
+    puts $channel [format "    localparam real IIP3_HIGH_DBM = %.3f;" [dict get $figures($reading.nominal) iip3_high_dbm]]
+    puts $channel [format "    localparam real IIP3_LOW_DBM = %.3f;" [dict get $figures($reading.nominal) iip3_low_dbm]]
+    puts $channel "endpackage"
+}
+close $channel
+puts "wrote $target"
+
+# The package holds the figure at the locked row's level either way, since the
+# model's two-tone is held to that one; a product that is not third order
+# stays a failure of this target and an open item.
 if {$failed} {
     exit 1
 }
-
-set channel [open $target w]
-puts $channel "// Generated by flow/model_iip3.tcl (make model-iip3); do not edit."
-puts $channel "// From the twotone bench at tt, -27 dBm available a tone, on $date at $revision;"
-puts $channel [format "// at -33 dBm a tone the same run gave %.3f and %.3f dBm." \
-    [dict get $figures(minus_6db) iip3_high_dbm] [dict get $figures(minus_6db) iip3_low_dbm]]
-puts $channel "`timescale 1ps / 1fs"
-puts $channel "package lna_model_iip3;"
-puts $channel [format "    localparam real IIP3_HIGH_DBM = %.3f;" [dict get $figures(nominal) iip3_high_dbm]]
-puts $channel [format "    localparam real IIP3_LOW_DBM = %.3f;" [dict get $figures(nominal) iip3_low_dbm]]
-puts $channel "endpackage"
-close $channel
-puts "wrote $target"

@@ -19,6 +19,11 @@
 `define LNA_MODEL_CORNER lna_model_params_tt_bare
 `endif
 
+// IIP3 from the typical two-tone, one package per reading (model/lna_model_iip3.sv)
+`ifndef LNA_MODEL_IIP3
+`define LNA_MODEL_IIP3 lna_model_iip3_bare
+`endif
+
 module lna_model #(
     parameter real TS = 25.0e-12,
     parameter int SEED = 1,
@@ -32,8 +37,8 @@ module lna_model #(
     parameter real S11_LOW_DB = `LNA_MODEL_CORNER::S11_LOW_DB,
     parameter real S11_PHASE_HIGH_DEG = `LNA_MODEL_CORNER::S11_PHASE_HIGH_DEG,
     parameter real S11_PHASE_LOW_DEG = `LNA_MODEL_CORNER::S11_PHASE_LOW_DEG,
-    parameter real IIP3_HIGH_DBM = lna_model_iip3::IIP3_HIGH_DBM,
-    parameter real IIP3_LOW_DBM = lna_model_iip3::IIP3_LOW_DBM,
+    parameter real IIP3_HIGH_DBM = `LNA_MODEL_IIP3::IIP3_HIGH_DBM,
+    parameter real IIP3_LOW_DBM = `LNA_MODEL_IIP3::IIP3_LOW_DBM,
     parameter real PSAT_HIGH_DBM = lna_model_sat::PSAT_HIGH_DBM,
     parameter real PSAT_LOW_DBM = lna_model_sat::PSAT_LOW_DBM,
     parameter real TO_LOW_DELAY = `LNA_MODEL_CORNER::TO_LOW_DELAY,

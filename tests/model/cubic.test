@@ -18,7 +18,7 @@ proc iip3Back {simulator image range} {
 }
 
 foreach simulator $simulators {
-    set defines [list LNA_MODEL_CORNER $knownName]
+    set defines [list LNA_MODEL_CORNER $knownName LNA_MODEL_IIP3 lna_model_iip3_known]
     set twotone [compile $simulator $dir twotone_$simulator model_drive [list $known $model $drive] {NOISELESS 1} $defines]
     set sweep [compile $simulator $dir sweep_$simulator cubic_tb [list $known $model [file join $cases cubic_tb.sv]] {} $defines]
 

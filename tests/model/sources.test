@@ -51,7 +51,7 @@ test sources-no-waiver "neither view holds a lint waiver" -body {
 # sample periods that neither view can serve, and one that only the carrier view can
 set dir [scratchDir sources]
 set pins [list $known $model $envelope [file join $cases pins_tb.sv]]
-set defines [list LNA_MODEL_CORNER $knownName]
+set defines [list LNA_MODEL_CORNER $knownName LNA_MODEL_IIP3 lna_model_iip3_known]
 foreach simulator $simulators {
     foreach {label parameters expected} {
         carrier_zero {CARRIER_TS 0.0} "*lna_model: TS must be positive*"

@@ -51,7 +51,7 @@ proc worstOut {t0 t1} {
 
 # The first nanosecond fills the model's input history, so the checks start after it.
 foreach simulator $simulators {
-    set image [compile $simulator $dir steps_$simulator steps_tb [list $known $model [file join $cases steps_tb.sv]] {} [list LNA_MODEL_CORNER $knownName]]
+    set image [compile $simulator $dir steps_$simulator steps_tb [list $known $model [file join $cases steps_tb.sv]] {} [list LNA_MODEL_CORNER $knownName LNA_MODEL_IIP3 lna_model_iip3_known]]
     lassign [run $simulator $image [file join $dir steps.txt]] times outputs reflected
 
     test steps-to-low-$simulator "a rising mode edge moves to the low range after TO_LOW_DELAY with TO_LOW_TAU" -body {

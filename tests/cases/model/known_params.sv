@@ -19,7 +19,7 @@ package lna_model_params_known;
     localparam real RESTART = 200.0e-9;
 endpackage
 
-package lna_model_iip3;
+package lna_model_iip3_known;
     localparam real IIP3_HIGH_DBM = -5.0;
     localparam real IIP3_LOW_DBM = 3.0;
 endpackage
