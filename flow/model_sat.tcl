@@ -12,9 +12,15 @@ set command [list signoff sim signoff/lna.toml sat --corner tt --samples 0 -j 1 
 set revision [string trim [exec git describe --always --dirty]]
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 
+# The run may miss only its sat_package row, which holds the package that
+# this target is about to rewrite; anything else stops it.
 if {[catch {exec {*}$command 2>@1} output]} {
-    puts $output
-    error "model-sat: the sat bench failed, see $out"
+    set rows [regexp -all -inline -line {^row \S+, [a-z]+} $output]
+    set others [lsearch -all -inline -not -regexp $rows {^row (sat_package, missed|\S+, (met|measured))}]
+    if {$rows eq {} || $others ne {} || ![regexp -line {^row sat_package, missed} $output]} {
+        puts $output
+        error "model-sat: the sat bench failed, see $out"
+    }
 }
 set logs [glob -nocomplain $out/spec/sat/*/post.log]
 if {[llength $logs] != 1} {
@@ -25,6 +31,9 @@ foreach name {p1db_high_dbm p1db_low_dbm psat_high_dbm psat_low_dbm points_per_p
     if {![dict exists $figures $name]} {
         error "model-sat: the sat bench printed no $name"
     }
+}
+if {[dict get $figures points_per_period] < 60} {
+    error "model-sat: [dict get $figures points_per_period] points a period, under 60"
 }
 
 set run "\"[join $command]\" on $date at $revision"
