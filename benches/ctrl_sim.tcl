@@ -14,7 +14,7 @@ file mkdir $work
 # the model's packages come before the model
 set sources {
     model/params/lna_model_params_tt_bare.sv
-    model/lna_model_iip3.sv
+    model/params/lna_model_iip3_bare.sv
     model/lna_model_sat.sv
     model/lna_model.sv
     rtl/lna_ctrl.sv

@@ -36,7 +36,7 @@ set netlist [file normalize $::env(SIGNOFF_NETLIST)]
 set topCell [file join $root cells lna.spice]
 set inductor [file join $root cells ind.spice]
 set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-set iip3Package [file join $root model lna_model_iip3.sv]
+set iip3Package [file join $root model params lna_model_iip3_$reading.sv]
 set satPackage [file join $root model lna_model_sat.sv]
 set packageName lna_model_params_${corner}_$reading
 set committedPackage [file join $root model params $packageName.sv]

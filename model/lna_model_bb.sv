@@ -16,7 +16,7 @@
 `define LNA_MODEL_CORNER lna_model_params_tt_bare
 `endif
 
-// IIP3 from the typical two-tone, one package per reading (model/lna_model_iip3.sv)
+// IIP3 from the typical two-tone, one package per reading (model/params)
 `ifndef LNA_MODEL_IIP3
 `define LNA_MODEL_IIP3 lna_model_iip3_bare
 `endif

@@ -19,7 +19,7 @@ set knownName lna_model_params_known
 # the committed defaults
 set defaultName lna_model_params_tt_bare
 set defaultParams [file join $root model params $defaultName.sv]
-set iip3File [file join $root model lna_model_iip3.sv]
+set iip3File [file join $root model params lna_model_iip3_bare.sv]
 set satFile [file join $root model lna_model_sat.sv]
 set defaults [list $defaultParams $iip3File $satFile]
 
