@@ -23,12 +23,13 @@ rules:
 	@status=0; for cell in $(LAYOUT_BLOCKS); do \
 	    $$PYTHON_EXE flow/layout_rules.py build/layout/$$cell.gds || status=1; done; exit $$status
 
-signoff:
-	@status=0; for config in $(CONFIGS); do for reading in $(READINGS); do \
-	    signoff run $$config -D reading=$$reading || status=1; done; done; \
-	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+# every configuration on both readings, several runs at a time (flow/check.tcl)
+signoff: layout rtl
+	tclsh flow/check.tcl signoff $(CONFIGS)
 
-check: layout rtl test signoff
+# the tests and the signoff runs side by side
+check: layout rtl
+	tclsh flow/check.tcl test signoff $(CONFIGS)
 
 # the shortest bench of each block at the crossings outside the locked corners, outside CI
 .PHONY: crossings

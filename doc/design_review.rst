@@ -238,8 +238,9 @@ runs added one case of its own, the last row below.
      - The two-tone post reads each tone's EMF from the source in the run. The
        model bench drives the model with incident waves of 14.1 mV a tone at tt
        and prints its IIP3 per range. ``make model-iip3`` also runs the
-       two-tone 6 dB lower and refuses a file whose IIP3 moves by more than
-       0.5 dB.
+       two-tone 6 dB lower and fails when the IIP3 moves by more than
+       0.5 dB. Since the centring the high range's IIP3 moves by 1.0 dB
+       there, which stays an open item.
      - Two goals in ``signoff/lna.toml`` hold the model's IIP3 within 0.5 dB
        of the live ``twotone`` figures. A known-cubic test of the model gives
        IIP3 back within 0.1 dB.
@@ -281,3 +282,118 @@ runs added one case of its own, the last row below.
      - ``ctrl_sim`` (one-cycle requests among its sequences). The first RTL
        gave six failures there.
 
+
+Review of the drawn core, the model and the controller, and of the next steps
+-----------------------------------------------------------------------------
+
+The drawn core, the model and the controller were run as a new user would run
+them and read as a designer would, and the plan for the next steps (both
+readings of the extraction, centring, the drawn bias, the envelope view) was
+read by a fresh reviewer. An independent deck, three more crossings and 200
+mismatch samples at tt agreed with the project's figures. Each case below is
+covered by a run or test of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The merged extraction carried ``pre_layout=0``, which drops the kit's
+       estimate of gate overlap and contact-to-gate capacitance, and Magic
+       extracts none of it. The core read better than its schematic (15.42
+       against 14.71 dB at tt), and with the estimate kept the ss_cold gain
+       was 12.73 dB and the step 10.98 dB.
+     - high
+     - ``layout/merge.tcl`` writes both readings of each drawn block, bare
+       (``pre_layout=0``) and estimate (``pre_layout=1``). Every
+       configuration names its netlist through the ``reading`` variable and
+       has the reading in its run name.
+     - ``make signoff`` runs ``lna``, ``lna_core`` and ``lna_bias`` with
+       ``-D reading=bare`` and ``-D reading=estimate``, and every row must
+       hold on both. The README's table gives each row's worst reading.
+   * - Neither reading is pessimistic for every row. Without the estimate
+       node x is smaller, so the drain's negative conductance, and with it
+       Rollett K, the step's high end and the low-range S11, are worst there.
+     - high
+     - Neither reading leaves CI.
+     - The same runs. On this revision the least K comes from the bare
+       reading and the least gain and step from the estimate.
+   * - The low step was blamed on node x's capacitance. The measured terms
+       are M1's 7 % current rise as x moves and M2's output resistance into
+       the tank, and the step spread 1.09 dB over corners and readings.
+     - high
+     - Centred in priority order (the gain step note): M3's units trimmed to
+       84 fingers against M2's 80 (a width ratio of 1:3.15), Lg 4.85 nH,
+       Ld 4.8 nH, Co 21 um, a drain resistance of 182 ohm. The step lies in
+       12 +- 0.8 dB; the aim of +- 0.5 dB is missed and written in the note.
+     - ``sp`` at the four corners and 30 samples on both readings, and
+       ``make mismatch-corner`` (100 samples at ss_cold on the estimate
+       reading, mean +- 3 sigma inside 10.5 to 13.5 dB, its note).
+   * - The input match was centred at 2.61 (high) and 2.86 GHz (low), the
+       gain peak at 2.28 GHz, and S22 was -6.2 dB in the high range.
+     - medium
+     - Lg, Ld and Co retuned with the step. The two readings put the input
+       resonance 0.25 GHz apart, so the worst S11 is near -12 dB (aim
+       -15 dB). S22 is traded against the step in the gain step note.
+     - ``sp`` at four corners on both readings, and ``make crossings``,
+       which now also runs Lg, Ls and Ld 5 % off at tt.
+   * - The replica was an 8-finger block at one end of row 4, 17 to 20 um
+       from M1's centroid. The cascode array had dummies only at the row
+       ends. The metal 4 columns carried 1.5 mA in 1 um against our own
+       1 mA per um.
+     - medium
+     - The replica is two 4-finger islands mirrored about M1's centroid among
+       M1's units, the array has a dummy row above and below, and the
+       columns are four groups whose current stays under 1 mA per um. Each d
+       column has vdd on both sides, since d beside s took K to 1.67 (the note
+       on drain and source columns).
+     - DRC and LVS of ``lna_core`` on both readings, our LU.b script
+       (``make rules``), and the layout description.
+   * - The model did not build under Verilator (no timescale in its
+       packages), passed X and Z pins silently, hung on a TS of 1e-16, and
+       let out 11.1 mW through its clamp. A 1 ms packet took 12 minutes in
+       Icarus.
+     - high
+     - Every model file has a timescale, and both views warn on an X or Z
+       pin and stop on a TS that cannot serve them. Saturation comes from a
+       transistor sweep (``sat``), and the envelope view ``lna_model_bb``
+       runs at a 10 ns sample. The speed ratio is about 320, under the
+       aim of 1000, because the band limits the envelope's sample period.
+     - The model tests under Icarus and Verilator (lint with no waiver,
+       timescales, sample periods, X and Z warnings, the two views side by
+       side), and the ``sat`` bench at tt on both readings.
+   * - An envelope and a carrier view could disagree by 2.1 dB past
+       saturation, by the ranges' phase step, and by an edge that an
+       envelope sample hides. Committed per-corner packages could go stale.
+     - medium
+     - Saturation is defined once as the output fundamental. Both views
+       carry each range's phase (the carrier view as a delay). One package
+       per corner and reading is generated by ``make model-params``.
+     - ``tests/model/views.test`` (gain, NF, IIP3, the sweep against the
+       transistors, the phase step, interpolated edge times), and the own
+       rows ``model_package`` and ``sat_package``.
+   * - No circuit fault moved a figure of the model, and the dead start-up
+       was caught only at ss_cold.
+     - medium
+     - ``steer_two_units_model`` fails the model's own step row
+       (``model_step``), ``fault_startup_dead_restart`` fails ``start_pd``,
+       ``fault_model_emf`` fails ``model_high``, and the three bias faults
+       patch the Magic script of the drawn reference too.
+     - The faults check of ``lna`` and ``lna_bias`` on both readings.
+   * - The signed-off slacks had no clock uncertainty (the fast hold slack of
+       0.12 ns falls to 0.023 ns with 0.1 ns). ``ready`` is combinational and
+       the datasheet did not say when to sample it.
+     - low
+     - 0.3 ns of setup and 0.1 ns of hold uncertainty in the SDC. The
+       datasheet says to sample ``ready`` on the rising edge of ``clk``.
+     - ``ctrl_flow`` (slacks with the uncertainty at both corners).
+   * - A third range by a quarter-unit main cascode steps only about 11.1 dB
+       from the low range.
+     - high
+     - Not built yet. The centring took the drain resistance to 182 ohm,
+       which widens the low-to-att shortfall, so the quarter unit must be
+       sized from the split measured at that drain resistance.
+     - The third range is later work and not part of this revision.

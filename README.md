@@ -16,9 +16,9 @@ Komva is a 2.4 GHz low-noise amplifier IP on IHP SG13G2 for a Bluetooth Low Ener
                                 s -- Ls -- vss
 ```
 
-M2 and M3 are built from the same cascode unit and driven by NOR stages of the same size per unit, with the same `cap_cmim` decoupling per unit. In the high range gsteer is held low and M2 carries all of M1's current into the tank. In the low range gsteer goes to vdd, and M3 (three units) takes three quarters of it. The drain tank Ld and the series `cap_cmim` Co form the L-match into the 50 ohm output, and Rd (150 ohm `rppd`) in series with Cd (0.1 pF `cap_cmim`) from d to vdd damps the drain above 10 GHz, where the drawn cascode's drain-to-x coupling would otherwise make it unstable. Lg, Ls and Ld are lumped inductors with a Q of 10 at 2.44 GHz.
+M2 and M3 are built from the same cascode finger and driven by NOR stages of the same size per unit, with the same `cap_cmim` decoupling per unit. In the high range gsteer is held low and M2 carries all of M1's current into the tank. In the low range gsteer goes to vdd, and M3 (three units) takes three quarters of it. Each M3 unit has 84 fingers against M2's 80 (a width ratio of 1:3.15), because in the low range M1 carries 7 % more current and M2 takes less than its share into the tank, and the wider M3 takes that excess back (`doc/notes/gain-step-terms.md`). The drain tank Ld and the series `cap_cmim` Co form the L-match into the 50 ohm output, and Rd (150 ohm `rppd`) in series with Cd (0.1 pF `cap_cmim`) from d to vdd damps the drain above 10 GHz, where the drawn cascode's drain-to-x coupling would otherwise make it unstable. Lg (4.85 nH), Ls (0.65 nH) and Ld (4.8 nH) are lumped inductors with a Q of 10 at 2.44 GHz.
 
-The core (`lna_core`: M1, the cascodes, their drivers and decoupling, the replica, the gate feed and the pd pull-down) is drawn by a Magic script and simulated as its extraction. The bias reference, the inductors and the coupling, output and supply capacitors stay schematic. The floorplan is described in `doc/layout.md`.
+The core (`lna_core`: M1, the cascodes, their drivers and decoupling, the replica, the gate feed and the pd pull-down) and the bias reference (`lna_bias`) are drawn by Magic scripts and simulated as their extraction, with a LEF abstract of each for placement. The inductors, the coupling, output and supply capacitors and the kit's pin buffers stay schematic. Magic extracts the wiring but not a transistor's gate overlap, which the kit's model estimates only with `pre_layout=1`, so every drawn block is simulated on two readings of its extraction, bare (`pre_layout=0`) and estimate (`pre_layout=1`), and every row must hold on both. The floorplans and the readings are described in `doc/layout.md`.
 
 ```
  clk, rst_n          +----------+  pd, mode   +-----------+
@@ -27,7 +27,7 @@ The core (`lna_core`: M1, the cascodes, their drivers and decoupling, the replic
                      +----------+   to AGC    +-----------+
 ```
 
-A small controller, `lna_ctrl` (`rtl/lna_ctrl.sv`, standard cells), drives `pd` and `mode`. It waits 320 cycles of its 32 MHz clock after `pd` falls and 7 cycles after each `mode` change before it raises `ready`, and drops `ready` at once on a new gain request. A real-number SystemVerilog model, `lna_model` (`model/lna_model.sv`), stands in for the whole IP in the radio's simulations, with parameters taken from the transistors at each corner. The datasheet (`doc/datasheet.md`) has the pins, the operating conditions, every figure over the corners and the model's parameters.
+A small controller, `lna_ctrl` (`rtl/lna_ctrl.sv`, standard cells), drives `pd` and `mode`. It waits 320 cycles of its 32 MHz clock after `pd` falls and 7 cycles after each `mode` change before it raises `ready`, and drops `ready` at once on a new gain request. Two real-number SystemVerilog views stand in for the whole IP in the radio's simulations: `lna_model` (`model/lna_model.sv`) samples the carrier, and `lna_model_bb` (`model/lna_model_bb.sv`) its complex envelope around 2.44 GHz, for packet-length runs. Both build under Icarus and Verilator and take one generated parameter package per corner and reading. The datasheet (`doc/datasheet.md`) has the pins, the operating conditions, every figure over the corners and readings, and the model's parameters.
 
 ## Results
 
@@ -71,19 +71,19 @@ Outside CI, `make crossings` runs the shortest bench of each block at five cross
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, and ngspice (with its Icarus bridge for `d_cosim`), Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Magic, Tcl 8.6, Python 3 with scikit-rf, and a Python with KLayout's module named by `PYTHON_EXE`, with the IHP SG13G2 kit under `PDK_ROOT`. The datasheet's plots (`make plots`, outside CI) also need matplotlib. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, and ngspice (with its Icarus bridge for `d_cosim`), Icarus Verilog, Verilator, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Magic, Tcl 8.6, Python 3 with scikit-rf, and a Python with KLayout's module named by `PYTHON_EXE`, with the IHP SG13G2 kit under `PDK_ROOT`. The datasheet's plots (`make plots`, outside CI) also need matplotlib. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Draw and extract the core, then run every bench at the typical corner and print its figures (signoff leaves the results table in `build/signoff/lna.sim.BENCH/spec/table.md`):
+Draw and extract both blocks, then run every bench at the typical corner on both readings and print its figures (signoff leaves the results table in `build/signoff/lna-READING.sim.BENCH/spec/table.md`):
 
     make typical
 
-Draw the core, compile the controller, run the tests (the measurement package, our own layout rule script and the model), then `signoff run` on every configuration in `signoff/`, and print the pending list:
+Draw both blocks, compile the controller, run the tests (the measurement package, our own layout rule script, and the model under Icarus and Verilator), then `signoff run` on every configuration in `signoff/` on both readings, and print the pending list:
 
     make check
 
-`.ci/run` installs what the benches use and runs `make check`. `make layout` alone draws the core into `build/layout/` and writes the merged extraction, and `make rules` runs our own LU.b and wide-line spacing script on it.
+`.ci/run` installs what the benches use and runs `make check`. `make layout` alone draws both blocks into `build/layout/` and writes both readings of each merged extraction and the LEF abstracts, and `make rules` runs our own LU.b and wide-line spacing script on both.
 
-Outside CI, `make model-params` and `make model-iip3` regenerate the model's default parameters from the model bench and the two-tone at tt, `make touchstone` writes S-parameter files of both ranges at tt into `build/touchstone/`, `make plots` and `make datasheet` remake the datasheet's curves and tables from a finished `signoff run`, and `make startup-points` compares the bias reference's DC point with a ramp for other start-up sizes.
+Outside CI, `make model-params`, `make model-iip3` and `make model-sat` regenerate the model's packages from the model bench at every corner and reading, the two-tone at tt and the single-tone sweep at tt. `make touchstone` writes S-parameter files of both ranges at tt into `build/touchstone/` (bare reading), `make plots` and `make datasheet` remake the datasheet's curves and tables from finished `signoff run`s of both readings, `make mismatch-corner` runs 100 mismatch samples of the step at ss_cold, and `make startup-points` compares the bias reference's DC point with a ramp for other start-up sizes.
 
 ## Layout of the repository
 
@@ -91,11 +91,11 @@ Outside CI, `make model-params` and `make model-iip3` regenerate the model's def
 |---|---|
 | `cells/` | one SPICE subcircuit a file: `lna_core`, `lna_bias`, `ind` and the top level `lna` |
 | `rtl/` | the controller `lna_ctrl` |
-| `model/` | the real-number model `lna_model` and its generated parameter packages |
-| `layout/` | the Magic script that draws `lna_core`, its extraction, the finger merge and the plot |
+| `model/` | the carrier view `lna_model`, the envelope view `lna_model_bb`, and their generated packages (`model/params/`, saturation and the transistors' sweep) |
+| `layout/` | the Magic scripts that draw `lna_core` and `lna_bias`, their extraction, the finger merge with its two readings, the LEF writer and the plot |
 | `benches/` | ngspice decks and their posts (Tcl, and Python for Rollett K), the model bench and the controller's testbench |
 | `meas/` | the Tcl measurement package that reads raw files and computes figures |
-| `flow/` | our own layout rule script, the controller's OpenROAD flow, the crossings, time-step, model-parameter, plot and datasheet scripts |
+| `flow/` | our own layout rule script, the controller's OpenROAD flow, the crossings, mismatch, time-step, model-package, plot and datasheet scripts |
 | `tests/` | measurement, rule and model tests and their cases, and the planted faults |
 | `signoff/` | the configurations, the locked limits copies and the pending list |
 | `doc/` | the datasheet and its curves, the layout description, the design review table and design notes |
