@@ -1,0 +1,14 @@
+# The model's IIP3 after the centring
+
+`make model-iip3` takes the model's IIP3 from the typical two-tone at -27 dBm available a tone, the level of the specification's IIP3 rows, and runs the two-tone again 6 dB lower. A pure third-order product gives the same IIP3 at both levels, so the target fails when the two differ by more than 0.5 dB.
+
+Before the centring (110 ohm of drain resistance) the two levels agreed within 0.23 dB. After it (182 ohm) the high range no longer does. The two-tone at tt on the bare reading gave these IIP3s (`signoff sim signoff/lna.toml twotone --corner tt --samples 0 -j 1 --at tone=EMF`, revision 305d5f4):
+
+| Tone, available (dBm) | -39 | -33 | -27 | -21 |
+|---|---|---|---|---|
+| High-range IIP3 (dBm) | -0.44 | -0.75 | -1.78 | -5.62 |
+| Low-range IIP3 (dBm) | 6.06 | 6.08 | 6.13 | 6.28 |
+
+The high range's IM3 falls by 20.1 dB for 6 dB less input instead of 18 dB, and on the estimate reading by 19.3 dB (IIP3 -0.27 against +0.39 dBm). The higher drain resistance gives the cascode a larger swing, whose fifth-order terms add to M1's third-order product well before compression (the input compression point is now -13.8 dBm). The low range, with a quarter of the swing, stays third order.
+
+We kept the drain resistance, since the step and S11 targets set it, and the specification's IIP3 rows (at least -10 dBm) keep a wide margin. The model's packages hold the figure at -27 dBm, one package a reading (`model/params/lna_model_iip3_READING.sv`), because the two readings differ by 1.5 dB, more than the 0.5 dB that the model's IIP3 goals allow, and the goals compare at -27 dBm. `make model-iip3` still writes the packages and then fails, and the miss stands on the pending list. A pure cubic with this IIP3 overstates the high range's IM3 at lower levels (by 2 dB at -33 dBm), which the datasheet says.
