@@ -84,7 +84,10 @@ proc number {value {form ""}} {
     return [format %.2g $value]
 }
 
-proc source_of {name} {
+proc source_of {name config} {
+    if {$config eq "lna_core"} {
+        return "extracted core"
+    }
     switch -glob -- $name {
         model_high - model_low { return "model against extracted core and bias" }
         model_*  { return "model" }
@@ -194,7 +197,7 @@ foreach {config file} {lna lna.limits.toml lna lna.toml lna_core lna_core.limits
             set status [expr {[limit_text $row] eq "reported" ? "reported" : "$status (stretch)"}]
         }
         lassign [spread $points] least typical greatest
-        lappend judged "| $about | [limit_text $row] | $least | $typical | $greatest | [dict get $row unit] | [worst $row $points] | [source_of $name] | $status |"
+        lappend judged "| $about | [limit_text $row] | $least | $typical | $greatest | [dict get $row unit] | [worst $row $points] | [source_of $name $config] | $status |"
     }
 }
 
