@@ -8,18 +8,18 @@ CI runs the gain step over 30 mismatch samples at tt. The step is lowest at ss_c
 | --- | --- |
 | Command | `make mismatch-corner` |
 | Date | 2026-12-24 |
-| Revision | b61eb31 |
+| Revision | 66c92c6 |
 | Tool | signoff 1.6c, `signoff sim signoff/lna.toml sp --corner ss_cold --samples 100 -D reading=estimate` |
-| Run time | 0.7 minutes, 2 runs at a time |
+| Run time | 0.8 minutes, 2 runs at a time |
 | Runs | build/signoff/mismatch_corner |
 
 | Figure | Value |
 | --- | --- |
-| Mean | 11.288 dB |
-| Sigma | 0.138 dB |
-| Least | 11.028 dB |
-| Greatest | 11.608 dB |
-| Mean - 3 sigma | 10.873 dB |
-| Mean + 3 sigma | 11.703 dB |
+| Mean | 11.262 dB |
+| Sigma | 0.141 dB |
+| Least | 10.962 dB |
+| Greatest | 11.622 dB |
+| Mean - 3 sigma | 10.839 dB |
+| Mean + 3 sigma | 11.684 dB |
 
 Mean plus and minus three sigma lies inside 10.5 to 13.5 dB.
