@@ -63,17 +63,13 @@ proc modelbench::largest_difference {pairs} {
     return $largest
 }
 
-# Noise figure from the output samples after start, with no input. The model's
-# noise is white up to 1/(2 ts), so its power over that band, referred to the
-# input by the power gain, is set against the source's kT0 Z0/(2 ts).
-proc modelbench::noise_figure {times outputs gain_db ts start} {
-    variable boltzmann
-    variable referenceTemperature
-    variable z0
+# Sample variance of values from start on; at least 1000 samples, or the
+# caller's noise figure fails
+proc modelbench::Variance {times values start caller} {
     set count 0
     set sum 0.0
     set squares 0.0
-    foreach t $times y $outputs {
+    foreach t $times y $values {
         if {$t >= $start} {
             incr count
             set sum [expr {$sum + $y}]
@@ -81,9 +77,19 @@ proc modelbench::noise_figure {times outputs gain_db ts start} {
         }
     }
     if {$count < 1000} {
-        error "modelbench::noise_figure: $count samples after $start s, too few for a noise figure"
+        error "$caller: $count samples after $start s, too few for a noise figure"
     }
-    set variance [expr {($squares - $sum * $sum / $count) / ($count - 1)}]
+    return [expr {($squares - $sum * $sum / $count) / ($count - 1)}]
+}
+
+# Noise figure from the output samples after start, with no input. The model's
+# noise is white up to 1/(2 ts), so its power over that band, referred to the
+# input by the power gain, is set against the source's kT0 Z0/(2 ts).
+proc modelbench::noise_figure {times outputs gain_db ts start} {
+    variable boltzmann
+    variable referenceTemperature
+    variable z0
+    set variance [Variance $times $outputs $start modelbench::noise_figure]
     set added [expr {$variance / pow(10.0, $gain_db / 10.0)}]
     set source [expr {$boltzmann * $referenceTemperature * $z0 / (2.0 * $ts)}]
     return [expr {10.0 * log10(1.0 + $added / $source)}]
@@ -329,20 +335,7 @@ proc modelbench::noise_figure_iq {times real imaginary gain_db ts start} {
     variable z0
     set variance 0.0
     foreach values [list $real $imaginary] {
-        set count 0
-        set sum 0.0
-        set squares 0.0
-        foreach t $times y $values {
-            if {$t >= $start} {
-                incr count
-                set sum [expr {$sum + $y}]
-                set squares [expr {$squares + $y * $y}]
-            }
-        }
-        if {$count < 1000} {
-            error "modelbench::noise_figure_iq: $count samples after $start s, too few for a noise figure"
-        }
-        set variance [expr {$variance + 0.5 * ($squares - $sum * $sum / $count) / ($count - 1)}]
+        set variance [expr {$variance + 0.5 * [Variance $times $values $start modelbench::noise_figure_iq]}]
     }
     set added [expr {$variance / pow(10.0, $gain_db / 10.0)}]
     set source [expr {$boltzmann * $referenceTemperature * $z0 / $ts}]
