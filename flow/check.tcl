@@ -29,14 +29,15 @@ if {"test" in $parts} {
 if {"signoff" in $parts} {
     foreach config $configs {
         set name [file rootname [file tail $config]]
-        set cores [expr {$name eq "lna" ? 3 : 1}]
+        set cores [expr {$name eq "lna" ? 4 : 1}]
         foreach reading $readings {
             lappend jobs [list $cores signoff.$name-$reading [list signoff run $config -j $cores -D reading=$reading]]
         }
     }
 }
 # The two readings of the IP's configuration are the long runs, so they start
-# first with three cores each, and the rest share what is left one core each.
+# first with four cores each. The short runs and the tests take one core each
+# beside them and are done within the first minutes.
 set jobs [lsort -integer -decreasing -index 0 $jobs]
 set started [clock seconds]
 set results [simjobs::run [lmap job $jobs {lrange $job 1 2}] 5 $out]
