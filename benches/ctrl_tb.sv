@@ -22,7 +22,9 @@ module ctrl_tb;
 
     lna_ctrl dut (.*);
 
-    lna_model model (.rf_in, .mode, .pd, .rf_out, .rf_reflected);
+    // The longest sample period that the carrier view allows (8 a period),
+    // since the bench sequences run for hundreds of microseconds.
+    lna_model #(.TS(50.0e-12)) model (.rf_in, .mode, .pd, .rf_out, .rf_reflected);
 
     always #(PERIOD / 2) clk = !clk;
 
