@@ -360,7 +360,7 @@ covered by a run or test of this revision.
      - Every model file has a timescale, and both views warn on an X or Z
        pin and stop on a TS that cannot serve them. Saturation comes from a
        transistor sweep (``sat``), and the envelope view ``lna_model_bb``
-       runs at a 10 ns sample. The speed ratio is about 320, under the
+       runs at a 10 ns sample. The speed ratio is 320 to 550 in our runs, under the
        aim of 1000, because the band limits the envelope's sample period.
      - The model tests under Icarus and Verilator (lint with no waiver,
        timescales, sample periods, X and Z warnings, the two views side by

@@ -31,7 +31,7 @@ A small controller, `lna_ctrl` (`rtl/lna_ctrl.sv`, standard cells), drives `pd` 
 
 ## Results
 
-Worst case over the four locked corners (tt, ss_hot, ss_cold, ff_cold) and both readings of the extraction, with the corner and reading that gave it. Every transistor row simulates `lna_core` and `lna_bias` as the extractions of their drawn layouts with merged fingers, and the kit's pin buffers as schematics. signoff labels such a mixed netlist "met on the schematic" in its own table. The figures come from `signoff run` of `signoff/lna.toml`, `signoff/lna_core.toml` and `signoff/lna_bias.toml`, each with `-D reading=bare` and `-D reading=estimate` (signoff 1.6c, 2026-12-24), in a clean clone of revision 04b85f5 run by `.ci/run` with an empty HOME, taken from their `spec/values.csv`. All six runs end in SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest value of every row from the same run.
+Worst case over the four locked corners (tt, ss_hot, ss_cold, ff_cold) and both readings of the extraction, with the corner and reading that gave it. Every transistor row simulates `lna_core` and `lna_bias` as the extractions of their drawn layouts with merged fingers, and the kit's pin buffers as schematics. signoff labels such a mixed netlist "met on the schematic" in its own table. The figures come from `signoff run` of `signoff/lna.toml`, `signoff/lna_core.toml` and `signoff/lna_bias.toml`, each with `-D reading=bare` and `-D reading=estimate` (signoff 1.6c, 2026-12-24), in a clean clone of revision bfb128f run by `.ci/run` with an empty HOME, taken from their `spec/values.csv` (an earlier clean-clone run of 04b85f5 gave the same values to the last digit). All six runs end in SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest value of every row from the same run.
 
 | Row | Limit | Worst | Where | Other reading there | Status |
 |---|---|---|---|---|---|
@@ -73,7 +73,7 @@ The model's IIP3 at tt comes from the two-tone of its own reading (-1.81 and 6.1
 
 Two items stand on `signoff/pending`, which CI prints, and neither is a row of the specification: the gate kick at a mode edge reaches 3.42 mV at ff_cold on the estimate reading (3 mV budget), and `make model-iip3` finds the high range's IIP3 1.0 dB higher at 6 dB less input since the centring (`doc/notes/model-iip3-level.md`). The centring's own targets (the step inside 12 +- 0.8 dB, S11 at most -12 dB, gain at least 13 dB, K at least 1.5, NF at most 2.0 dB) are met, and its aims are not (`doc/notes/gain-step-terms.md`).
 
-The drawn core has 751 MOS fingers in Magic's extraction (567 active), merged into 15 MOS instances beside 10 MIM capacitors and one rppd. The drawn reference has 75 fingers (67 active), merged into 18 MOS instances beside 6 rppd, 4 of them dummies. The clean-clone CI run took 13.8 minutes on 8 cores, with the tests and the six signoff runs side by side (`flow/check.tcl`). Its longest bench runs were `ctrl_sim` (about 2.7 minutes on each reading) and `settle` (1.7 to 1.8 minutes a corner).
+The drawn core has 751 MOS fingers in Magic's extraction (567 active), merged into 15 MOS instances beside 10 MIM capacitors and one rppd. The drawn reference has 75 fingers (67 active), merged into 18 MOS instances beside 6 rppd, 4 of them dummies. The clean-clone CI run took 12.0 minutes on 8 cores, with the tests and the six signoff runs side by side (`flow/check.tcl`). Its longest bench runs were `settle` (2.0 to 2.2 minutes a corner) and `sat` (2.1 minutes on each reading).
 
 Outside CI, `make crossings` runs the shortest bench of each block at five crossings of supply, temperature and passives beyond the locked corners and with each inductor 5 % off at tt, on both readings, with the headroom of the devices that run short of it at 1.08 V (`doc/notes/crossings.md`). `make mismatch-corner` runs the step over 100 mismatch samples at ss_cold (`doc/notes/mismatch-corner.md`), and `make converge` shows that the transient benches are converged in time step (`doc/notes/transient-step.md`).
 
