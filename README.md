@@ -85,7 +85,7 @@ Draw and extract both blocks, then run every bench at the typical corner on both
 
     make typical
 
-Draw both blocks, compile the controller, run the tests (the measurement package, our own layout rule script, and the model under Icarus and Verilator), then `signoff run` on every configuration in `signoff/` on both readings, and print the pending list:
+Draw both blocks, compile the controller, and run the tests (the measurement package, our own layout rule script, and the model under Icarus and Verilator) side by side with `signoff run` of every configuration in `signoff/` on both readings, then print every log and the pending list:
 
     make check
 
