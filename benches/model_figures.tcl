@@ -124,6 +124,26 @@ proc modelbench::SmoothedCrossing {p tau w} {
     return [expr {($low + $high) / 2.0}]
 }
 
+# Time constant whose period-averaged step has this 10-90% span. The span
+# grows with tau from 0.8 periods at tau = 0, and a faster change than that,
+# as a kick at the edge can give, is taken as a step.
+proc modelbench::SpanTau {span period} {
+    if {$span <= [SmoothedCrossing 0.9 0.0 $period] - [SmoothedCrossing 0.1 0.0 $period]} {
+        return 0.0
+    }
+    set low 0.0
+    set high $span
+    for {set k 0} {$k < 60} {incr k} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[SmoothedCrossing 0.9 $middle $period] - [SmoothedCrossing 0.1 $middle $period] < $span} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
 # Delay and time constant of the tone's amplitude after a mode edge. The
 # amplitude is taken over one period centred on points a period/8 apart, and
 # its 10% and 90% points between the levels before the edge and before the
@@ -164,23 +184,7 @@ proc modelbench::edge_timing {time out tone edge next} {
     lassign $found t10 t90
     set span [expr {$t90 - $t10}]
 
-    # The averaged step's 10-90% span grows with tau from 0.8 periods at
-    # tau = 0. A faster change than that, as a kick at the edge can give,
-    # is taken as a step.
-    set tau 0.0
-    if {$span > [SmoothedCrossing 0.9 0.0 $period] - [SmoothedCrossing 0.1 0.0 $period]} {
-        set low 0.0
-        set high [expr {$span}]
-        for {set k 0} {$k < 60} {incr k} {
-            set middle [expr {($low + $high) / 2.0}]
-            if {[SmoothedCrossing 0.9 $middle $period] - [SmoothedCrossing 0.1 $middle $period] < $span} {
-                set low $middle
-            } else {
-                set high $middle
-            }
-        }
-        set tau [expr {($low + $high) / 2.0}]
-    }
+    set tau [SpanTau $span $period]
 
     # A response that starts faster than first order would give a negative
     # delay, so the delay is held at zero.
@@ -379,20 +383,7 @@ proc modelbench::edge_times {times values tone edge next} {
     }
     lassign $found t10 t90
     set span [expr {$t90 - $t10}]
-    set tau 0.0
-    if {$span > [SmoothedCrossing 0.9 0.0 $period] - [SmoothedCrossing 0.1 0.0 $period]} {
-        set low 0.0
-        set high $span
-        for {set k 0} {$k < 60} {incr k} {
-            set middle [expr {($low + $high) / 2.0}]
-            if {[SmoothedCrossing 0.9 $middle $period] - [SmoothedCrossing 0.1 $middle $period] < $span} {
-                set low $middle
-            } else {
-                set high $middle
-            }
-        }
-        set tau [expr {($low + $high) / 2.0}]
-    }
+    set tau [SpanTau $span $period]
     set start [expr {$t10 - [SmoothedCrossing 0.1 $tau $period]}]
     return [list [expr {$start + $tau * log(1.0 / 0.9)}] [expr {$start + $tau * log(10.0)}]]
 }
