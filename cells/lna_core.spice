@@ -10,12 +10,10 @@ xcgs g s cap_cmim w=15u l=15u
 * main cascode, one 160 um unit, keeps x near 0.46 V at tt
 xm2 d gcas x vss sg13_lv_nmos w=160u l=0.13u ng=80 as=3.1e-11 ad=3.04e-11 ps=195u pd=190.4u
 
-* steering cascode, three units of M2's finger, each 5 % wider than M2 (1:3.15)
-* The extra width makes up for M1's current rise and M2's output resistance in the low
-* range, which held the step 0.3 to 0.5 dB under 20 log 4 with equal units.
-xm3a vdd gsteer x vss sg13_lv_nmos w=168u l=0.13u ng=84 as=3.255e-11 ad=3.192e-11 ps=204.75u pd=199.92u
-xm3b vdd gsteer x vss sg13_lv_nmos w=168u l=0.13u ng=84 as=3.255e-11 ad=3.192e-11 ps=204.75u pd=199.92u
-xm3c vdd gsteer x vss sg13_lv_nmos w=168u l=0.13u ng=84 as=3.255e-11 ad=3.192e-11 ps=204.75u pd=199.92u
+* steering cascode, three units of M2's size (1:3)
+xm3a vdd gsteer x vss sg13_lv_nmos w=160u l=0.13u ng=80 as=3.1e-11 ad=3.04e-11 ps=195u pd=190.4u
+xm3b vdd gsteer x vss sg13_lv_nmos w=160u l=0.13u ng=80 as=3.1e-11 ad=3.04e-11 ps=195u pd=190.4u
+xm3c vdd gsteer x vss sg13_lv_nmos w=160u l=0.13u ng=80 as=3.1e-11 ad=3.04e-11 ps=195u pd=190.4u
 
 * mode inverter
 xmbp modeb mode vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -39,13 +39,17 @@ proc draw_stack {from to x1 y1 x2 y2} {
     }
 }
 
-# A net name on metal, also made a port of the cell unless port is 0
-proc draw_pin {net layer x y {port 1}} {
+# A port of the cell: its pin shape on metal, labelled with the net
+proc draw_pin {net layer x1 y1 x2 y2} {
+    draw_rect $layer $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make
+}
+
+# A name of an inner net on metal
+proc draw_label {net layer x y} {
     box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
     label $net c $layer
-    if {$port} {
-        port make
-    }
 }
 
 # One generated device with the lower-left corner of its bounding box at x y.
@@ -76,30 +80,37 @@ proc draw_tie {x1 y1 x2 y2 {diffusion psd} {contact psc}} {
 }
 
 # Array geometry. A unit is two 2 um fingers, and overlapping units step by
-# 1.02 um. Rows are 2 um of diffusion, source gaps 2.5 um, drain gaps 3 um.
-set unit 1.02
-set pitch 0.51
+# two finger pitches. Rows are 2 um of diffusion, source gaps 2.5 um, drain
+# gaps 3 um. M1 and its replica always share one gate length.
+set input_length 0.13
+set cascode_length 0.13
 set source_gap 2.5
 set drain_gap 3.0
 set left_x 5.0
 set widest 34
+set array_middle [expr {$left_x + ($widest * 1.02 + 0.3) / 2.0}]
+
+# Finger pitch: the gate and a contact with its spacing on both sides
+proc finger_pitch {length} {
+    return [expr {$length + 0.38}]
+}
 
 # Rows from the bottom: cascode, drain net, gate net, M1 units, cascode
-# units (a row holds half of M2, or half of one M3 unit, whose 21 units of
-# two fingers against M2's 20 make the 1:3.15 ratio). In a row, M1 units
-# (x s x) and cascode units (x drain x) overlap on their x contacts, so M1's
-# drain and the cascodes' sources share diffusion. Odd rows turn their
-# cascode side down, so rows meet source side to source side (s bus, g bars)
-# and drain side to drain side (drain bus, cascode gate bars, tie).
+# units. A row holds half of M2 or half of one M3 unit, 20 units of two
+# fingers each. In a row, M1 units (x s x) and cascode units (x drain x)
+# overlap on their x contacts, so M1's drain and the cascodes' sources share
+# diffusion. Odd rows turn their cascode side down, so rows meet source side
+# to source side (s bus, g bars) and drain side to drain side (drain bus,
+# cascode gate bars, tie).
 set rows {
-    {M3 vdd gsteer 13 21}
-    {M3 vdd gsteer 12 21}
-    {M3 vdd gsteer 13 21}
+    {M3 vdd gsteer 13 20}
+    {M3 vdd gsteer 12 20}
+    {M3 vdd gsteer 13 20}
     {M2 d gcas 12 20}
     {M2 d gcas 12 20}
-    {M3 vdd gsteer 13 21}
-    {M3 vdd gsteer 12 21}
-    {M3 vdd gsteer 13 21}
+    {M3 vdd gsteer 13 20}
+    {M3 vdd gsteer 12 20}
+    {M3 vdd gsteer 13 20}
 }
 
 # The replica is split into two 4-finger islands in the middle of the M2
@@ -108,7 +119,7 @@ set rows {
 # gaps and the contact that the units beside it no longer share.
 set replica_rows {4 5}
 set island_after 16
-set island_width 3.06
+set island_width [expr {4 * [finger_pitch $input_length] + 1.02}]
 
 # Columns beside the array
 set ring_left 0.0
@@ -145,8 +156,8 @@ proc beside_island {positions after} {
 # Generator settings of a unit, with its gates contacted on one side. The
 # vias to metal 2 cover the given share of the outer (x) and middle contacts,
 # centred, or from the top with a leading - and from the bottom with a +.
-proc unit_args {up {fingers 2} {outer 100} {middle 100}} {
-    return [list w 2 l 0.13 nf $fingers conn_gates 1 topc $up botc [expr {!$up}] viagate 0 \
+proc unit_args {up {fingers 2} {outer 100} {middle 100} {length 0.13}} {
+    return [list w 2 l $length nf $fingers conn_gates 1 topc $up botc [expr {!$up}] viagate 0 \
         viadrn $outer viasrc $middle doports 0]
 }
 
@@ -182,14 +193,27 @@ foreach row $rows {
     lassign $row cascode drain gate inputs cascodes
     set units [expr {$cascodes + $inputs}]
     set island [expr {$index in $replica_rows}]
-    set shift [expr {$island ? $island_width : 0.0}]
     set down [expr {$index % 2}]
-    set start [expr {$left_x + ($widest - $units) * $pitch - $shift / 2.0}]
-    set end [expr {$start + $units * $unit + 0.3 + $shift}]
     set positions [input_positions $inputs $units]
     if {$island} {
         set positions [beside_island $positions $island_after]
     }
+
+    # offsets of the units along the row, each as long as its gate makes it
+    set offsets {}
+    set pitches {}
+    set length 0.0
+    for {set k 0} {$k < $units} {incr k} {
+        if {$island && $k == $island_after} {
+            set length [expr {$length + $island_width}]
+        }
+        set pitch [finger_pitch [expr {$k in $positions ? $input_length : $cascode_length}]]
+        lappend offsets $length
+        lappend pitches $pitch
+        set length [expr {$length + 2 * $pitch}]
+    }
+    set start [expr {$array_middle - ($length + 0.3) / 2.0}]
+    set end [expr {$start + $length + 0.3}]
 
     set c_edge [expr {$down ? $y : $y + 2.0}]
     set c_way [expr {$down ? -1 : 1}]
@@ -206,14 +230,16 @@ foreach row $rows {
     # cascode drains short and at the gap's end, because coupling from M2's
     # drain to x gives the output a negative conductance at 10 to 20 GHz.
     # x goes on metal 3 over the row, s and the drains on metal 2 stubs into
-    # the gaps.
+    # the gaps. A cascode drain stub carries two fingers' current, so it is
+    # 0.3 um wide.
     for {set k 0} {$k < $units} {incr k} {
-        set x [expr {$start + $k * $unit + ($island && $k >= $island_after ? $shift : 0.0)}]
+        set x [expr {$start + [lindex $offsets $k]}]
+        set pitch [lindex $pitches $k]
         if {$k in $positions} {
-            set args [unit_args $input_up 2 40 100]
+            set args [unit_args $input_up 2 40 100 $input_length]
             set up $input_up
         } else {
-            set args [unit_args $cascode_up 2 40 [lindex {+30 -30} $cascode_up]]
+            set args [unit_args $cascode_up 2 40 [lindex {+30 -30} $cascode_up] $cascode_length]
             set up $cascode_up
         }
         draw_device sg13_lv_nmos $x [unit_y $up $y] {*}$args
@@ -225,21 +251,22 @@ foreach row $rows {
         if {$k in $positions} {
             draw_band m2 [expr {$contact - 0.1}] [expr {$contact + 0.1}] [band $m_edge $m_way -1.0 0.45]
         } else {
-            draw_band m2 [expr {$contact - 0.1}] [expr {$contact + 0.1}] [band $c_edge $c_way -0.5 0.45]
+            draw_band m2 [expr {$contact - 0.15}] [expr {$contact + 0.15}] [band $c_edge $c_way -0.5 0.45]
         }
     }
     draw_rect m3 $start [expr {$y + 0.6}] $end [expr {$y + 1.4}]
 
     # gate bars: g out to the left, the cascode gate out to the right
     set last [lindex [lsort -integer $positions] end]
-    draw_band m1 [lindex $g_join 0] [expr {$start + 0.15 + $pitch * (2 * $last + 2) + $shift}] [band $m_edge $m_way 0.14 0.74]
+    set last_contact [expr {$start + [lindex $offsets $last] + 0.15 + 2 * [finger_pitch $input_length]}]
+    draw_band m1 [lindex $g_join 0] $last_contact [band $m_edge $m_way 0.14 0.74]
     set join [expr {$gate eq "gcas" ? [lindex $gcas_join 1] : [lindex $gsteer_join 1]}]
     if {$island} {
         # split around the island's gate, joined later by a jumper
-        set break_x [expr {$start + $island_after * $unit + 0.3}]
+        set break_x [expr {$start + [lindex $offsets $island_after] - $island_width + 0.3}]
         set island_x($index) [expr {$break_x + 0.21}]
         draw_band m1 [expr {$start + 0.15}] [expr {$break_x - 0.05}] [band $c_edge $c_way 0.14 0.5]
-        draw_band m1 [expr {$break_x + $shift - 0.36}] $join [band $c_edge $c_way 0.14 0.5]
+        draw_band m1 [expr {$break_x + $island_width - 0.36}] $join [band $c_edge $c_way 0.14 0.5]
     } elseif {$cascodes > 0} {
         draw_band m1 [expr {$start + 0.15}] $join [band $c_edge $c_way 0.14 0.5]
     }
@@ -279,6 +306,10 @@ proc row_span {indices} {
     return [list $left $right]
 }
 
+# the replica's finger pitch and the span of an island's diffusion
+set island_pitch [finger_pitch $input_length]
+set island_span [expr {4 * $island_pitch + 0.3}]
+
 set gsteer_vias {}
 foreach gap $gaps {
     lassign $gap kind lower upper below above
@@ -288,8 +319,9 @@ foreach gap $gaps {
 
     # bus on metal 2 and 3, open over the replica's islands for their wiring
     set pieces [list [list $left $right]]
-    if {$below in $replica_rows && $above in $replica_rows} {
-        set hole [list [expr {$island_x($below) - 1.21}] [expr {$island_x($below) + 3.44}]]
+    set replica_gap [expr {$below in $replica_rows && $above in $replica_rows}]
+    if {$replica_gap} {
+        set hole [list [expr {$island_x($below) - 1.21}] [expr {$island_x($below) + $island_span + 1.1}]]
         set bus_hole $hole
         set pieces [list [list $left [lindex $hole 0]] [list [lindex $hole 1] $right]]
     }
@@ -311,15 +343,35 @@ foreach gap $gaps {
     # substrate tie along the gap, the outer ones on to the right ring
     set net $row_gate([lindex $neighbours 0])
     set join [expr {$net eq "gcas" ? $gcas_join : $gsteer_join}]
-    if {$below eq "" || $above eq ""} {
+    if {$below eq "" || $above eq "" || $replica_gap} {
         set tie_end [expr {$ring_right + 0.6}]
     } else {
         set tie_end [expr {[lindex $join 0] - 0.4}]
     }
     draw_tie $ring_left [expr {$middle - 0.18}] $tie_end [expr {$middle + 0.18}]
 
-    # cascode gate bars joined at the right
+    # The replica's current returns on this tie to both rings, on 1 um of
+    # metal 1, narrowed to 0.4 um between the islands' gate stubs.
+    if {$replica_gap} {
+        lassign $hole hole_left hole_right
+        draw_rect m1 $ring_left [expr {$middle - 0.5}] $hole_left [expr {$middle + 0.5}]
+        draw_rect m1 $hole_left [expr {$middle - 0.2}] $hole_right [expr {$middle + 0.2}]
+        draw_rect m1 $hole_right [expr {$middle - 0.5}] [expr {$ring_right + 0.6}] [expr {$middle + 0.5}]
+    }
+
+    # cascode gate bars joined at the right. Across the replica's gap the
+    # join is two pads on metal 1 bridged on metal 4, so that the tie passes
+    # between them.
     lassign $join x1 x2
+    if {$replica_gap} {
+        foreach {y1 y2} [list [expr {$lower + 0.14}] [expr {$lower + 0.74}] [expr {$upper - 0.74}] [expr {$upper - 0.14}]] {
+            draw_rect m1 $x1 $y1 $x2 $y2
+            draw_stack 1 4 [expr {$x1 + 0.2}] [expr {$y1 + 0.15}] [expr {$x2 - 0.2}] [expr {$y2 - 0.15}]
+        }
+        draw_rect m4 $x1 [expr {$lower + 0.24}] $x2 [expr {$upper - 0.24}]
+        set gcas_y [list [expr {$middle - 0.4}] [expr {$middle + 0.4}]]
+        continue
+    }
     if {$below ne "" && $above ne ""} {
         draw_rect m1 $x1 [expr {$lower + 0.14}] $x2 [expr {$upper - 0.14}]
         set via_y [list [expr {$middle - 0.4}] [expr {$middle + 0.4}]]
@@ -347,16 +399,16 @@ set iref_x [list]
 foreach index $replica_rows {
     set x $island_x($index)
     set up $row_cascode_up($index)
-    draw_device sg13_lv_nmos $x [unit_y $up $row_y($index)] {*}[unit_args $up 4]
-    draw_band m1 [expr {$x + 0.15}] [expr {$x + 2.19}] [band $row_c_edge($index) $row_c_way($index) 0.14 0.5]
-    foreach stub_x [list [expr {$x - 0.5}] [expr {$x + 2.89}]] {
+    draw_device sg13_lv_nmos $x [unit_y $up $row_y($index)] {*}[unit_args $up 4 100 100 $input_length]
+    draw_band m1 [expr {$x + 0.15}] [expr {$x + $island_span - 0.15}] [band $row_c_edge($index) $row_c_way($index) 0.14 0.5]
+    foreach stub_x [list [expr {$x - 0.5}] [expr {$x + $island_span + 0.55}]] {
         draw_band m1 [expr {$stub_x - 0.2}] [expr {$stub_x + 0.2}] [band $row_c_edge($index) $row_c_way($index) 0.14 1.05]
         lassign [band $row_c_edge($index) $row_c_way($index) 0.6 0.95] y1 y2
         draw_stack 1 3 [expr {$stub_x - 0.12}] $y1 [expr {$stub_x + 0.12}] $y2
     }
-    draw_band m3 [expr {$x - 0.66}] [expr {$x + 3.04}] [band $row_c_edge($index) $row_c_way($index) 0.55 1.0]
+    draw_band m3 [expr {$x - 0.66}] [expr {$x + $island_span + 0.7}] [band $row_c_edge($index) $row_c_way($index) 0.55 1.0]
     foreach j {1 3} {
-        set contact [expr {$x + 0.15 + $pitch * $j}]
+        set contact [expr {$x + 0.15 + $island_pitch * $j}]
         lassign [band $row_c_edge($index) $row_c_way($index) 0.2 0.44] y1 y2
         draw_via 1 [expr {$contact - 0.1}] $y1 [expr {$contact + 0.1}] $y2
     }
@@ -365,7 +417,7 @@ lassign $replica_rows lower_row upper_row
 set x $island_x($lower_row)
 set gap_middle [expr {($row_y($lower_row) + 2.0 + $row_y($upper_row)) / 2.0}]
 for {set j 0} {$j <= 4} {incr j} {
-    set contact [expr {$x + 0.15 + $pitch * $j}]
+    set contact [expr {$x + 0.15 + $island_pitch * $j}]
     draw_rect m2 [expr {$contact - 0.1}] [expr {$row_y($lower_row) + 0.3}] [expr {$contact + 0.1}] [expr {$row_y($upper_row) + 1.7}]
     if {$j % 2 == 0} {
         draw_via 1 [expr {$contact - 0.1}] [expr {$gap_middle - 0.1}] [expr {$contact + 0.1}] [expr {$gap_middle + 0.1}]
@@ -375,14 +427,15 @@ for {set j 0} {$j <= 4} {incr j} {
     }
 }
 draw_rect m3 [expr {[lindex $iref_x 0] - 0.15}] [expr {$gap_middle - 0.2}] [expr {[lindex $iref_x 1] + 0.15}] [expr {$gap_middle + 0.2}]
-set middle_x [expr {$x + 1.17}]
-draw_stack 3 5 [expr {$middle_x - 0.2}] [expr {$gap_middle - 0.15}] [expr {$middle_x + 0.2}] [expr {$gap_middle + 0.15}]
+set middle_x [expr {$x + 0.15 + 2 * $island_pitch}]
+draw_stack 3 5 [expr {$middle_x - 0.35}] [expr {$gap_middle - 0.15}] [expr {$middle_x + 0.35}] [expr {$gap_middle + 0.15}]
 
-# iref over the array to the right of it, then down to its line to the feed
+# iref over the array to the right of it, then down to its line to the
+# feed, with two cuts a via for the replica's current
 set iref_down 44.0
 set iref_y {15.5 16.1}
 draw_rect m5 [expr {$middle_x - 0.25}] [expr {$gap_middle - 0.25}] [expr {$iref_down + 0.25}] [expr {$gap_middle + 0.25}]
-draw_stack 2 5 [expr {$iref_down - 0.15}] [expr {$gap_middle - 0.15}] [expr {$iref_down + 0.15}] [expr {$gap_middle + 0.15}]
+draw_stack 2 5 [expr {$iref_down - 0.35}] [expr {$gap_middle - 0.15}] [expr {$iref_down + 0.35}] [expr {$gap_middle + 0.15}]
 draw_rect m2 [expr {$iref_down - 0.2}] [lindex $iref_y 0] [expr {$iref_down + 0.2}] [expr {$gap_middle + 0.2}]
 draw_band m2 [expr {$iref_down - 0.2}] 57.7 $iref_y
 
@@ -390,9 +443,15 @@ draw_band m2 [expr {$iref_down - 0.2}] 57.7 $iref_y
 # every other pair of rows, so that the outer half-units see the same
 # neighbours as the inner ones. Their gates and contacts go to both rings.
 proc dummy_row {y up} {
-    global left_x unit widest ring_left ring_right
-    for {set k -2} {$k <= $widest + 1} {incr k} {
-        dummy [expr {$left_x + $k * $unit}] $y $up
+    global row_start row_end array_middle ring_left ring_right
+    set starts [lmap {index x} [array get row_start] {set x}]
+    set ends [lmap {index x} [array get row_end] {set x}]
+    set left [expr {[tcl::mathfunc::min {*}$starts] - 1.53}]
+    set right [expr {[tcl::mathfunc::max {*}$ends] + 1.53}]
+    set count [expr {int(ceil(2.0 * max($array_middle - $left, $right - $array_middle) / 1.02 - 0.3 / 1.02 - 1e-6))}]
+    set first [expr {$array_middle - ($count * 1.02 + 0.3) / 2.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        dummy [expr {$first + $k * 1.02}] $y $up
     }
     set edge [expr {$up ? $y + 2.0 : $y}]
     draw_band m1 $ring_left [expr {$ring_right + 0.3}] [band $edge [expr {$up ? 1 : -1}] 0.14 0.5]
@@ -405,22 +464,27 @@ set top [expr {$top_edge + $drain_gap + 2.5}]
 # Metal 4 columns over the array tie each net's rows and gaps together, in
 # four groups with a slot in the middle for iref. Each d column has a vdd
 # column on both sides, because capacitance from d to s or x takes Rollett K
-# down (12.8 fF more from d to s took it from 2.05 to 1.67 at ff_cold).
-set d_bar [list [expr {$top + 0.4}] [expr {$top + 4.8}]]
-set s_bar [list [expr {$top + 5.4}] [expr {$top + 9.8}]]
+# down (12.8 fF more from d to s took it from 2.05 to 1.67 at ff_cold). d
+# runs only above the M2 rows, so below them a group's two vdd columns and
+# the place of its d column make one wide vdd column, which carries the M3
+# current of every row down to the vdd bar.
+set step 2.4
+set d_bar [list [expr {$top + 0.4}] [expr {$top + 0.4 + 4 * $step}]]
+set s_bar [list [expr {[lindex $d_bar 0] + 0.6}] [expr {[lindex $d_bar 1] + 0.6}]]
 set vdd_bar {-4.8 -0.4}
 set column_space 0.3
-set columns {x 0.8 s 2.1 vdd 0.85 d 2.1 vdd 0.85}
+set columns {x 0.9 s 2.4 vdd 0.6 d 2.2 vdd 0.6}
 set group_width [expr {-$column_space}]
 foreach {net width} $columns {
     set group_width [expr {$group_width + $width + $column_space}]
 }
 set slot 1.4
-set array_middle [expr {$left_x + ($widest * $unit + 0.3) / 2.0}]
 set left_group [expr {$array_middle - $slot / 2.0 - 2 * $group_width - $column_space}]
 set right_group [expr {$array_middle + $slot / 2.0}]
 set groups [list $left_group [expr {$left_group + $group_width + $column_space}] \
     $right_group [expr {$right_group + $group_width + $column_space}]]
+set d_bottom [expr {$row_y([lindex $replica_rows 0]) + 2.0}]
+set wide_vdd_top [expr {$d_bottom - $column_space}]
 
 proc column_vias {x width y1 y2} {
     draw_via 3 [expr {$x + 0.2}] $y1 [expr {$x + $width - 0.2}] $y2
@@ -430,33 +494,42 @@ proc bar_vias {x width bar} {
     draw_via 4 [expr {$x + 0.2}] [expr {[lindex $bar 0] + 0.2}] [expr {$x + $width - 0.2}] [expr {[lindex $bar 1] - 0.2}]
 }
 
+set d_lefts {}
 foreach group $groups {
     set x $group
+    set vdd_columns {}
     foreach {net width} $columns {
         switch $net {
             x {
+                # four cuts where a column meets a row's strap
                 draw_rect m4 $x [expr {$row_y(1) + 0.3}] [expr {$x + $width}] [expr {$row_y($row_count) + 1.7}]
                 for {set index 1} {$index <= $row_count} {incr index} {
-                    column_vias $x $width [expr {$row_y($index) + 0.75}] [expr {$row_y($index) + 1.25}]
+                    draw_via 3 [expr {$x + 0.05}] [expr {$row_y($index) + 0.65}] [expr {$x + $width - 0.05}] [expr {$row_y($index) + 1.35}]
                 }
             }
             s {
-                draw_rect m4 $x [expr {$row_y(1) + 2.0}] [expr {$x + $width}] [lindex $s_bar 1]
-                bar_vias $x $width $s_bar
+                set s_reach [list [expr {[lindex $d_bar 0] + $step * [llength $d_lefts] + 0.6}] [lindex $s_bar 1]]
+                draw_rect m4 $x [expr {$row_y(1) + 2.0}] [expr {$x + $width}] [lindex $s_reach 1]
+                bar_vias $x $width $s_reach
             }
             d {
-                draw_rect m4 $x [expr {$row_y(4) + 2.0}] [expr {$x + $width}] [lindex $d_bar 1]
-                bar_vias $x $width $d_bar
+                lappend d_lefts $x
+                set d_reach [list [lindex $d_bar 0] [expr {[lindex $d_bar 0] + $step * [llength $d_lefts]}]]
+                draw_rect m4 $x $d_bottom [expr {$x + $width}] [lindex $d_reach 1]
+                bar_vias $x $width $d_reach
             }
             vdd {
                 draw_rect m4 $x [lindex $vdd_bar 0] [expr {$x + $width}] [expr {$top - 0.25}]
-                bar_vias $x $width $vdd_bar
+                lappend vdd_columns $x [expr {$x + $width}]
                 set last_vdd $x
             }
         }
         foreach gap $gaps {
             lassign $gap kind lower upper below above
             set drain $row_drain([lindex [concat $below $above] 0])
+            if {$net eq "vdd" && $upper < $d_bottom} {
+                continue
+            }
             if {($kind eq "source" && $net eq "s") || ($kind eq "drain" && $drain eq $net)} {
                 # vias only where the bus is, clear of its hole at the islands
                 set x1 $x
@@ -475,20 +548,49 @@ foreach group $groups {
         }
         set x [expr {$x + $width + $column_space}]
     }
+
+    # the wide vdd column below the M2 rows, with its vias to the vdd gaps
+    # there and to the vdd bar
+    set x1 [lindex $vdd_columns 0]
+    set x2 [lindex $vdd_columns end]
+    draw_rect m4 $x1 [lindex $vdd_bar 0] $x2 $wide_vdd_top
+    bar_vias $x1 [expr {$x2 - $x1}] $vdd_bar
+    foreach gap $gaps {
+        lassign $gap kind lower upper below above
+        if {$kind eq "drain" && $upper < $d_bottom} {
+            column_vias $x1 [expr {$x2 - $x1}] [expr {$lower + 0.5}] [expr {$upper - 0.5}]
+        }
+    }
 }
+
+# Bars. d runs out to the right edge and s to the left one, and each grows
+# by one step at every column that feeds it, so that it carries at most 1 mA
+# per um. They interlock, so that an s column passes under only the d bar's
+# share of the columns to its left: two full-height bars took 6 fF more
+# from d to s and K from 2.30 to 2.03 (bare, ff_cold).
 set bar_x [list $left_x [expr {$left_x + 34.5}]]
-draw_band m5 -17.2 [lindex $bar_x 1] $s_bar
-draw_band m5 {*}$bar_x $d_bar
+set ends [concat $d_lefts 89.5]
+set s_left -17.2
+for {set k 0} {$k < [llength $d_lefts]} {incr k} {
+    set x1 [lindex $ends $k]
+    set x2 [lindex $ends [expr {$k + 1}]]
+    draw_rect m5 $x1 [lindex $d_bar 0] $x2 [expr {[lindex $d_bar 0] + $step * ($k + 1)}]
+    set s_right [expr {$x1 - 0.6}]
+    draw_rect m5 $s_left [expr {[lindex $d_bar 0] + $step * $k + 0.6}] $s_right [lindex $s_bar 1]
+    set s_left $s_right
+}
 draw_band m5 {*}$bar_x $vdd_bar
 
-# Everything above the array moves up with the bars
-set lift [expr {[lindex $s_bar 1] + 1.0 - 47.0}]
+# Everything above the array moves up with the bars, so that the cap feeds
+# clear the d bar
+set lift [expr {[lindex $s_bar 1] + 0.6 - 44.0}]
 
 # g and gsteer columns on metal 3. The g column runs on down to the g line
-# under the array and up to the gate-source cap's feed, the gsteer column up
-# to its decoupling caps.
+# under the array and up to the gate-source cap's feed below the s bar, the
+# gsteer column up to its decoupling caps.
+set cap_feed [list [expr {[lindex $d_bar 0] - 3.4}] [expr {[lindex $d_bar 0]}]]
 lassign $g_join x1 x2
-draw_rect m3 $x1 -6.6 $x2 [expr {39.5 + $lift}]
+draw_rect m3 $x1 -6.6 $x2 [lindex $cap_feed 1]
 lassign $gsteer_join x1 x2
 draw_rect m3 $x1 [expr {[tcl::mathfunc::min {*}$gsteer_vias] - 0.05}] $x2 [expr {45.8 + $lift}]
 
@@ -498,15 +600,17 @@ draw_tie $ring_right -8.1 [expr {$ring_right + 0.6}] [expr {$top + 0.1}]
 
 # Gate-source cap: its bottom plate is part of the s bar, its top plate is
 # fed from the g column through top metal 1
-draw_device cap_cmim -17.2 [expr {29.8 + $lift}] w 15 l 15
-draw_stack 3 5 1.8 [expr {37.0 + $lift}] 2.7 [expr {39.0 + $lift}]
-draw_rect m5 1.0 [expr {36.5 + $lift}] 3.4 [expr {39.5 + $lift}]
-draw_rect via5 1.6 [expr {37.2 + $lift}] 2.8 [expr {38.8 + $lift}]
-draw_rect m6 -10.0 [expr {36.5 + $lift}] 3.4 [expr {39.5 + $lift}]
+draw_device cap_cmim -17.2 [expr {[lindex $s_bar 1] - 16.2}] w 15 l 15
+lassign $cap_feed y1 y2
+draw_stack 3 5 1.8 [expr {$y1 + 0.5}] 2.7 [expr {$y2 - 0.5}]
+draw_rect m5 1.0 $y1 3.4 $y2
+draw_rect via5 1.6 [expr {$y1 + 0.7}] 2.8 [expr {$y2 - 0.7}]
+draw_rect m6 -10.0 $y1 3.4 $y2
 
-# g line under the array to the gate feed and the power-down pull-down
-draw_stack 3 5 1.8 -6.5 2.7 -6.0
-draw_rect m5 1.6 -6.6 56.9 -5.9
+# g line under the array on metal 4 to the gate feed and the power-down
+# pull-down, under the vdd plate on metal 5
+draw_stack 3 4 1.8 -6.5 2.7 -6.0
+draw_rect m4 1.6 -6.6 56.9 -5.9
 
 # Cascode gate drivers. Each NOR stage has a pMOS stack (pd, then the other
 # input) over two nMOS of two fingers. gsteer has three of them, and gcas one
@@ -613,7 +717,7 @@ set feed_x 55.75
 draw_device rppd $feed_x -6.4 w 0.5 l 26 bar 0 guard 0
 draw_rect m2 [expr {$feed_x + 0.15}] [lindex $iref_y 0] [expr {$feed_x + 0.35}] 20.45
 draw_rect m2 [expr {$feed_x + 0.15}] -6.5 57.25 -6.0
-draw_stack 2 5 56.35 -6.45 56.85 -6.05
+draw_stack 2 4 56.35 -6.45 56.85 -6.05
 
 # Power-down pull-down on g, tied to the ring's foot
 draw_device sg13_lv_nmos 57.0 -7.18 w 2 l 0.13 nf 1 topc 1 botc 0 viagate 0 doports 0
@@ -659,10 +763,14 @@ foreach cap_row $cap_rows {
 }
 draw_rect m5 -20.0 [expr {73.9 + $lift}] 89.5 [expr {74.6 + $lift}]
 
-# vss to the cap sheet from the left ring
-draw_rect m5 -20.0 25.0 -18.5 [expr {47.1 + $lift}]
+# vss to the cap sheet from the left ring, on metal 4 under the s pin
+set sheet_foot [expr {[lindex $s_bar 1] + 0.6}]
 draw_rect m5 -20.0 25.0 0.6 27.0
 draw_stack 1 5 0.1 25.3 0.5 26.7
+draw_rect m4 -20.0 25.0 -18.5 [expr {$sheet_foot + 0.5}]
+draw_via 4 -19.9 25.2 -18.6 26.8
+draw_via 4 -19.9 [expr {$sheet_foot + 0.05}] -18.6 [expr {$sheet_foot + 0.45}]
+draw_rect m5 -20.0 $sheet_foot -18.5 [expr {47.1 + $lift}]
 
 # gsteer caps fed from the gsteer column
 draw_rect m3 40.0 [expr {44.2 + $lift}] [lindex $gsteer_join 1] [expr {45.8 + $lift}]
@@ -678,22 +786,55 @@ draw_rect m5 73.5 [expr {44.0 + $lift}] 75.5 [expr {46.0 + $lift}]
 draw_rect via5 73.9 [expr {44.3 + $lift}] 75.1 [expr {45.7 + $lift}]
 draw_rect m6 73.2 [expr {44.0 + $lift}] 75.8 [expr {48.5 + $lift}]
 
-# Ports, and the inner nets that benches probe
-draw_pin vdd m5 20.0 -1.4
-draw_pin vss m1 0.3 20.0
-draw_pin g m3 2.25 20.0
-draw_pin s m5 20.0 [expr {[lindex $s_bar 0] + 1.0}]
-draw_pin d m5 20.0 [expr {[lindex $d_bar 0] + 1.0}]
-draw_pin mode m3 [expr {$inverter_x + 0.4}] 27.0
-draw_pin pd m1 54.0 [expr {[lindex $pd_line 0] + 0.15}]
-draw_pin iref m2 53.5 [expr {[lindex $iref_y 0] + 0.3}]
-draw_pin x m3 20.0 [expr {$row_y(1) + 1.0}] 0
-draw_pin gsteer m3 49.6 30.0 0
-draw_pin gcas m4 60.0 [expr {[lindex $gcas_y 0] + 0.4}] 0
-draw_pin modeb m2 60.0 [expr {[lindex $b_line 0] + 0.15}] 0
-draw_pin gsteerm m2 60.0 40.45 0
+# The outline: everything drawn so far, with 0.1 um to spare for the
+# implants that the GDS grows around diffusion
+select top cell
+lassign [box values] block_left block_bottom block_right block_top
+set block_left [expr {$block_left - 0.1}]
+set block_bottom [expr {$block_bottom - 0.1}]
+set block_right [expr {$block_right + 0.1}]
+set block_top [expr {$block_top + 0.1}]
+
+# Wires from mode, pd and iref out to the right edge: mode and pd on metal
+# 5 above the drivers, iref on top metal 1 from its filter cap's top plate
+draw_stack 3 5 [expr {$inverter_x + 0.2}] 26.8 [expr {$inverter_x + 0.6}] 27.2
+draw_rect m5 [expr {$inverter_x + 0.15}] 26.75 $block_right 27.25
+draw_rect m5 52.3 27.0 53.1 31.0
+draw_rect m5 52.3 30.5 $block_right 31.0
+draw_rect m6 75.0 5.0 $block_right 8.0
+
+# vdd plate from the vdd bar down to the bottom edge, and the g pin beside it
+draw_rect m5 [lindex $bar_x 0] $block_bottom [lindex $bar_x 1] [lindex $vdd_bar 0]
+draw_rect m4 -6.4 $block_bottom 2.6 -5.9
+
+# Ports on pin shapes at the block's edges, and the inner nets that benches
+# probe
+draw_pin vdd m5 [lindex $bar_x 0] $block_bottom [lindex $bar_x 1] [lindex $vdd_bar 0]
+draw_pin vss m5 $block_left 25.0 -18.5 27.0
+draw_pin g m4 -6.4 $block_bottom 2.6 -5.9
+draw_pin s m5 $block_left [lindex $s_bar 0] -17.2 [lindex $s_bar 1]
+draw_pin d m5 87.5 [lindex $d_bar 0] $block_right [lindex $d_bar 1]
+draw_pin mode m5 87.5 26.75 $block_right 27.25
+draw_pin pd m5 87.5 30.5 $block_right 31.0
+draw_pin iref m6 86.5 5.0 $block_right 8.0
+draw_label x m3 20.0 [expr {$row_y(1) + 1.0}]
+draw_label gsteer m3 49.6 30.0
+draw_label gcas m4 60.0 [expr {[lindex $gcas_y 0] + 0.4}]
+draw_label modeb m2 60.0 [expr {[lindex $b_line 0] + 0.15}]
+draw_label gsteerm m2 60.0 40.45
 draw_rect m2 71.87 [expr {$pmos_y + 4.8}] 72.07 [expr {$pmos_y + 5.2}]
-draw_pin gcasm m2 71.97 [expr {$pmos_y + 5.0}] 0
+draw_label gcasm m2 71.97 [expr {$pmos_y + 5.0}]
+
+# The outline, which the GDS gets as prBoundary and the LEF as its size
+property FIXED_BBOX [list $block_left $block_bottom $block_right $block_top]
+
+# Fill keep-out over the array and the x, s and d wiring, which
+# layout/extblock.py draws on every layer that takes fill
+set keepout [open [file join $env(LAYOUT_DIR) lna_core.keepout] w]
+puts $keepout [list $ring_left [lindex $vdd_bar 0] [expr {$ring_right + 0.6}] [lindex $d_bar 0]]
+puts $keepout [list $s_left [lindex $d_bar 0] 87.5 [lindex $s_bar 1]]
+puts $keepout [list -17.2 [expr {[lindex $d_bar 0] + 0.6}] $s_left [lindex $s_bar 1]]
+close $keepout
 
 # Magic leaves EXTBlock off the rppd, and layout/extblock.py adds it.
 select top cell
