@@ -37,13 +37,17 @@ proc draw_stack {from to x1 y1 x2 y2} {
     }
 }
 
-# A net name on metal, also made a port of the cell unless port is 0
-proc draw_pin {net layer x y {port 1}} {
+# A port of the cell: its pin shape on metal, labelled with the net
+proc draw_pin {net layer x1 y1 x2 y2} {
+    draw_rect $layer $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make
+}
+
+# A name of an inner net on metal
+proc draw_label {net layer x y} {
     box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
     label $net c $layer
-    if {$port} {
-        port make
-    }
 }
 
 # One generated device with the lower-left corner of its bounding box at x y,
@@ -163,33 +167,52 @@ foreach net $channel_a_up {
     set y [expr {$y + $pitch}]
 }
 
-# Resistors, turned to run along x, each between dummies of its own size.
-# Dummy heads go to vss on both sides; the resistors' vss heads are on the left.
-set resistors {
-    {dummy 2 27.7} {Xdegen 2 27.7} {dummy 2 27.7}
-    {dummy 0.5 55} {Xtrim_res 0.5 55} {dummy 0.5 55}
-}
+# Resistors: eight segments of 0.5 by 27.95 um, turned to run along x.
+# Xdegen is four of them in parallel and Xtrim_res two in series, about one
+# centre, with a dummy at each end. Dummy heads go to vss on both sides, and
+# the vss heads of Xdegen are on the left, next to the ring. The trim chain
+# has its vss head on the right and its middle at the left heads.
+set segment_width 0.5
+set segment_length 27.95
+set segments {dummy degen trim degen degen trim degen dummy}
+set left_head [expr {$resistor_x + 0.19}]
+set right_head [expr {$resistor_x + $segment_length + 0.86 - 0.185}]
+set degen_x [expr {$right_head + 1.0}]
+set degen_heads {}
+set trim_heads {}
 set y $resistor_y
-foreach resistor $resistors {
-    lassign $resistor name width length
-    draw_device rppd $resistor_x $y turn 90 w $width l $length bar 0 guard 0
-    set head_length [expr {$length == 55 ? 55.86 : 28.56}]
+foreach segment $segments {
+    draw_device rppd $resistor_x $y turn 90 w $segment_width l $segment_length bar 0 guard 0
     set low [expr {$y + 0.07}]
-    set high [expr {$y + $width - 0.07}]
-    set right_head [expr {$resistor_x + $head_length - 0.185}]
+    set high [expr {$y + $segment_width - 0.07}]
+    set middle [expr {$y + $segment_width / 2.0}]
 
-    # vss head on the left, to the ring
-    draw_rect m2 0.1 $low [expr {$resistor_x + 0.375}] $high
-    draw_via 1 0.2 [expr {($low + $high) / 2.0 - 0.1}] 0.4 [expr {($low + $high) / 2.0 + 0.1}]
-    if {$name eq "dummy"} {
-        set middle [expr {($low + $high) / 2.0}]
+    # left head: vss to the ring, or the trim chain's middle
+    if {$segment eq "trim"} {
+        draw_rect m2 [expr {$left_head - 0.185}] $low [expr {$left_head + 0.3}] $high
+        draw_via 2 [expr {$left_head - 0.1}] [expr {$middle - 0.1}] [expr {$left_head + 0.1}] [expr {$middle + 0.1}]
+        lappend trim_heads $middle
+    } else {
+        draw_rect m2 0.1 $low [expr {$resistor_x + 0.375}] $high
+        draw_via 1 0.2 [expr {$middle - 0.1}] 0.4 [expr {$middle + 0.1}]
+    }
+
+    # right head: vss to the ring, degen, or trim
+    if {$segment eq "dummy" || ($segment eq "trim" && [llength $trim_heads] == 1)} {
         draw_rect m2 [expr {$right_head - 0.185}] [expr {$middle - 0.25}] [expr {$ring_right + 0.5}] [expr {$middle + 0.25}]
         draw_via 1 [expr {$ring_right + 0.2}] [expr {$middle - 0.1}] [expr {$ring_right + 0.4}] [expr {$middle + 0.1}]
+    } elseif {$segment eq "degen"} {
+        draw_rect m2 [expr {$right_head - 0.185}] $low [expr {$degen_x + 0.15}] $high
+        draw_via 2 [expr {$degen_x - 0.1}] [expr {$middle - 0.1}] [expr {$degen_x + 0.1}] [expr {$middle + 0.1}]
+        lappend degen_heads $middle
     } else {
-        set signal_head($name) [list $right_head [expr {($low + $high) / 2.0}]]
+        set signal_head(trim) [list $right_head $middle]
     }
-    set y [expr {$y + $width + $resistor_gap}]
+    set y [expr {$y + $segment_width + $resistor_gap}]
 }
+draw_rect m3 [expr {$left_head - 0.15}] [lindex $trim_heads 0] [expr {$left_head + 0.15}] [lindex $trim_heads end]
+draw_rect m3 [expr {$degen_x - 0.15}] [lindex $degen_heads 0] [expr {$degen_x + 0.15}] [lindex $degen_heads end]
+set signal_head(degen) [list $degen_x [lindex $degen_heads end]]
 
 # Substrate ties: the ring, and a line under each nMOS row
 draw_tie 0.0 0.0 [expr {$ring_right + 0.6}] 0.6
@@ -373,26 +396,35 @@ draw_tie 59.6 $well_ring 60.2 [expr {$well_top + 0.6}] nsd nsc
 
 # Net columns on metal 4, each joining its net's tracks
 array set column_x {nbias 61.5 pbias 62.1 shift 62.7 start 63.3 pd 63.9 pdb 64.5 iout 65.1}
-set column_x(degen) [lindex $signal_head(Xdegen) 0]
-set column_x(trim) [lindex $signal_head(Xtrim_res) 0]
+set column_x(degen) [lindex $signal_head(degen) 0]
+set column_x(trim) [lindex $signal_head(trim) 0]
 array set column_span {}
 foreach track [array names track_y] {
     regexp {^[a-z]+_(.*)$} $track -> net
     set y $track_y($track)
     set x2 $column_x($net)
     set x1 [tcl::mathfunc::min {*}$track_x($track)]
-    draw_rect m3 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+    if {$track eq "au_iout"} {
+        # the output current, so 0.4 um wide and on to its pin
+        draw_rect m3 [expr {$x1 - 0.15}] [expr {$y - 0.25}] [expr {$x2 + 1.4}] [expr {$y + 0.15}]
+    } else {
+        draw_rect m3 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+    }
     draw_via 3 [expr {$x2 - 0.1}] [expr {$y - 0.1}] [expr {$x2 + 0.1}] [expr {$y + 0.1}]
     lappend column_span($net) $y
 }
+
+# degen's column starts on its metal 3 strap, trim's on its head
 foreach net {degen trim} {
-    set head $signal_head([expr {$net eq "degen" ? "Xdegen" : "Xtrim_res"}])
-    lappend column_span($net) [lindex $head 1]
-    set x [lindex $head 0]
-    set y [lindex $head 1]
-    draw_stack 2 4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    draw_rect m2 [expr {$x - 0.22}] [expr {$y - 0.18}] [expr {$x + 0.22}] [expr {$y + 0.18}]
-    draw_rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    lassign $signal_head($net) x y
+    lappend column_span($net) $y
+    if {$net eq "trim"} {
+        draw_stack 2 4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        draw_rect m2 [expr {$x - 0.22}] [expr {$y - 0.18}] [expr {$x + 0.22}] [expr {$y + 0.18}]
+        draw_rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    } else {
+        draw_via 3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
 }
 foreach net [array names column_span] {
     set x $column_x($net)
@@ -401,16 +433,37 @@ foreach net [array names column_span] {
     draw_rect m4 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
 }
 
-# Ports on metal, and the inner nets that benches probe
-draw_pin vdd m1 30.0 [expr {$well_top + 0.3}]
-draw_pin vss m1 30.0 0.3
-draw_pin pd m4 $column_x(pd) 35.0
-draw_pin iout m4 $column_x(iout) 35.0
+# The outline: everything drawn so far, with 0.1 um to spare for the
+# implants that the GDS grows around diffusion
+select top cell
+lassign [box values] block_left block_bottom block_right block_top
+set block_left [expr {$block_left - 0.1}]
+set block_bottom [expr {$block_bottom - 0.1}]
+set block_right [expr {$block_right + 0.1}]
+set block_top [expr {$block_top + 0.1}]
+
+# Ports on pin shapes at the block's edges: vdd on metal 5 from the well
+# ring up across the substrate ring, vss on metal 5 down from the ring, and
+# pd on metal 5 from its column and iout from its track out to the right
+# edge
+draw_stack 1 5 28.2 [expr {$well_top + 0.1}] 31.8 [expr {$well_top + 0.5}]
+draw_pin vdd m5 28.0 [expr {$well_top + 0.05}] 32.0 $block_top
+draw_stack 1 5 28.2 0.1 31.8 0.5
+draw_pin vss m5 28.0 $block_bottom 32.0 0.55
+draw_via 4 [expr {$column_x(pd) - 0.1}] 34.9 [expr {$column_x(pd) + 0.1}] 35.1
+draw_pin pd m5 [expr {$column_x(pd) - 0.15}] 34.8 $block_right 35.2
+set y $track_y(au_iout)
+draw_stack 3 5 [expr {$column_x(iout) + 0.45}] [expr {$y - 0.2}] [expr {$column_x(iout) + 1.2}] [expr {$y + 0.1}]
+draw_pin iout m5 [expr {$column_x(iout) + 0.4}] [expr {$y - 0.25}] $block_right [expr {$y + 0.15}]
 foreach net {nbias pbias shift start pdb} {
-    draw_pin $net m3 60.0 $track_y(b_$net) 0
+    draw_label $net m3 60.0 $track_y(b_$net)
 }
-draw_pin trim m3 50.0 $track_y(b_trim) 0
-draw_pin degen m3 25.0 $track_y(b_degen) 0
+draw_label trim m3 20.0 $track_y(b_trim)
+draw_label degen m3 25.0 $track_y(b_degen)
+draw_label trim_middle m3 $left_head [expr {([lindex $trim_heads 0] + [lindex $trim_heads end]) / 2.0}]
+
+# The outline, which the GDS gets as prBoundary and the LEF as its size
+property FIXED_BBOX [list $block_left $block_bottom $block_right $block_top]
 
 select top cell
 gds write [file join $env(LAYOUT_DIR) lna_bias.gds]
