@@ -95,7 +95,9 @@ converge:
 
 # The drawn blocks: GDS, Magic's extraction, the two readings of it with
 # merged fingers that signoff simulates (bare: pre_layout=0, estimate:
-# pre_layout=1), and a LEF abstract
+# pre_layout=1), the fill keep-out, and a LEF abstract. The keep-out goes in
+# after the extraction, because Magic reads it as obstruction types that hide
+# most of the wiring's coupling.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_BLOCKS := lna_core lna_bias
 
@@ -105,7 +107,7 @@ layout: build/layout/built
 # built in a folder of its own and moved in whole, so that a bench started
 # meanwhile never reads half a netlist
 LAYOUT_SOURCES := $(foreach cell,$(LAYOUT_BLOCKS),layout/$(cell).tcl cells/$(cell).spice) \
-	layout/extblock.py layout/extract.tcl layout/merge.tcl layout/lef.tcl
+	layout/extblock.py layout/keepout.py layout/extract.tcl layout/merge.tcl layout/lef.tcl
 build/layout/built: $(LAYOUT_SOURCES)
 	rm -rf build/layout.new && mkdir -p build/layout.new
 	@for cell in $(LAYOUT_BLOCKS); do \
@@ -116,6 +118,8 @@ build/layout/built: $(LAYOUT_SOURCES)
 	    LAYOUT_DIR=build/layout.new LAYOUT_CELL=$$cell $(MAGIC) layout/extract.tcl > build/layout.new/$$cell.extract.log 2>&1; \
 	    test -s build/layout.new/$$cell.magic.spice || { tail -20 build/layout.new/$$cell.extract.log; exit 1; }; \
 	    tclsh layout/merge.tcl build/layout.new/$$cell.magic.spice cells/$$cell.spice build/layout.new/$$cell || exit 1; \
+	    if [ -f build/layout.new/$$cell.keepout ]; then \
+	        $$PYTHON_EXE layout/keepout.py build/layout.new/$$cell.gds build/layout.new/$$cell.keepout || exit 1; fi; \
 	    LAYOUT_DIR=build/layout.new LAYOUT_CELL=$$cell $(MAGIC) layout/lef.tcl > build/layout.new/$$cell.lef.log 2>&1; \
 	    test -s build/layout.new/$$cell.lef || { tail -20 build/layout.new/$$cell.lef.log; exit 1; }; \
 	done
