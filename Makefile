@@ -16,6 +16,7 @@ test:
 	tclsh tests/all.tcl meas
 	tclsh tests/all.tcl rules
 	tclsh tests/all.tcl model
+	tclsh tests/all.tcl lef
 
 # our own LU.b and wide-line spacing measurement on the drawn blocks
 rules:

@@ -22,7 +22,7 @@ set out build/check
 
 set jobs {}
 if {"test" in $parts} {
-    foreach suite {model meas rules} {
+    foreach suite {model meas rules lef} {
         lappend jobs [list 1 test.$suite [list tclsh tests/all.tcl $suite]]
     }
 }
