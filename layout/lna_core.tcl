@@ -350,13 +350,24 @@ foreach gap $gaps {
     }
     draw_tie $ring_left [expr {$middle - 0.18}] $tie_end [expr {$middle + 0.18}]
 
-    # The replica's current returns on this tie to both rings, on 1 um of
-    # metal 1, narrowed to 0.4 um between the islands' gate stubs.
+    # The replica's current returns on this tie to both rings, on metal 1
+    # as wide as the gap leaves between the gate bars, narrowed to 0.4 um
+    # beside the islands' gate stubs and to 1 um between the gcas pads.
     if {$replica_gap} {
-        lassign $hole hole_left hole_right
-        draw_rect m1 $ring_left [expr {$middle - 0.5}] $hole_left [expr {$middle + 0.5}]
-        draw_rect m1 $hole_left [expr {$middle - 0.2}] $hole_right [expr {$middle + 0.2}]
-        draw_rect m1 $hole_right [expr {$middle - 0.5}] [expr {$ring_right + 0.6}] [expr {$middle + 0.5}]
+        set stub_left [expr {$island_x($below) - 0.7}]
+        set stub_right [expr {$island_x($below) + $island_span + 0.75}]
+        set wide [list [expr {$lower + 0.72}] [expr {$upper - 0.72}]]
+        set narrow [list [expr {$middle - 0.2}] [expr {$middle + 0.2}]]
+        set pad_left [expr {[lindex $gcas_join 0] - 0.3}]
+        foreach {x1 x2 band} [list \
+                $ring_left [expr {$stub_left - 0.22}] $wide \
+                [expr {$stub_left - 0.22}] [expr {$stub_left + 0.62}] $narrow \
+                [expr {$stub_left + 0.62}] [expr {$stub_right - 0.62}] $wide \
+                [expr {$stub_right - 0.62}] [expr {$stub_right + 0.22}] $narrow \
+                [expr {$stub_right + 0.22}] $pad_left $wide] {
+            draw_band m1 $x1 $x2 $band
+        }
+        draw_rect m1 $pad_left [expr {$middle - 0.5}] [expr {$ring_right + 0.6}] [expr {$middle + 0.5}]
     }
 
     # cascode gate bars joined at the right. Across the replica's gap the
@@ -420,7 +431,7 @@ for {set j 0} {$j <= 4} {incr j} {
     set contact [expr {$x + 0.15 + $island_pitch * $j}]
     draw_rect m2 [expr {$contact - 0.1}] [expr {$row_y($lower_row) + 0.3}] [expr {$contact + 0.1}] [expr {$row_y($upper_row) + 1.7}]
     if {$j % 2 == 0} {
-        draw_via 1 [expr {$contact - 0.1}] [expr {$gap_middle - 0.1}] [expr {$contact + 0.1}] [expr {$gap_middle + 0.1}]
+        draw_via 1 [expr {$contact - 0.1}] [expr {$gap_middle - 0.6}] [expr {$contact + 0.1}] [expr {$gap_middle + 0.6}]
     } else {
         draw_via 2 [expr {$contact - 0.1}] [expr {$gap_middle - 0.15}] [expr {$contact + 0.1}] [expr {$gap_middle + 0.15}]
         lappend iref_x $contact
@@ -763,12 +774,16 @@ foreach cap_row $cap_rows {
 }
 draw_rect m5 -20.0 [expr {73.9 + $lift}] 89.5 [expr {74.6 + $lift}]
 
-# vss to the cap sheet from the left ring, on metal 4 under the s pin
+# vss from the left ring where the replica's tie meets it, and on to the cap
+# sheet on metal 4 under the s pin
 set sheet_foot [expr {[lindex $s_bar 1] + 0.6}]
-draw_rect m5 -20.0 25.0 0.6 27.0
-draw_stack 1 5 0.1 25.3 0.5 26.7
-draw_rect m4 -20.0 25.0 -18.5 [expr {$sheet_foot + 0.5}]
-draw_via 4 -19.9 25.2 -18.6 26.8
+set vss_pin [list [expr {$gap_middle - 1.0}] [expr {$gap_middle + 1.0}]]
+lassign $vss_pin y1 y2
+draw_rect m1 -3.0 $y1 [expr {$ring_left + 0.6}] $y2
+draw_stack 1 5 -2.9 [expr {$y1 + 0.1}] [expr {$ring_left + 0.5}] [expr {$y2 - 0.1}]
+draw_rect m5 -20.0 $y1 [expr {$ring_left + 0.6}] $y2
+draw_rect m4 -20.0 $y1 -18.5 [expr {$sheet_foot + 0.5}]
+draw_via 4 -19.9 [expr {$y1 + 0.2}] -18.6 [expr {$y2 - 0.2}]
 draw_via 4 -19.9 [expr {$sheet_foot + 0.05}] -18.6 [expr {$sheet_foot + 0.45}]
 draw_rect m5 -20.0 $sheet_foot -18.5 [expr {47.1 + $lift}]
 
@@ -803,15 +818,19 @@ draw_rect m5 52.3 27.0 53.1 31.0
 draw_rect m5 52.3 30.5 $block_right 31.0
 draw_rect m6 75.0 5.0 $block_right 8.0
 
-# vdd plate from the vdd bar down to the bottom edge, and the g pin beside it
+# vdd plate from the vdd bar down to the bottom edge, and g from the middle
+# of its column out to the left edge, below the vss pin
 draw_rect m5 [lindex $bar_x 0] $block_bottom [lindex $bar_x 1] [lindex $vdd_bar 0]
-draw_rect m4 -6.4 $block_bottom 2.6 -5.9
+set g_pin [list [expr {[lindex $vss_pin 0] - 10.0}] [expr {[lindex $vss_pin 0] - 1.0}]]
+lassign $g_join x1 x2
+draw_rect m4 $block_left [lindex $g_pin 0] $x2 [lindex $g_pin 1]
+draw_via 3 [expr {$x1 + 0.1}] [expr {[lindex $g_pin 0] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $g_pin 1] - 0.1}]
 
 # Ports on pin shapes at the block's edges, and the inner nets that benches
 # probe
 draw_pin vdd m5 [lindex $bar_x 0] $block_bottom [lindex $bar_x 1] [lindex $vdd_bar 0]
-draw_pin vss m5 $block_left 25.0 -18.5 27.0
-draw_pin g m4 -6.4 $block_bottom 2.6 -5.9
+draw_pin vss m5 $block_left [lindex $vss_pin 0] -18.5 [lindex $vss_pin 1]
+draw_pin g m4 $block_left [lindex $g_pin 0] -18.5 [lindex $g_pin 1]
 draw_pin s m5 $block_left [lindex $s_bar 0] -17.2 [lindex $s_bar 1]
 draw_pin d m5 87.5 [lindex $d_bar 0] $block_right [lindex $d_bar 1]
 draw_pin mode m5 87.5 26.75 $block_right 27.25
