@@ -42,6 +42,12 @@ crossings: layout
 mismatch-corner: layout
 	tclsh flow/mismatch_corner.tcl
 
+# the core with wiring resistance on its RF nets against the capacitance-only
+# extraction, sp and noise at tt on both readings, outside CI
+.PHONY: rc-check
+rc-check: layout
+	tclsh flow/rc_check.tcl
+
 # the model's IIP3 from the typical two-tone, checked at 6 dB less input, outside CI
 .PHONY: model-iip3
 model-iip3: layout

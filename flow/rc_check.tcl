@@ -1,0 +1,209 @@
+# The core with wiring resistance on its RF nets against the capacitance-only extraction: writes doc/notes/rc-check.md
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source [file join $root flow simjobs.tcl]
+
+set out build/rc
+set note doc/notes/rc-check.md
+set parallel 2
+set readings {bare estimate}
+set figures {
+    sp {
+        {gain_high_db "High-range gain"}
+        {gain_low_db "Low-range gain"}
+        {step_db "Gain step"}
+        {s11_high_db "High-range S11, band worst"}
+        {s11_low_db "Low-range S11, band worst"}
+        {s22_high_db "High-range S22, band worst"}
+    }
+    noise {
+        {nf_high_db "High-range NF"}
+        {nf_low_db "Low-range NF"}
+    }
+}
+set lumps {
+    g "g, pin to M1's gates"
+    s "s, pin to M1's sources"
+    d "d, pin to M2's drains"
+    vss "vss, pin to the replica's sources"
+    x_m1 "x, M1's drains to the star point"
+    x_m2 "x, M2's sources to the star point"
+    x_m3 "x, M3's sources to the star point"
+    x_m1_m2 "x, M1's drains to M2's sources"
+    x_m1_m3 "x, M1's drains to M3's sources"
+}
+
+foreach tool {magic signoff ngspice} {
+    if {[auto_execok $tool] eq ""} {
+        puts stderr "rc-check: $tool is not on the PATH"
+        exit 1
+    }
+}
+foreach name {PDK_ROOT PYTHON_EXE} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "rc-check: $name is not set"
+        exit 1
+    }
+}
+foreach cell {lna_core lna_bias} {
+    foreach reading $readings {
+        if {![file isfile build/layout/$cell.$reading.spice]} {
+            puts stderr "rc-check: no build/layout/$cell.$reading.spice, run make layout"
+            exit 1
+        }
+    }
+}
+
+# Resistance: Magic's extresist on the GDS without its fill keep-out, which
+# Magic would read as obstructions
+set revision [string trim [exec git describe --always --dirty]]
+set started [clock seconds]
+file delete -force $out
+file mkdir $out
+exec $::env(PYTHON_EXE) -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+for index in layout.layer_indexes():
+    if layout.get_info(index).datatype == 23:
+        layout.clear_layer(index)
+layout.write(sys.argv[2])
+} build/layout/lna_core.gds $out/lna_core.gds 2>@1
+set ::env(LAYOUT_DIR) $out
+exec magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] \
+    layout/extract_rc.tcl > $out/extract.log 2>@1
+if {![file isfile $out/lna_core.rc.spice]} {
+    puts stderr "rc-check: Magic wrote no $out/lna_core.rc.spice, see $out/extract.log"
+    exit 1
+}
+set lumped {}
+foreach line [split [exec python3 flow/rc_lump.py $out/lna_core.rc.spice build/layout/lna_core build/layout/lna_core.rc] \n] {
+    if {![regexp {^r_(\w+)_ohm = (\S+)$} $line -> name ohms]} {
+        puts stderr "rc-check: cannot read '$line' from flow/rc_lump.py"
+        exit 1
+    }
+    dict set lumped $name $ohms
+}
+set resistors 0
+set channel [open $out/lna_core.rc.spice]
+foreach line [split [read $channel] \n] {
+    if {[string match {R*} $line]} {
+        incr resistors
+    }
+}
+close $channel
+
+# Readings: capacitance only, every lump, and on the bare reading each net's
+# lumps alone. The bias reference keeps its capacitance-only netlist.
+set alone {g s d vss x}
+set runReadings [concat $readings [lmap reading $readings {string cat rc- $reading}] \
+    [lmap net $alone {string cat rc-bare- $net}]]
+foreach reading [lrange $runReadings [llength $readings] end] {
+    file copy -force build/layout/lna_bias.[lindex [split $reading -] 1].spice build/layout/lna_bias.$reading.spice
+}
+
+# sp and noise at tt on every reading, each run in its own folder
+set jobs {}
+foreach reading $runReadings {
+    foreach bench [dict keys $figures] {
+        lappend jobs [list $bench.$reading [list signoff sim signoff/lna.toml $bench --corner tt --samples 0 -j 1 \
+            -D reading=$reading --out $out/$reading/$bench]]
+    }
+}
+set runs [simjobs::run $jobs $parallel $out]
+set minutes [expr {([clock seconds] - $started) / 60.0}]
+
+# figures from the summary line "BENCH tt: name=value, ..."
+set missing {}
+foreach job $jobs {
+    lassign $job key
+    regexp {^(\w+)\.(.*)$} $key -> bench reading
+    lassign [dict get $runs $key] status output
+    set found 0
+    foreach line [split $output \n] {
+        if {[string first "$bench tt: " $line] == 0 && $status == 0} {
+            foreach item [split [string range $line [string length "$bench tt: "] end] ,] {
+                if {[regexp {^\s*(\w+)=(\S+)\s*$} $item -> name value]} {
+                    set result($reading,$name) $value
+                    set found 1
+                }
+            }
+        }
+    }
+    if {!$found} {
+        lappend missing "$bench on the $reading reading (exit $status, see $out/$key.log)"
+    }
+}
+
+proc tableRow {cells} {
+    return "| [join $cells { | }] |"
+}
+
+set text "# Wiring resistance of the core's RF nets\n\n"
+append text "This file is generated by `flow/rc_check.tcl` (`make rc-check`, outside CI) and is rewritten on every run.\n\n"
+append text "CI simulates the drawn core as Magic's capacitance-only extraction. This check extracts the core again with resistance on g, x, s, d and vss (where the replica's source returns), using Magic's `extresist`, and runs `sp` and `noise` at tt on both readings with it. "
+append text "The extraction writes every finger as its own device, and the kit's model is calibrated for one instance per device, so `flow/rc_lump.py` reduces each net's resistor network to a lumped resistance in series with the merged devices' terminals. "
+append text "Each lump is the resistance from the net's pin to all of a device's terminals on that net, shorted together, and x becomes a star of three arms from the resistances between the drains of M1 and the sources of M2 and M3, two sets at a time. "
+append text "Shorting the terminals leaves out the spread along the wiring, so the lumps are the least resistance that the fingers see in parallel. The poly of each finger is the kit's model's own, and is not in the lumps.\n\n"
+append text "## Run\n\n"
+append text "[tableRow {Item Value}]\n[tableRow {--- ---}]\n"
+append text "[tableRow [list Command "`make rc-check`"]]\n"
+append text "[tableRow [list Date [clock format $started -format %Y-%m-%d -gmt 1]]]\n"
+append text "[tableRow [list Revision $revision]]\n"
+append text "[tableRow [list Tool "Magic [string trim [exec magic --version]] with `extresist` on g, x, s, d and vss, and [string trim [exec signoff --version]] with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0 -D reading=READING`"]]\n"
+append text "[tableRow [list Readings [join $runReadings {, }]]]\n"
+append text "[tableRow [list "Run time" "[format %.1f $minutes] minutes, $parallel runs at a time"]]\n"
+append text "[tableRow [list Resistors "$resistors in Magic's network"]]\n\n"
+append text "## Lumped resistance\n\n"
+append text "[tableRow {Net Resistance}]\n[tableRow {--- ---}]\n"
+foreach {name label} $lumps {
+    append text "[tableRow [list $label "[format %.2f [dict get $lumped $name]] ohm"]]\n"
+}
+append text "\n## Figures at tt\n\n"
+append text "Capacitance only is the netlist that CI simulates, and with resistance the same netlist with the lumps above.\n\n"
+append text "[tableRow {Figure Reading {Capacitance only} {With resistance} Change}]\n[tableRow {--- --- --- --- ---}]\n"
+dict for {bench rows} $figures {
+    foreach row $rows {
+        lassign $row name label
+        foreach reading $readings {
+            set cells [list $label $reading]
+            if {[info exists result($reading,$name)] && [info exists result(rc-$reading,$name)]} {
+                set before $result($reading,$name)
+                set after $result(rc-$reading,$name)
+                lappend cells "[format %.2f $before] dB" "[format %.2f $after] dB" "[format %+.2f [expr {$after - $before}]] dB"
+            } else {
+                lappend cells - - -
+            }
+            append text "[tableRow $cells]\n"
+        }
+    }
+}
+append text "\nEach net's lumps alone, on the bare reading (the change against capacitance only):\n\n"
+append text "[tableRow [concat Figure $alone]]\n[tableRow [lrepeat [expr {[llength $alone] + 1}] ---]]\n"
+dict for {bench rows} $figures {
+    foreach row $rows {
+        lassign $row name label
+        set cells [list $label]
+        foreach net $alone {
+            if {[info exists result(bare,$name)] && [info exists result(rc-bare-$net,$name)]} {
+                lappend cells "[format %+.2f [expr {$result(rc-bare-$net,$name) - $result(bare,$name)}]] dB"
+            } else {
+                lappend cells -
+            }
+        }
+        append text "[tableRow $cells]\n"
+    }
+}
+if {[llength $missing]} {
+    append text "\nThese runs gave no figures:\n\n"
+    foreach item $missing {
+        append text "- $item\n"
+    }
+}
+
+set channel [open $note w]
+puts -nonewline $channel $text
+close $channel
+puts -nonewline $text
+exit [expr {[llength $missing] > 0}]
