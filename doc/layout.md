@@ -1,74 +1,145 @@
 # Drawn core
 
-The core (`lna_core`) is drawn by one Magic script, `layout/lna_core.tcl`, which places cells from the kit's device generators and wires them. The transistor array sits in the lower left, the cascode gate drivers, the gate feed and the replica's filter cap to its right, the gate-source cap to its left, and the eight decoupling caps of the cascode gates above everything.
+The core (`lna_core`) is drawn by one Magic script, `layout/lna_core.tcl`, which places cells from the kit's device generators and wires them. The transistor array sits in the lower left, the cascode gate drivers, the gate feed and the replica's filter cap to its right, the gate-source cap to its upper left, and the eight decoupling caps of the cascode gates above everything. The d and s bars run across the top of the array, d out to the right edge and s out to the left one.
 
 ![The drawn core](lna_core.png)
 
-*Generated from `build/layout/lna_core.gds` by `$PYTHON_EXE layout/plot.py build/layout/lna_core.gds doc/lna_core.png` (KLayout's LayoutView, with diffusion, poly, metals and MIM shown). The core is 109.5 by 116.9 um.*
+*Generated from `build/layout/lna_core.gds` by `$PYTHON_EXE layout/plot.py build/layout/lna_core.gds doc/lna_core.png` (KLayout's LayoutView, with diffusion, poly, metals and MIM shown). The core is 109.7 by 120.5 um.*
 
 ## Array
 
 M1 and the cascodes share their diffusion. Each row is one strip of two-finger units of 2 um fingers: an M1 unit (x s x) and a cascode unit (x drain x) overlap on their outer x contacts, so every drain finger of M1 ends in a diffusion that it shares with a cascode finger or with another M1 finger. The x contacts are still joined by metal, because in the high range the current of M1's fingers in the M3 rows has to reach M2.
 
-There are eight rows, each with one cascode half-unit and 24 or 26 of M1's fingers spread evenly and symmetrically among them. From the bottom the half-units run M3 M3 M3 M2 M2 M3 M3 M3, so M2 and M3 share one centroid and their ratio holds under a linear gradient in either direction. An M2 half-unit is 40 fingers and an M3 half-unit 42, because each M3 unit is 5 % wider than M2 (the note on the gain step's terms). A two-finger dummy tied to vss ends each row at both sides, and a full row of dummies lies below the first row and above the last, across a drain gap with its tie, so that the outer half-units have a row beside them just as the inner ones do.
+There are eight rows, each with one cascode half-unit of 20 two-finger units and 24 or 26 of M1's fingers spread evenly and symmetrically among them. From the bottom the half-units run M3 M3 M3 M2 M2 M3 M3 M3, so M2 and M3 share one centroid and their ratio holds under a linear gradient in either direction. M2 and every M3 unit are the same 80 fingers, so the drawn ratio is exactly the specified 1:3. A two-finger dummy tied to vss ends each row at both sides, and a full row of dummies lies below the first row and above the last, across a drain gap with its tie, so that the outer half-units have a row beside them just as the inner ones do.
 
-The replica (8 fingers) is split into two 4-finger islands in the middle of the two M2 rows. They are mirror images about M1's centroid, each 2.5 um from it, and each sits between two of M1's units, with the same 2 um fingers in the same direction, its gate contacted on the drain-gap side, and 0.21 um of diffusion gap on each side. The M1 units beside it are the two middle units of the row, moved in by one place. The islands' gates face the M2 rows' drain gap, where their vss contacts drop onto the tie, their iref contacts and gates are joined on metal 2 and metal 3 across the gap, and iref leaves on metal 5 over the array. The d bus is open over the islands, and the gcas bars hop over them on metal 3.
+The gate length of M1 and its replica is one variable of the script, `input_length` (0.13 um), and the schematic's `xm1` and `xmr` must carry the same value. A unit steps along its row by two finger pitches of its own gate length plus 0.38 um, so with a longer M1 its units are wider than the cascodes' and each row is centred on its own length. At 0.18 um (script and schematic set alike, then set back) the core passed the kit's DRC and LVS in `signoff run signoff/lna_core.toml --only drc,lvs,lef`, had 747 MOS fingers against 739 and kept its size of 109.7 by 120.5 um, since the caps set the outline.
+
+The replica (8 fingers) is split into two 4-finger islands in the middle of the two M2 rows. They are mirror images about M1's centroid, each between two of M1's units, with the same 2 um fingers in the same direction, its gate contacted on the drain-gap side, and 0.21 um of diffusion gap on each side. The M1 units beside it are the two middle units of the row, moved in by one place. The islands' gates face the M2 rows' drain gap, where their vss contacts drop onto the tie, their iref contacts and gates are joined on metal 2 and metal 3 across the gap, and iref leaves on metal 5 over the array. The d bus is open over the islands, and the gcas bars hop over them on metal 3.
 
 Rows face each other in pairs. A source gap (2.5 um) holds the s bus and both rows' g bars, and a drain gap (3 um) holds the drain bus, the cascode gate bars and a substrate tie. With a tie in every drain gap and a ring around the array, every part of M1's n+ lies within 3.4 um of a tie (`flow/layout_rules.py`, worst LU.b distance of the whole core).
 
 ## Wiring
 
-The RF nets run wide and short, on several layers in parallel. Metal 4 columns over the array join each net's rows and gaps, in four groups with a 1.4 um slot in the middle, where iref rises to metal 5. Each group holds, from the left, x (0.8 um), s (2.1 um), vdd (0.85 um), d (2.1 um) and vdd (0.85 um), 0.3 um apart, so that a d column has vdd on both sides. Capacitance from d to s or to x gives the drain a negative conductance, and 12.8 fF more from d to s took the least high-range K from 2.05 to 1.67 (the note on the d and s columns). The d and s columns carry at most 1 mA per um of width, which is our own margin for the wiring:
+The RF nets run wide and short, on several layers in parallel. Metal 4 columns over the array join each net's rows and gaps, in four groups with a 1.4 um slot in the middle, where iref rises to metal 5. Above the M2 rows each group holds, from the left, x (0.9 um), s (2.4 um), vdd (0.6 um), d (2.2 um) and vdd (0.6 um), 0.3 um apart, so that a d column has vdd on both sides. Capacitance from d to s or to x gives the drain a negative conductance, and 12.8 fF more from d to s took the least high-range K from 2.05 to 1.67 (the note on the d and s columns). d has no column below the M2 rows, so there the two vdd columns and the place of d make one 4 um vdd column, which carries the M3 current of every row down to the vdd bar.
 
-| Net | Columns | Current, tt | Current, ff_cold | Per um, ff_cold |
-|---|---|---|---|---|
-| s | 4 of 2.1 um | 7.5 mA | 8.3 mA | 0.99 mA |
-| d (high range) | 4 of 2.1 um | 7.5 mA | 8.3 mA | 0.99 mA |
-| vdd (low range, M3) | 8 of 0.85 um | 5.7 mA | 6.3 mA | 0.93 mA |
-| x (high range, three rows' share of M1) | 4 of 0.8 um | 2.9 mA | 3.2 mA | 0.98 mA |
-
-The currents are M1's, taken as the supply current of the `start` bench (7.99 mA at tt, 8.79 mA at ff_cold) less about 0.5 mA for the reference and the replica. The bars that join the columns above and below the array are 4.4 um wide. With the connection to Ls, Ld or the supply at the pin (x = 20 um), a bar segment carries at most half of the s or d current, or five eighths of the vdd current, which is at most 0.94 mA per um at ff_cold.
+The d and s bars above the array interlock. Each grows by one 2.4 um step at every column that feeds it, d from left to right and s from right to left, so that each carries at most 1 mA per um and an s column passes under only the d bar's share of the columns to its left. Two full-height bars cost 6 fF more from d to s and took K from 2.30 to 2.03 (the note on the interlocked bars). vdd has a 4.4 um bar below the array, which widens into its pin down to the bottom edge.
 
 | Net | Wiring |
 |---|---|
-| x | a 0.8 um metal 3 strap over each row, four metal 4 columns |
-| s | a 2 um bus on metal 2 and 3 in each source gap, four columns, a 4.4 um metal 5 bar above the array, into which the gate-source cap's bottom plate merges |
-| d | a 2.5 um bus on metal 2 and 3 in the M2 rows' drain gap, four columns, a 4.4 um metal 5 bar above the array |
-| vdd | buses in the other drain gaps, eight columns, a 4.4 um metal 5 bar below the array |
-| g | 0.6 um metal 1 bars beside each row, joined at the left into a metal 3 column, and a metal 5 line under the array to the gate feed |
-| iref | metal 2 and 3 at the islands, metal 5 over the array to its right side, and metal 2 to the gate feed |
-| gsteer, gcas | metal 1 bars joined at the right, a metal 3 column for gsteer and a metal 4 riser for gcas, top metal 1 to the caps |
+| x | a 0.8 um metal 3 strap over each row, four metal 4 columns with four via 3 cuts at every row |
+| s | a 2 um bus on metal 2 and 3 in each source gap, four columns, the stepped s bar on metal 5 out to the left edge, into which the gate-source cap's bottom plate merges |
+| d | a 2.5 um bus on metal 2 and 3 in the M2 rows' drain gap, 0.3 um drain stubs, four columns, the stepped d bar on metal 5 out to the right edge |
+| vdd | buses in the other drain gaps, narrow columns above the M2 rows and wide ones below, a metal 5 bar and plate below the array |
+| g | 0.6 um metal 1 bars beside each row, joined at the left into a metal 3 column, a 9 um metal 4 pin from the column's middle to the left edge, and a metal 4 line under the array to the gate feed |
+| iref | metal 2 and 3 at the islands, metal 5 over the array to its right side, metal 2 to the gate feed, and top metal 1 from its filter cap to the right edge |
+| vss (replica) | the tie in the M2 rows' drain gap, metal 1 as wide as the gap leaves (1.56 um, 0.4 um beside the islands' gate stubs), to both rings, and a 28-cut stack to the vss pin where the tie meets the left ring |
+| gsteer, gcas | metal 1 bars joined at the right, a metal 3 column for gsteer and a metal 4 riser for gcas, top metal 1 to the caps. Across the replica's gap the gcas join is two pads bridged on metal 4, so that the tie passes between them |
 
-The vias on the x contacts and on the cascode drains are short, and placed apart, to keep the coupling from M2's drain to x small. That coupling sets the high-range stability of the whole IP, as the design note "The drawn cascode's drain-to-x coupling breaks high-range stability" explains.
+The vias on the x contacts and on the cascode drains stay short, and placed apart, to keep the coupling from M2's drain to x small: one via 2 cut on each x contact, and one via 1 cut at the gap's end of each cascode drain. That coupling sets the high-range stability of the whole IP, as the design note "The drawn cascode's drain-to-x coupling breaks high-range stability" explains.
+
+## Currents
+
+Every stack and wire is rated at its worst range at ff_cold. The currents come from an operating point of the whole IP with both extracted blocks, at ff_cold in each range, from a deck built on the one that `signoff sim signoff/lna.toml sp --corner ff_cold -D reading=bare` wrote (the DC point is the same on both readings), at revision 99d61ca. M1 draws 8.31 mA in the high range and 8.80 mA in the low range, M2 8.31 and 2.18 mA, M3 6.62 mA in the low range, and the replica 0.37 mA. The kit allows 0.4 mA a cut on via 1 to via 4, 1.4 mA a cut on top via 1, 1 mA per um on metal 1, 2 mA per um on metal 2 to 5 and 15 mA per um on top metal 1, and our own margin on every metal is 1 mA per um. The columns share their net's current evenly, and cuts were counted in the GDS.
+
+| Stack or wire | Range | Current | Cuts or width | Per cut | Per um |
+|---|---|---|---|---|---|
+| x contact, via 1 and via 2 (M2 rows, between two cascode fingers) | high | 0.21 mA | 2 and 1 cuts | 0.10 and 0.21 mA | |
+| x strap, metal 3 | high | 0.39 mA | 0.8 um | | 0.49 mA |
+| x column to strap, via 3 (at the M2 rows) | high | 0.79 mA | 4 cuts | 0.20 mA | |
+| x column, metal 4 | high | 0.79 mA | 0.9 um | | 0.88 mA |
+| s contact, via 1, and stub, metal 2 | low | 0.09 mA | 5 cuts, 0.2 um | 0.02 mA | 0.44 mA |
+| s column to bus, via 3 (each source gap) | low | 0.55 mA | 12 cuts | 0.05 mA | |
+| s column, metal 4 | low | 2.20 mA | 2.4 um | | 0.92 mA |
+| s column to bar, via 4 | low | 2.20 mA | 16 to 76 cuts | 0.14 mA | |
+| s bar and pin, metal 5 | low | 8.80 mA | 2.4 to 9.6 um | | 0.92 mA |
+| cascode drain, via 1, and stub, metal 2 (M2) | high | 0.21 mA | 1 cut, 0.3 um | 0.21 mA | 0.69 mA |
+| d column to bus, via 3 | high | 2.08 mA | 10 to 16 cuts | 0.21 mA | |
+| d column, metal 4 | high | 2.08 mA | 2.2 um | | 0.94 mA |
+| d column to bar, via 4 | high | 2.08 mA | 16 to 76 cuts | 0.13 mA | |
+| d bar and pin, metal 5 | high | 8.31 mA | 2.4 to 9.6 um | | 0.87 mA |
+| cascode drain, via 1, and stub, metal 2 (M3) | low | 0.06 mA | 1 cut, 0.3 um | 0.06 mA | 0.18 mA |
+| narrow vdd column to bus, via 3 | low | 0.28 mA | 5 cuts | 0.06 mA | |
+| narrow vdd column, metal 4 | low | 0.41 mA | 0.6 um | | 0.69 mA |
+| wide vdd column to bus, via 3 | low | 0.55 mA | 32 cuts | 0.02 mA | |
+| wide vdd column, metal 4 | low | 1.65 mA | 4.0 um | | 0.41 mA |
+| wide vdd column to bar, via 4 | low | 1.65 mA | 64 cuts | 0.03 mA | |
+| vdd bar and pin, metal 5 | low | 6.62 mA | 34.5 um | | 0.19 mA |
+| replica iref contacts, via 2 | both | 0.18 mA | 1 cut | 0.18 mA | |
+| iref stacks at the slot, at x = 44 um and at the feed, via 2 to 4 | both | 0.37 mA | 2 cuts | 0.18 mA | |
+| iref, top via 1 at the feed | both | 0.37 mA | 1 cut | 0.37 mA | |
+| iref, metal 2 and 5 | both | 0.37 mA | 0.4 to 0.6 um | | 0.92 mA |
+| replica vss strips to the tie, via 1 | both | 0.18 mA | 3 cuts | 0.06 mA | |
+| replica tie, metal 1, if all of it went one way | both | 0.37 mA | 0.4 um | | 0.92 mA |
+| vss stack at the left ring, via 1 to 4 | both | 0.37 mA | 28 cuts | 0.01 mA | |
+
+g carries no average current. Its largest RF current, about 2.6 mA rms at the low range's input 1 dB compression point of -4.8 dBm (tt), is an AC current, which the average limits above do not rate, and its pin is drawn 9 um wide like the other RF pins.
+
+## Pins and outline
+
+Every port is a pin shape on an upper metal that reaches the block's outline, and the LEF abstract (`layout/lef.tcl`, Magic's `lef write -hide`) obstructs every layer except around the pins. The outline is the drawn cell grown by 0.1 um, for the implants that the GDS grows around diffusion, and is drawn on prBoundary (189/4), which gives the LEF its SIZE and ORIGIN.
+
+| Pin | Use | Direction | Layer | Edge | Width |
+|---|---|---|---|---|---|
+| `vdd` | POWER | INOUT | Metal5 | bottom | 34.5 um |
+| `vss` | GROUND | INOUT | Metal5 | left | 2 um |
+| `g` | SIGNAL | INPUT | Metal4 | left | 9 um |
+| `s` | SIGNAL | INOUT | Metal5 | left | 9.6 um |
+| `d` | SIGNAL | OUTPUT | Metal5 | right | 9.6 um |
+| `mode` | SIGNAL | INPUT | Metal5 | right | 0.5 um |
+| `pd` | SIGNAL | INPUT | Metal5 | right | 0.5 um |
+| `iref` | SIGNAL | INPUT | TopMetal1 | right | 3 um |
+
+signoff's `lef` check counts pins and the metal under them, so our own check (`flow/lef_pins.py`, run by `tclsh tests/all.tcl lef`) reads each LEF with its GDS and fails on a pin that does not reach the outline, a pin under an obstruction on its own layer, or a LEF size or origin off the prBoundary.
+
+## Fill keep-out
+
+The array with its rings and vdd bar, and the d and s bars, are covered by the kit's fill keep-out, datatype 23 of Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2. The drawing script lists the rectangles, and `layout/keepout.py` draws them once the core is extracted. Magic reads these layers as obstruction types: on Activ and GatPoly they replace the devices under them, so those two leave the drawn diffusion and poly out, and on the metals they hide most of the wiring's coupling from its extraction (x to s fell from 154 to 7 fF). So the netlists are extracted before the keep-out is drawn, and the `lef` test suite checks that the GDS less its keep-out extracts to exactly the same wiring.
 
 ## Periphery
 
-The gsteer driver is three NOR stages and the gcas driver one, each a stacked pair of 10 um pMOS over two 4 um nMOS, with the mode inverter between them and a shared well tie and substrate tie. The 13.3 kohm rppd feed runs from iref down to g below the drivers, with the power-down pull-down at its foot. The decoupling caps are drawn as the schematic's pairs of 25.8 um caps, since the generator stops at 30 um: their bottom plates form one vss sheet and their top plates are bridged per net on top metal 1.
+The gsteer driver is three NOR stages and the gcas driver one, each a stacked pair of 10 um pMOS over two 4 um nMOS, with the mode inverter between them and a shared well tie and substrate tie. The 13.3 kohm rppd feed runs from iref down to g below the drivers, with the power-down pull-down at its foot. The decoupling caps are drawn as the schematic's pairs of 25.8 um caps, since the generator stops at 30 um: their bottom plates form one vss sheet and their top plates are bridged per net on top metal 1. The sheet reaches vss on metal 4 under the s pin.
+
+## Wiring resistance
+
+CI extracts capacitance only. `make rc-check` extracts the core again with resistance on g, x, s, d and vss, lumps each net's network into the merged netlists and runs `sp` and `noise` at tt on both readings (the note on the core's wiring resistance has the method and the figures). g has 1.9 ohm from its pin to M1's gates, worth 0.05 dB of NF, and the replica's source 4.4 ohm, or 1.6 mV at its current. The largest term is 0.54 ohm in the s wiring, which degenerates M1 and takes 0.24 dB of gain in both ranges, and together the wiring costs about 0.4 dB of gain and 0.1 dB of high-range NF and leaves the step unmoved.
 
 ## Figures
 
-The figures below come from the same run as the gain step.
+The figures below come from the same runs as the gain step, `signoff run signoff/lna_core.toml -j 2 -D reading=READING` (signoff 1.6c, 2026-12-24) at revision a031878, one run on each reading.
 
 | Figure | Value |
 |---|---|
-| Area (`lna_core.area_um2`) | 12,804 um² |
-| Devices in Magic's extraction | 751 MOS fingers (184 of them dummies), 10 MIM caps, 1 rppd |
+| Size (`lna_core.area_um2`) | 109.7 by 120.5 um, 13,219 um² |
+| Devices in Magic's extraction | 739 MOS fingers (184 of them dummies), 10 MIM caps, 1 rppd |
 | Devices after merging fingers | 15 MOS, 10 MIM caps, 1 rppd |
-| Wiring capacitance (`lna_core.wiring_fF`) | 860 fF |
-| Capacitance on x | 369 fF, of which 153 fF to s, 127 fF to vdd and 38 fF to d |
+| Wiring capacitance (`lna_core.wiring_fF`) | 894 fF |
+| Capacitance on x | 367 fF, of which 154 fF to s, 125 fF to vdd and 38 fF to d |
 
-The gain step on the extracted core, from `signoff run signoff/lna_core.toml -j 2 -D reading=READING` (signoff 1.6c, 2026-12-24) at revision f83ec17, one run on each reading:
+The gain step on the extracted core (dB):
 
 | Reading | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| bare | 12.37 | 11.84 | 11.71 | 12.73 |
-| estimate | 11.86 | 11.36 | 11.29 | 12.20 |
+| bare | 12.10 | 11.57 | 11.44 | 12.46 |
+| estimate | 11.60 | 11.11 | 11.03 | 11.94 |
 
-Both runs ended in SIGNOFF PASS, with the kit's DRC clean, LVS matched and both planted faults caught. The merged netlist made a tone transient no slower than the schematic did: `top` at tt took 30 s on either (`signoff sim signoff/lna.toml top --corner tt`, with and without `--schematic`, on the first cut of the layout).
+Both runs ended in SIGNOFF PASS, with the kit's DRC clean, LVS matched, the LEF check passed and both planted faults caught. With M3 at exactly three of M2's units, the step is 0.26 to 0.27 dB lower than in the previous drawing, at ff_cold (12.73 and 12.20 dB before) and at ss_cold (11.71 and 11.29 dB before). The least high-range K over 0.1 to 20 GHz at ff_cold is 2.31 bare and 2.54 with the estimate (2.30 and 2.55 before), from `signoff sim signoff/lna.toml stab --corner ff_cold --samples 0 -D reading=READING` at the same revision, and `sp` at ff_cold and ss_cold gives:
+
+| Figure | Reading | ff_cold | ss_cold |
+|---|---|---|---|
+| High-range gain (dB) | bare | 17.41 | 15.25 |
+| | estimate | 15.94 | 13.73 |
+| Gain step (dB) | bare | 12.46 | 11.44 |
+| | estimate | 11.94 | 11.03 |
+| High-range S11, band worst (dB) | bare | -22.10 | -19.25 |
+| | estimate | -13.77 | -11.91 |
+| Low-range S11, band worst (dB) | bare | -12.49 | -17.58 |
+| | estimate | -21.68 | -16.50 |
+
+The merged netlist made a tone transient no slower than the schematic did: `top` at tt took 30 s on either (`signoff sim signoff/lna.toml top --corner tt`, with and without `--schematic`, on the first cut of the layout).
 
 ## Building it
 
-`make layout` draws the core, adds EXTBlock over the rppd (`layout/extblock.py`, since Magic writes none and reads the resistor back only where the layer lies in its own cell), extracts it with Magic from a flattened copy (`layout/extract.tcl`), and merges each device's fingers into one instance (`layout/merge.tcl`). Magic writes every finger as its own device, 200 for M1 alone, which slowed a tone transient tenfold. The merged instance has the total w, the finger count as ng and the summed junction areas and perimeters, and because the kit's mismatch scales with a whole instance's area it keeps the right mismatch. The fingers stay merged for a second reason: the kit divides a device's outer fringe capacitance by ng, so one instance per device, as signoff's own extraction writes it, is the form the model is calibrated for, and 200 instances of one finger would carry 200 times M1's fringe.
+`make layout` draws the core, adds EXTBlock over the rppd (`layout/extblock.py`, since Magic writes none and reads the resistor back only where the layer lies in its own cell), extracts it with Magic from a flattened copy (`layout/extract.tcl`), merges each device's fingers into one instance (`layout/merge.tcl`), draws the fill keep-out (`layout/keepout.py`) and writes the LEF abstract (`layout/lef.tcl`). Magic writes every finger as its own device, 200 for M1 alone, which slowed a tone transient tenfold. The merged instance has the total w, the finger count as ng and the summed junction areas and perimeters, and because the kit's mismatch scales with a whole instance's area it keeps the right mismatch. The fingers stay merged for a second reason: the kit divides a device's outer fringe capacitance by ng, so one instance per device, as signoff's own extraction writes it, is the form the model is calibrated for, and 200 instances of one finger would carry 200 times M1's fringe.
 
 ## Two readings of the extraction
 
@@ -81,15 +152,15 @@ Magic extracts the wiring and its coupling to the devices' terminals, but not th
 
 The bias reference gets the same two netlists (`build/layout/lna_bias.bare.spice` and `lna_bias.estimate.spice`).
 
-Neither reading is pessimistic for every figure, so both run. With the estimate, the larger Cgs lowers the gain, raises the NF, lowers the step's low end and moves the high-range input match. Without it, node x has less capacitance, so the negative conductance that the cascode's drain-to-x coupling gives the drain (about gm Cdx / Cx) is larger, and Rollett K, the step's high end and the low-range S11 come out worse. For example, at ff_cold the least high-range K is 2.30 bare and 2.55 with the estimate, while at ss_cold the high-range gain is 15.24 dB bare and 13.75 dB with the estimate. Every configuration that simulates the core names its netlist as `build/layout/lna_core.$reading.spice`, with `reading = "bare"` in its `[vars]` and the reading in its run name, and `make signoff` runs each of them with `-D reading=bare` and `-D reading=estimate`. Every row must hold on both.
+Neither reading is pessimistic for every figure, so both run. With the estimate, the larger Cgs lowers the gain, raises the NF, lowers the step's low end and moves the high-range input match. Without it, node x has less capacitance, so the negative conductance that the cascode's drain-to-x coupling gives the drain (about gm Cdx / Cx) is larger, and Rollett K, the step's high end and the low-range S11 come out worse. For example, at ff_cold the least high-range K is 2.31 bare and 2.54 with the estimate, while at ss_cold the high-range gain is 15.25 dB bare and 13.73 dB with the estimate. Every configuration that simulates the core names its netlist as `build/layout/lna_core.$reading.spice`, with `reading = "bare"` in its `[vars]` and the reading in its run name, and `make signoff` runs each of them with `-D reading=bare` and `-D reading=estimate`. Every row must hold on both.
 
 ## Planted faults
 
-Two planted faults come with the layout. `tests/faults/steer_two_units.patch` draws M3 as two units in both views, which still passes LVS and takes the step to 9.59 to 10.63 dB (bare) and 9.27 to 10.22 dB (estimate), under 10.5 dB at three and four of the corners. `tests/faults/missing_ties.patch` draws the array's ties (the drain-gap lines and the ring) as metal only, which leaves M1's n+ up to 49 um from the nearest tie, the drivers' tie to the right of the array.
+Two planted faults come with the layout. `tests/faults/steer_two_units.patch` draws M3 as two units in both views, which still passes LVS and takes the step to 9.34 to 10.38 dB (bare) and 9.03 to 9.97 dB (estimate), under 10.5 dB at every corner. `tests/faults/missing_ties.patch` draws the array's ties (the drain-gap lines and the ring) as metal only, which leaves M1's n+ up to 49 um from the nearest tie, the drivers' tie to the right of the array.
 
 # Drawn bias reference
 
-The bias reference (`lna_bias`) is drawn by its own Magic script, `layout/lna_bias.tcl`, in the same way as the core: cells from the kit's device generators, placed by coordinates and wired by hand. From the bottom it holds the two rppd resistors, the nMOS row of the trim, start-up and power-down devices, the beta-multiplier row and the pMOS row inside its n-well ring.
+The bias reference (`lna_bias`) is drawn by its own Magic script, `layout/lna_bias.tcl`, in the same way as the core: cells from the kit's device generators, placed by coordinates and wired by hand. From the bottom it holds the rppd segments of its two resistors, the nMOS row of the trim, start-up and power-down devices, the beta-multiplier row and the pMOS row inside its n-well ring.
 
 ![The drawn bias reference](lna_bias.png)
 
@@ -97,20 +168,22 @@ The bias reference (`lna_bias`) is drawn by its own Magic script, `layout/lna_bi
 
 ## Floorplan
 
-The resistors are turned to run along x at the foot of the block, Xdegen (2 by 27.7 um) with a dummy of its own size on each side and above them Xtrim_res (0.5 by 55 um) with its own pair of dummies. Both dummy heads of every dummy go to vss, and each resistor's vss head is on the left, next to the substrate ring.
+The resistors are eight rppd segments of 0.5 by 27.95 um, turned to run along x at the foot of the block, 1 um apart. From the bottom they run dummy, Xdegen, Xtrim_res, Xdegen, Xdegen, Xtrim_res, Xdegen, dummy. Xdegen is its four segments in parallel, joined on a metal 3 strap beside their right heads, with their vss heads on the left, next to the substrate ring. Xtrim_res is its two segments in series, their middle joined on a metal 3 strap at their left heads, with the vss head of the lower one on the right, and trim at the right head of the upper one. Both heads of each dummy go to vss.
 
 The lower nMOS row holds the shift diode (two units of two 8 um fingers) and Xtrim on one shift gate bar, then Xsense, Xkick and the five devices whose gate is pd (the clamps on start, nbias and shift, the iout discharge and the pd inverter's nMOS) on one metal 1 pd line. The pd inverter's pMOS, Xpbias_off and the 8 um long Xpullup sit at the right end of the pMOS row, inside the same well.
 
 Between the rows run two routing channels. Each net has its own metal 3 track across a channel, and every contact reaches its net's track by a metal 2 stub, so a stub crosses other tracks without touching them. A row's stubs into a channel end on tracks of their own (the pMOS row on the upper tracks of channel A, the beta-multiplier row on the lower ones), so stubs from the two sides never meet. Metal 4 columns at the right edge join each net's tracks in both channels, and two more columns take degen and trim down to their resistors.
 
-| Pin | Layer | Where |
-|---|---|---|
-| `vdd` | Metal1 | n-well ring |
-| `vss` | Metal1 | substrate ring |
-| `pd` | Metal4 | column at the right edge |
-| `iout` | Metal4 | column at the right edge |
+Every port is a pin shape on metal 5 that reaches the block's outline, which is drawn on prBoundary as for the core (the cell grown by 0.1 um).
 
-The inner nets that benches probe (nbias, pbias, shift) and the others of the reference (start, pdb, degen, trim) are labelled on their tracks.
+| Pin | Use | Direction | Layer | Edge | Width | From |
+|---|---|---|---|---|---|---|
+| `vdd` | POWER | INOUT | Metal5 | top | 4 um | the n-well ring, across the substrate ring |
+| `vss` | GROUND | INOUT | Metal5 | bottom | 4 um | the substrate ring |
+| `pd` | SIGNAL | INPUT | Metal5 | right | 0.4 um | its column at the right edge |
+| `iout` | SIGNAL | OUTPUT | Metal5 | right | 0.4 um | the end of its track in channel A |
+
+The inner nets that benches probe (nbias, pbias, shift) and the others of the reference (start, pdb, degen, trim, trim_middle) are labelled on their tracks and straps.
 
 ## Matching
 
@@ -118,24 +191,42 @@ The beta multiplier's 1:4 pair is one row of two-finger units of 8 by 1 um, in t
 
 The pMOS load, mirror, shift mirror and output share one diffusion of 41 fingers of 8 by 0.5 um under one pbias gate bar. Each unit has vdd on its outer contacts and its drain in the middle, so any unit can belong to any device. From the left the units run Xout four times, Xmirror, Xout four times, Xload twice, Xout four times, Xmirror and Xout four times, so Xload, Xmirror and Xout share the row's middle as centroid and the output units surround the load's. Xshift_mirror is a single finger, which cannot take the middle of a unit, so it starts the row beside the left dummy. Its ratio sets only the trim current, a quarter of the load's. A dummy unit tied to vdd ends the row at both sides.
 
+Xdegen sets the reference's current and Xtrim_res the trim current that is added to it, so their ratio sets the trim's share at every corner. Both are built from one segment, so the kit's width offset and head resistance scale alike in both, and the segments share one centroid with a dummy at each end. Four segments in parallel are 3.58 kohm against 3.61 kohm for the single 2 by 27.7 um resistor, and two in series 28.7 kohm against 28.1 kohm for the single 0.5 by 55 um one (tt). The length of 27.95 um keeps the output current within 0.4 % of its value with the single resistors at every corner (-0.07 % at tt, -0.4 % at ss_cold), from operating points of the whole IP at each corner with the extracted core and the reference's schematic, once with the single resistors and once with the segments (scratch decks, 2026-12-24).
+
 An n-well ring of n+ ties on vdd surrounds the pMOS, and a substrate ring on vss surrounds the block, with a tie line under each nMOS row. The worst LU.b distance of the block is 8.8 um (`make rules`).
+
+## Currents
+
+The reference's currents are small. At ff_cold, from the same operating point as the core's, it draws 0.47 mA from vdd, of which 0.37 mA leaves on iout, and returns 0.10 mA on vss.
+
+| Stack or wire | Current | Cuts or width | Per cut | Per um |
+|---|---|---|---|---|
+| vdd pin stack, via 1 to 4 | 0.47 mA | 9 cuts | 0.05 mA | |
+| n-well ring, metal 1, to the pin stack | 0.28 mA | 0.5 um | | 0.57 mA |
+| vdd pin, metal 5 | 0.47 mA | 4 um | | 0.12 mA |
+| vss pin stack, via 1 to 4 | 0.10 mA | 9 cuts | 0.01 mA | |
+| Xout drain stub, via 2 | 0.02 mA | 1 cut | 0.02 mA | |
+| iout track, metal 3 | 0.37 mA | 0.4 um | | 0.92 mA |
+| iout pin stack, via 3 and 4 | 0.37 mA | 2 cuts | 0.18 mA | |
+| iout pin, metal 5 | 0.37 mA | 0.4 um | | 0.92 mA |
+| nbias and pbias tracks and vias | at most 0.06 mA | 0.3 um, 1 cut | 0.06 mA | 0.20 mA |
 
 ## Figures
 
-The figures come from `signoff run signoff/lna_bias.toml -j 2 -D reading=bare` and `-D reading=estimate` (signoff 1.6c, 2026-12-24) at commit 51813cc, with the merge's device counts from `make layout` at the same commit.
+The figures come from `signoff run signoff/lna_bias.toml -j 2 -D reading=bare` and `-D reading=estimate` (signoff 1.6c, 2026-12-24) at revision a031878, with the merge's device counts from `make layout` at the same revision.
 
 | Figure | Value |
 |---|---|
-| Area (`lna_bias.area_um2`) | 3,944 um² (LEF size 66.86 by 59.36 um) |
-| Devices in Magic's extraction | 75 MOS fingers (8 of them dummies), 6 rppd (4 of them dummies) |
-| Devices after merging fingers | 18 MOS, 6 rppd (the 4 dummies with both heads on vss) |
-| Wiring capacitance (`lna_bias.wiring_fF`) | 350 fF |
+| Size (`lna_bias.area_um2`) | 66.8 by 59.3 um, 3,961 um² |
+| Devices in Magic's extraction | 75 MOS fingers (8 of them dummies), 8 rppd (2 of them dummies) |
+| Devices after merging fingers | 18 MOS, 8 rppd (the 2 dummies with both heads on vss) |
+| Wiring capacitance (`lna_bias.wiring_fF`) | 330 fF |
 
 The kit's DRC found no errors, LVS matched and the LEF check passed in both runs. The restart after power-down (`bias.restart_us`, output current within 2% of its final value from the falling edge of pd, the reference alone with the core's replica as its load):
 
 | Reading | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| bare, restart (us), at most 10 | 0.099 | 0.149 | 0.151 | 0.069 |
-| estimate, restart (us), at most 10 | 0.110 | 0.163 | 0.165 | 0.076 |
+| bare, restart (us), at most 10 | 0.096 | 0.143 | 0.145 | 0.067 |
+| estimate, restart (us), at most 10 | 0.107 | 0.157 | 0.160 | 0.075 |
 
-`make layout` builds both blocks side by side in `build/layout.new` and moves the folder in whole. For each block it draws the GDS, adds EXTBlock, extracts and merges as for the core, and writes a LEF abstract (`layout/lef.tcl`). A GDS read back into Magic has labels but no ports, so the LEF script makes ports of the schematic's pins only and leaves the inner labels as labels. The three planted faults of the reference (a strong start-up pull-up, a start-up that never fires, a power-down that leaves the reference running) each patch the schematic and the Magic script alike, so the faulty block still passes LVS. The dead start-up fails `bias_restart` here, since at ss_cold and ff_cold the reference does not come back from the zero-current state after power-down.
+`make layout` builds both blocks side by side in `build/layout.new` and moves the folder in whole. For each block it draws the GDS, adds EXTBlock, extracts and merges as for the core, and writes a LEF abstract (`layout/lef.tcl`). The drawing scripts make the pin shapes ports and leave the inner nets as plain labels, and the GDS keeps the ports on the metals' pin layers, so the LEF script checks that the ports read back are exactly the schematic's pins and gives each its use and direction. The three planted faults of the reference (a strong start-up pull-up, a start-up that never fires, a power-down that leaves the reference running) each patch the schematic and the Magic script alike, so the faulty block still passes LVS. The dead start-up fails `bias_restart` here, since at ss_cold and ff_cold the reference does not come back from the zero-current state after power-down.

@@ -42,7 +42,7 @@ The attempts ran the `sp`, `stab` and `noise` decks that `signoff sim signoff/ln
 | 3 | attempt 1 with M3 units of 84 fingers (1:3.15) | 11.34 to 12.81 | -12.14, -11.97 | 13.86 | -9.8 |
 | final | M3 units of 84 fingers, drawn, Lg 4.85 nH, Ld 4.8 nH, Co 21 um | 11.29 to 12.73 | -12.05, -12.24 | 13.75 | -9.5 |
 
-With the 1:3 ratio, the L-match and Lg alone could not put the step's low end at 11.2 dB while both S11 stayed under -12 dB. A smaller Co raises the low end but moves the high-range input match, which depends on the drain load through M2's input resistance. The drain damping raises the step a little, but a smaller Cd took K to 1.37 and no damping to 0.76, so it stays at 150 ohm and 0.1 pF. The measured terms above say why a ratio trim is the right knob. In the low range M1's signal current rises (its DC current by 7 %, since x sits 0.126 V higher), and this outweighs the smaller share that M2 passes into the tank, so the tank gets more than a quarter of M1's high-range signal current. A wider M3 takes the extra back at every corner alike. Each M3 unit is now 84 fingers against M2's 80 (a width ratio of 1:3.15), drawn as M3 rows of 21 units. The specification's 1:3 ratio is kept in kind, three units of one finger, but their width is trimmed by this measured 5 %.
+With the 1:3 ratio, the L-match and Lg alone could not put the step's low end at 11.2 dB while both S11 stayed under -12 dB. A smaller Co raises the low end but moves the high-range input match, which depends on the drain load through M2's input resistance. The drain damping raises the step a little, but a smaller Cd took K to 1.37 and no damping to 0.76, so it stays at 150 ohm and 0.1 pF. The measured terms above say why a ratio trim is the right knob. In the low range M1's signal current rises (its DC current by 7 %, since x sits 0.126 V higher), and this outweighs the smaller share that M2 passes into the tank, so the tank gets more than a quarter of M1's high-range signal current. A wider M3 takes the extra back at every corner alike. Each M3 unit was made 84 fingers against M2's 80 (a width ratio of 1:3.15), drawn as M3 rows of 21 units, until the drawing returned to the specified ratio (the last section).
 
 The final values are Lg 4.85 nH, Ls 0.65 nH, Ld 4.8 nH and Co 21 um (0.665 pF). Figures per corner and reading, from `signoff sim signoff/lna.toml BENCH --corner C --samples 0 -j 1 -D reading=R` for the benches `sp`, `noise`, `stab`, `settle`, `start` and `top` (signoff 1.6c, 2026-12-24, revision c25425b):
 
@@ -94,3 +94,7 @@ S22 is set by the drain resistance, the parallel-equivalent resistance of Ld (Q 
 | 18, 5.4 | 272 | 11.40 to 13.14 | 14.28 | -11.27 | -9.1 |
 
 K does not move with the L-match (2.30 in every row). We took 182 ohm, the highest drain resistance that keeps the step inside 12 +- 0.8 dB with margin and S11 under -12 dB. It gives S22 of -9.5 dB in the high range at its worst corner, against -5.3 dB at the first cut's 110 ohm. The next step up (221 ohm) would give -10.8 dB and 0.3 dB more gain, but puts the step's high end at 12.92 dB and S11 at -11.7 dB. The higher drain resistance also costs linearity, since the drain swings further for the same input. The high-range IIP3 at tt is now -1.8 dBm bare and -0.3 dBm with the estimate, against 2.5 dBm at the first cut, and the low-range IIP3 6.1 and 6.6 dBm (`signoff sim signoff/lna.toml twotone --corner tt -D reading=R`, revision 77d349c). Both stay well above the stretch rows' -10 and -6 dBm.
+
+## Back to the specified 1:3
+
+The specification asks for M3 as three units of M2's size, so each M3 unit is now exactly M2's 80 fingers, drawn as M3 rows of 20 units, with the L-match, Lg and the drain damping as above. The step falls by 0.26 to 0.27 dB at ff_cold and ss_cold on both readings and lies within 11.03 to 12.46 dB over the four locked corners (`signoff run signoff/lna_core.toml -j 2 -D reading=READING`, revision a031878, with the drawn layout's figures in the layout document). It stays inside 10.5 to 13.5 dB, and its low end is now under the centring's target of 11.2 dB on the estimate reading at ss_hot (11.11 dB) and ss_cold (11.03 dB).
