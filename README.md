@@ -85,13 +85,13 @@ Draw and extract both blocks, then run every bench at the typical corner on both
 
     make typical
 
-Draw both blocks, compile the controller, and run the tests (the measurement package, our own layout rule script, and the model under Icarus and Verilator) side by side with `signoff run` of every configuration in `signoff/` on both readings, then print every log and the pending list:
+Draw both blocks, compile the controller, and run the tests (the measurement package, our own layout rule script, our own LEF pin check, and the model under Icarus and Verilator) side by side with `signoff run` of every configuration in `signoff/` on both readings, then print every log and the pending list:
 
     make check
 
-`.ci/run` installs what the benches use and runs `make check`. `make layout` alone draws both blocks into `build/layout/` and writes both readings of each merged extraction and the LEF abstracts, and `make rules` runs our own LU.b and wide-line spacing script on both.
+`.ci/run` installs what the benches use and runs `make check`. `make layout` alone draws both blocks into `build/layout/` and writes both readings of each merged extraction, the core's fill keep-out and the LEF abstracts, and `make rules` runs our own LU.b and wide-line spacing script on both.
 
-Outside CI, `make model-params`, `make model-iip3` and `make model-sat` regenerate the model's packages from the model bench at every corner and reading, the two-tone at tt and the single-tone sweep at tt. `make touchstone` writes S-parameter files of both ranges at tt into `build/touchstone/` (bare reading), `make plots` and `make datasheet` remake the datasheet's curves and tables from finished `signoff run`s of both readings, `make mismatch-corner` runs 100 mismatch samples of the step at ss_cold, and `make startup-points` compares the bias reference's DC point with a ramp for other start-up sizes.
+Outside CI, `make rc-check` extracts the core with wiring resistance on its RF nets and compares `sp` and `noise` at tt with the capacitance-only figures (`doc/notes/rc-check.md`). `make model-params`, `make model-iip3` and `make model-sat` regenerate the model's packages from the model bench at every corner and reading, the two-tone at tt and the single-tone sweep at tt. `make touchstone` writes S-parameter files of both ranges at tt into `build/touchstone/` (bare reading), `make plots` and `make datasheet` remake the datasheet's curves and tables from finished `signoff run`s of both readings, `make mismatch-corner` runs 100 mismatch samples of the step at ss_cold, and `make startup-points` compares the bias reference's DC point with a ramp for other start-up sizes.
 
 ## Layout of the repository
 
