@@ -16,6 +16,7 @@ test:
 	tclsh tests/all.tcl meas
 	tclsh tests/all.tcl rules
 	tclsh tests/all.tcl model
+	tclsh tests/all.tcl lef
 
 # our own LU.b and wide-line spacing measurement on the drawn blocks
 rules:
@@ -40,6 +41,12 @@ crossings: layout
 .PHONY: mismatch-corner
 mismatch-corner: layout
 	tclsh flow/mismatch_corner.tcl
+
+# the core with wiring resistance on its RF nets against the capacitance-only
+# extraction, sp and noise at tt on both readings, outside CI
+.PHONY: rc-check
+rc-check: layout
+	tclsh flow/rc_check.tcl
 
 # the model's IIP3 from the typical two-tone, checked at 6 dB less input, outside CI
 .PHONY: model-iip3
@@ -95,7 +102,9 @@ converge:
 
 # The drawn blocks: GDS, Magic's extraction, the two readings of it with
 # merged fingers that signoff simulates (bare: pre_layout=0, estimate:
-# pre_layout=1), and a LEF abstract
+# pre_layout=1), the fill keep-out, and a LEF abstract. The keep-out goes in
+# after the extraction, because Magic reads it as obstruction types that hide
+# most of the wiring's coupling.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_BLOCKS := lna_core lna_bias
 
@@ -105,7 +114,7 @@ layout: build/layout/built
 # built in a folder of its own and moved in whole, so that a bench started
 # meanwhile never reads half a netlist
 LAYOUT_SOURCES := $(foreach cell,$(LAYOUT_BLOCKS),layout/$(cell).tcl cells/$(cell).spice) \
-	layout/extblock.py layout/extract.tcl layout/merge.tcl layout/lef.tcl
+	layout/extblock.py layout/keepout.py layout/extract.tcl layout/merge.tcl layout/lef.tcl
 build/layout/built: $(LAYOUT_SOURCES)
 	rm -rf build/layout.new && mkdir -p build/layout.new
 	@for cell in $(LAYOUT_BLOCKS); do \
@@ -116,6 +125,8 @@ build/layout/built: $(LAYOUT_SOURCES)
 	    LAYOUT_DIR=build/layout.new LAYOUT_CELL=$$cell $(MAGIC) layout/extract.tcl > build/layout.new/$$cell.extract.log 2>&1; \
 	    test -s build/layout.new/$$cell.magic.spice || { tail -20 build/layout.new/$$cell.extract.log; exit 1; }; \
 	    tclsh layout/merge.tcl build/layout.new/$$cell.magic.spice cells/$$cell.spice build/layout.new/$$cell || exit 1; \
+	    if [ -f build/layout.new/$$cell.keepout ]; then \
+	        $$PYTHON_EXE layout/keepout.py build/layout.new/$$cell.gds build/layout.new/$$cell.keepout || exit 1; fi; \
 	    LAYOUT_DIR=build/layout.new LAYOUT_CELL=$$cell $(MAGIC) layout/lef.tcl > build/layout.new/$$cell.lef.log 2>&1; \
 	    test -s build/layout.new/$$cell.lef || { tail -20 build/layout.new/$$cell.lef.log; exit 1; }; \
 	done
