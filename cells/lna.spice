@@ -11,10 +11,10 @@ xbias vdd vss pd iref lna_bias
 xcore vdd vss g s d mode pd iref lna_core
 
 * input coupling, 10 pF, inside the input resonance
-* Lg puts the input match between the core's two readings, 150 fF apart in M1's Cgg.
+* Lg and Ls put the input match between the core's two readings, 150 fF apart in M1's Cgg.
 xcdc rf_in lgin cap_cmim w=81.6u l=81.6u
-xlg lgin g ind l={4.85n*lg_tol}
-xls s vss ind l={0.65n*ls_tol}
+xlg lgin g ind l={4.05n*lg_tol}
+xls s vss ind l={0.68n*ls_tol}
 
 * output L-match, shunt Ld to vdd and series Co (0.665 pF)
 * 182 ohm at the drain, the most that keeps the gain step inside 12 +- 0.8 dB

@@ -2,8 +2,10 @@
 .subckt lna_core vdd vss g s d mode pd iref
 
 * input device, 400 um for an effective fT near 12 GHz at 8 mA
-* 2 um fingers keep the gate resistance out of the noise budget
-xm1 x g s vss sg13_lv_nmos w=400u l=0.13u ng=200 as=7.66e-11 ad=7.6e-11 ps=480.6u pd=476u
+* 2 um fingers keep the gate resistance out of the noise budget.
+* 0.18 um rather than the minimum, so its current rises less when x moves up in
+* the low range, a rise that pulls the gain step under 12 dB.
+xm1 x g s vss sg13_lv_nmos w=400u l=0.18u ng=200 as=7.66e-11 ad=7.6e-11 ps=480.6u pd=476u
 * gate-source top-up, brings the gate to about 0.8 pF with M1's own 0.49 pF
 xcgs g s cap_cmim w=15u l=15u
 
@@ -55,7 +57,7 @@ xgscc2 gsteer vss cap_cmim w=25.8u l=25.8u
 
 * replica of the input device, 8 of its fingers, drawn as two 4-finger islands among M1's
 * It sits at Vds = Vgs while M1 sees x, so M1 runs at about 21 times iref rather than 25.
-xmr iref iref vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.24p ad=3.04p ps=28.24u pd=19.04u
+xmr iref iref vss vss sg13_lv_nmos w=16u l=0.18u ng=8 as=4.24p ad=3.04p ps=28.24u pd=19.04u
 * replica gate filter, 0.6 pF
 xcr iref vss cap_cmim w=20u l=20u
 * gate feed, 13.3 kohm, small in the NF budget against 50 ohm

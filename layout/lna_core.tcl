@@ -82,7 +82,7 @@ proc draw_tie {x1 y1 x2 y2 {diffusion psd} {contact psc}} {
 # Array geometry. A unit is two 2 um fingers, and overlapping units step by
 # two finger pitches. Rows are 2 um of diffusion, source gaps 2.5 um, drain
 # gaps 3 um. M1 and its replica always share one gate length.
-set input_length 0.13
+set input_length 0.18
 set cascode_length 0.13
 set source_gap 2.5
 set drain_gap 3.0
