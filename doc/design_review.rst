@@ -325,10 +325,11 @@ covered by a run or test of this revision.
        are M1's 7 % current rise as x moves and M2's output resistance into
        the tank, and the step spread 1.09 dB over corners and readings.
      - high
-     - Centred in priority order (the gain step note): M3's units trimmed to
-       84 fingers against M2's 80 (a width ratio of 1:3.15), Lg 4.85 nH,
-       Ld 4.8 nH, Co 21 um, a drain resistance of 182 ohm. The step lies in
-       12 +- 0.8 dB; the aim of +- 0.5 dB is missed and written in the note.
+     - Centred in priority order (the gain step note): Lg 4.85 nH,
+       Ld 4.8 nH, Co 21 um, a drain resistance of 182 ohm, and M3's units
+       trimmed to 84 fingers against M2's 80. That trim departed from the
+       specified 1:3 ratio and is undone in the next review, where M1's
+       length takes its place.
      - ``sp`` at the four corners and 30 samples on both readings, and
        ``make mismatch-corner`` (100 samples at ss_cold on the estimate
        reading, mean +- 3 sigma inside 10.5 to 13.5 dB, its note).

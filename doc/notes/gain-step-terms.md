@@ -42,7 +42,7 @@ The attempts ran the `sp`, `stab` and `noise` decks that `signoff sim signoff/ln
 | 3 | attempt 1 with M3 units of 84 fingers (1:3.15) | 11.34 to 12.81 | -12.14, -11.97 | 13.86 | -9.8 |
 | final | M3 units of 84 fingers, drawn, Lg 4.85 nH, Ld 4.8 nH, Co 21 um | 11.29 to 12.73 | -12.05, -12.24 | 13.75 | -9.5 |
 
-With the 1:3 ratio, the L-match and Lg alone could not put the step's low end at 11.2 dB while both S11 stayed under -12 dB. A smaller Co raises the low end but moves the high-range input match, which depends on the drain load through M2's input resistance. The drain damping raises the step a little, but a smaller Cd took K to 1.37 and no damping to 0.76, so it stays at 150 ohm and 0.1 pF. The measured terms above say why a ratio trim is the right knob. In the low range M1's signal current rises (its DC current by 7 %, since x sits 0.126 V higher), and this outweighs the smaller share that M2 passes into the tank, so the tank gets more than a quarter of M1's high-range signal current. A wider M3 takes the extra back at every corner alike. Each M3 unit was made 84 fingers against M2's 80 (a width ratio of 1:3.15), drawn as M3 rows of 21 units, until the drawing returned to the specified ratio (the last section).
+With the 1:3 ratio, the L-match and Lg alone could not put the step's low end at 11.2 dB while both S11 stayed under -12 dB. A smaller Co raises the low end but moves the high-range input match, which depends on the drain load through M2's input resistance. The drain damping raises the step a little, but a smaller Cd took K to 1.37 and no damping to 0.76, so it stays at 150 ohm and 0.1 pF. In the low range M1's signal current rises (its DC current by 7 %, since x sits 0.126 V higher), and this outweighs the smaller share that M2 passes into the tank, so the tank gets more than a quarter of M1's high-range signal current. Each M3 unit was then widened to 84 fingers against M2's 80 (1:3.15) to take the extra back. That was wrong, because the 1:3 width ratio is the specification's and not a centring knob, and the last section undoes it.
 
 The final values are Lg 4.85 nH, Ls 0.65 nH, Ld 4.8 nH and Co 21 um (0.665 pF). Figures per corner and reading, from `signoff sim signoff/lna.toml BENCH --corner C --samples 0 -j 1 -D reading=R` for the benches `sp`, `noise`, `stab`, `settle`, `start` and `top` (signoff 1.6c, 2026-12-24, revision c25425b):
 
@@ -97,4 +97,19 @@ K does not move with the L-match (2.30 in every row). We took 182 ohm, the highe
 
 ## Back to the specified 1:3
 
-The specification asks for M3 as three units of M2's size, so each M3 unit is now exactly M2's 80 fingers, drawn as M3 rows of 20 units, with the L-match, Lg and the drain damping as above. The step falls by 0.26 to 0.27 dB at ff_cold and ss_cold on both readings and lies within 11.03 to 12.46 dB over the four locked corners (`signoff run signoff/lna_core.toml -j 2 -D reading=READING`, revision a031878, with the drawn layout's figures in the layout document). It stays inside 10.5 to 13.5 dB, and its low end is now under the centring's target of 11.2 dB on the estimate reading at ss_hot (11.11 dB) and ss_cold (11.03 dB).
+Each M3 unit is now exactly M2's unit, 80 fingers of 2 um, drawn as M3 rows of 20 units. With nothing else changed the step falls by 0.26 dB at every corner and lies within 11.03 to 12.46 dB over the corners and readings, under the 11.2 dB target at its low end. So we went after the term that the trim had offset, M1's current rise when x moves up in the low range, with the gate length of M1 and its replica (they always share it). A longer device has a higher output resistance, so the same 0.126 V on x moves its current less. It also has a larger Cgs and a lower gm, which moves the input match, so each length was tried with a sweep of Lg.
+
+The attempts ran the `sp`, `noise` and `stab` decks that `signoff sim signoff/lna.toml` wrote for the four locked corners on both readings of revision 9550bc9 (signoff 1.6c, 2026-12-24), with the merged core's M3 set to 240 fingers and the lines of M1, the replica, Lg and Ls changed. The last row is the drawn core at 0.18 um, through `signoff sim` itself at revision 7c2457b. Worst figures over the four corners and both readings:
+
+| Attempt | Change | Step (dB) | S11 high, low (dB) | Gain (dB) | NF (dB) | K |
+|---|---|---|---|---|---|---|
+| 0 | 1:3 only, Lg 4.85 nH | 11.03 to 12.46 | -12.02, -12.31 | 13.76 | 1.84 | 2.28 |
+| 1 | M1 at 0.15 um, Lg 4.2 nH | 11.19 to 12.61 | -13.45, -11.01 | 13.71 | 1.82 | 2.22 |
+| 1 | M1 at 0.15 um, Lg 3.6 nH | 11.31 to 12.72 | -12.37, -8.91 | 13.84 | 1.73 | 2.10 |
+| 2 | M1 at 0.20 um, Lg 3.9 nH | 11.32 to 12.69 | -11.47, -13.01 | 12.93 | 2.04 | 2.23 |
+| 3 | M1 at 0.18 um, Lg 3.9 nH | 11.29 to 12.68 | -12.57, -11.66 | 13.30 | 1.92 | 2.21 |
+| 3 | M1 at 0.18 um, Lg 4.05 nH | 11.26 to 12.65 | -12.23, -12.39 | 13.25 | 1.95 | 2.24 |
+| 3 | M1 at 0.18 um, Lg 4.2 nH, Ls 0.7 nH | 11.27 to 12.65 | -12.66, -12.67 | 13.04 | 1.98 | 2.24 |
+| final | drawn at 0.18 um, Lg 4.05 nH, Ls 0.68 nH | 11.28 to 12.66 | -12.46, -12.41 | 13.10 | 1.96 | 2.33 |
+
+At 0.15 um no Lg put the step's low end above 11.2 dB with both S11 under -12 dB. At 0.20 um the gain and NF reach the edge of their targets before the step gains anything over 0.18 um. At 0.18 um Lg trades the two ranges' S11 against each other (the high range's worst is at ss_hot on the estimate reading, the low range's at ff_cold on the bare one), and 0.03 nH more Ls lowers both by a few tenths of a dB for 0.1 dB of gain. The drawn core at 0.18 um, Lg 4.05 nH and Ls 0.68 nH meets every target: the step inside 11.28 to 12.66 dB, S11 at most -12.41 dB, gain at least 13.10 dB, K at least 2.33 and NF at most 1.96 dB. The aims are still missed, a spread of 1.38 dB against 1.0 dB, S11 -12.4 dB against -15 dB and gain 13.1 dB against 14 dB. The worst high-range S22 is -9.1 dB (ss_cold, bare). The figures of every row over the corners and readings are in the datasheet, from the CI run that it names.
