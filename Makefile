@@ -22,7 +22,7 @@ test:
 rules:
 	@test -n "$$PYTHON_EXE" || { echo "rules: PYTHON_EXE is not set"; exit 1; }
 	@status=0; for cell in $(LAYOUT_BLOCKS); do \
-	    $$PYTHON_EXE flow/layout_rules.py build/layout/$$cell.gds || status=1; done; exit $$status
+	    $$PYTHON_EXE layout/layout_rules.py build/layout/$$cell.gds || status=1; done; exit $$status
 
 # every configuration on both readings, several runs at a time (flow/check.tcl)
 signoff: layout rtl
@@ -75,15 +75,15 @@ build/rtl/lna_ctrl: rtl/lna_ctrl.sv
 PLOTS_RUN ?= build/signoff
 .PHONY: plots
 plots:
-	tclsh flow/plots.tcl $(PLOTS_RUN) build/plots
-	python3 flow/plots.py $(PLOTS_RUN) build/plots doc/datasheet
+	tclsh doc/plots.tcl $(PLOTS_RUN) build/plots
+	python3 doc/plots.py $(PLOTS_RUN) build/plots doc/datasheet
 
 # the datasheet's tables from a finished run, named by RUN_NAME
 SIGNOFF_RUN ?= build/signoff
 .PHONY: datasheet
 datasheet:
 	@test -n "$(RUN_NAME)" || { echo "datasheet: give RUN_NAME, the run that made the figures"; exit 1; }
-	tclsh flow/datasheet.tcl $(SIGNOFF_RUN) "$(RUN_NAME)"
+	tclsh doc/datasheet.tcl $(SIGNOFF_RUN) "$(RUN_NAME)"
 
 # S-parameters of both ranges at tt as Touchstone files in build/touchstone, not committed
 .PHONY: touchstone

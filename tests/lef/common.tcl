@@ -4,7 +4,7 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-set script [file join $root flow lef_pins.py]
+set script [file join $root layout lef_pins.py]
 set cases [file join $root tests cases lef]
 set drawn [file join $root build lef cases]
 

@@ -4,7 +4,7 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-set script [file join $root flow layout_rules.py]
+set script [file join $root layout layout_rules.py]
 set drawn [file join $root build rules cases]
 
 # Cases that still fail after an honest attempt carry this constraint.

@@ -1,7 +1,7 @@
 """Pin access of a block's LEF abstract against its GDS outline."""
 import sys
 
-USAGE = "usage: $PYTHON_EXE flow/lef_pins.py BLOCK.lef BLOCK.gds"
+USAGE = "usage: $PYTHON_EXE layout/lef_pins.py BLOCK.lef BLOCK.gds"
 
 # prBoundary, as the kit's layer map calls it for a cell's outline
 BOUNDARY = (189, 4)

@@ -4,7 +4,7 @@ import os
 import re
 import sys
 
-USAGE = "usage: $PYTHON_EXE flow/layout_rules.py LAYOUT.gds [TOPCELL]"
+USAGE = "usage: $PYTHON_EXE layout/layout_rules.py LAYOUT.gds [TOPCELL]"
 
 try:
     import klayout.db as db

@@ -1,12 +1,12 @@
-# Datasheet curves from finished signoff runs of both readings: writes CSV files for flow/plots.py
-# usage: tclsh flow/plots.tcl SIGNOFF_FOLDER CSV_FOLDER
+# Datasheet curves from finished signoff runs of both readings: writes CSV files for doc/plots.py
+# usage: tclsh doc/plots.tcl SIGNOFF_FOLDER CSV_FOLDER
 # SIGNOFF_FOLDER holds lna-bare/ and lna-estimate/ (build/signoff after make check).
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root meas]
 package require meas
 
 if {$argc != 2} {
-    puts stderr "usage: tclsh flow/plots.tcl SIGNOFF_FOLDER CSV_FOLDER"
+    puts stderr "usage: tclsh doc/plots.tcl SIGNOFF_FOLDER CSV_FOLDER"
     exit 2
 }
 lassign $argv runs out

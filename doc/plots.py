@@ -1,6 +1,6 @@
-"""Datasheet figures from the CSV files of flow/plots.tcl.
+"""Datasheet figures from the CSV files of doc/plots.tcl.
 
-usage: python3 flow/plots.py SIGNOFF_FOLDER CSV_FOLDER IMAGE_FOLDER
+usage: python3 doc/plots.py SIGNOFF_FOLDER CSV_FOLDER IMAGE_FOLDER
 """
 
 import csv
@@ -86,7 +86,7 @@ def finish(figure, axes, path, title, source):
     for one in axes:
         one.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(path, dpi=DPI, metadata={"Title": title, "Software": "flow/plots.py (make plots)", "Source": source})
+    figure.savefig(path, dpi=DPI, metadata={"Title": title, "Software": "doc/plots.py (make plots)", "Source": source})
     plt.close(figure)
     size = path.stat().st_size
     if size > 100_000:
@@ -199,7 +199,7 @@ def envelope_figure(runs, folder, images):
 
 def main():
     if len(sys.argv) != 4:
-        sys.exit("usage: python3 flow/plots.py SIGNOFF_FOLDER CSV_FOLDER IMAGE_FOLDER")
+        sys.exit("usage: python3 doc/plots.py SIGNOFF_FOLDER CSV_FOLDER IMAGE_FOLDER")
     runs, folder, images = (Path(word) for word in sys.argv[1:])
     images.mkdir(parents=True, exist_ok=True)
     sparam_figures(runs, folder, images)

@@ -100,10 +100,10 @@ Outside CI, `make rc-check` extracts the core with wiring resistance on its RF n
 | `cells/` | one SPICE subcircuit a file: `lna_core`, `lna_bias`, `ind` and the top level `lna` |
 | `rtl/` | the controller `lna_ctrl` |
 | `model/` | the carrier view `lna_model`, the envelope view `lna_model_bb`, and their generated packages (`model/params/`, saturation and the transistors' sweep) |
-| `layout/` | the Magic scripts that draw `lna_core` and `lna_bias`, their extraction, the finger merge with its two readings, the LEF writer and the plot |
+| `layout/` | the Magic scripts that draw `lna_core` and `lna_bias`, their extraction, the finger merge with its two readings, the fill keep-out, the LEF writer, our own layout rule script and LEF pin check, and the plot |
 | `benches/` | ngspice decks and their posts (Tcl, and Python for Rollett K), the model bench and the controller's testbench |
 | `meas/` | the Tcl measurement package that reads raw files and computes figures |
-| `flow/` | our own layout rule script, the controller's OpenROAD flow, the crossings, mismatch, time-step, model-package, plot and datasheet scripts |
-| `tests/` | measurement, rule and model tests and their cases, and the planted faults |
+| `flow/` | the controller's OpenROAD flow, the side-by-side runner of `make check`, and the sweeps that run outside CI (crossings, mismatch, time step, resistance, model packages, Touchstone, start-up points) |
+| `tests/` | measurement, layout rule, LEF and model tests and their cases, and the planted faults |
 | `signoff/` | the configurations, the locked limits copies and the pending list |
-| `doc/` | the datasheet and its curves, the layout description, the design review table and design notes |
+| `doc/` | the datasheet, its curves and the scripts that make its tables and curves, the layout description, the design review table and design notes |

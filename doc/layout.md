@@ -16,7 +16,7 @@ The gate length of M1 and its replica is one variable of the script, `input_leng
 
 The replica (8 fingers) is split into two 4-finger islands in the middle of the two M2 rows. They are mirror images about M1's centroid, each between two of M1's units, with the same 2 um fingers in the same direction, its gate contacted on the drain-gap side, and 0.21 um of diffusion gap on each side. The M1 units beside it are the two middle units of the row, moved in by one place. The islands' gates face the M2 rows' drain gap, where their vss contacts drop onto the tie, their iref contacts and gates are joined on metal 2 and metal 3 across the gap, and iref leaves on metal 5 over the array. The d bus is open over the islands, and the gcas bars hop over them on metal 3.
 
-Rows face each other in pairs. A source gap (2.5 um) holds the s bus and both rows' g bars, and a drain gap (3 um) holds the drain bus, the cascode gate bars and a substrate tie. With a tie in every drain gap and a ring around the array, every part of M1's n+ lies within 3.4 um of a tie (`flow/layout_rules.py`, worst LU.b distance of the whole core).
+Rows face each other in pairs. A source gap (2.5 um) holds the s bus and both rows' g bars, and a drain gap (3 um) holds the drain bus, the cascode gate bars and a substrate tie. With a tie in every drain gap and a ring around the array, every part of M1's n+ lies within 3.4 um of a tie (`layout/layout_rules.py`, worst LU.b distance of the whole core).
 
 ## Wiring
 
@@ -89,7 +89,7 @@ Every port is a pin shape on an upper metal that reaches the block's outline, an
 | `pd` | SIGNAL | INPUT | Metal5 | right | 0.5 um |
 | `iref` | SIGNAL | INPUT | TopMetal1 | right | 3 um |
 
-signoff's `lef` check counts pins and the metal under them, so our own check (`flow/lef_pins.py`, run by `tclsh tests/all.tcl lef`) reads each LEF with its GDS and fails on a pin that does not reach the outline, a pin under an obstruction on its own layer, or a LEF size or origin off the prBoundary.
+signoff's `lef` check counts pins and the metal under them, so our own check (`layout/lef_pins.py`, run by `tclsh tests/all.tcl lef`) reads each LEF with its GDS and fails on a pin that does not reach the outline, a pin under an obstruction on its own layer, or a LEF size or origin off the prBoundary.
 
 ## Fill keep-out
 
