@@ -10,9 +10,9 @@ CI holds the design to the specification at four locked corners. The supply (1.0
 | --- | --- |
 | Command | `make crossings` |
 | Date | 2026-12-24 |
-| Revision | 2e97a43 |
+| Revision | f727c1f |
 | Tool | signoff 1.6c, `signoff sim flow/crossings.toml BENCH --corner CORNER --samples 0 -D reading=READING`, with `--schematic` for `op` |
-| Run time | 2.9 minutes, 2 runs at a time |
+| Run time | 3.4 minutes, 2 runs at a time |
 | Runs | build/signoff/crossings/READING/BENCH.CORNER |
 
 Each bench ran on the netlists below, as signoff printed them. A block that is not listed as a schematic ran from its layout.
@@ -45,42 +45,42 @@ A figure outside the specification's limit is marked as missed. The specificatio
 
 | Bench | Figure | Reading | Unit | Limit | ff_hot_1v08 | tt_cold_1v08 | ss_cold_1v32_bcs | ff_hot_1v32_wcs | ss_hot_1v32 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| `sp` | High-range gain | bare | dB | at least 11 dB | 16.17 | 15.91 | 17.36 | 16.27 | 16.77 |
-| `sp` | High-range gain | estimate | dB | at least 11 dB | 14.64 | 14.39 | 16.00 | 14.82 | 15.38 |
-| `sp` | Low-range gain | bare | dB | none | 3.77 | 3.92 | 4.89 | 3.74 | 4.30 |
-| `sp` | Low-range gain | estimate | dB | none | 2.81 | 2.86 | 4.01 | 2.81 | 3.44 |
-| `sp` | Gain step | bare | dB | 10.5 to 13.5 dB | 12.40 | 11.99 | 12.47 | 12.54 | 12.47 |
-| `sp` | Gain step | estimate | dB | 10.5 to 13.5 dB | 11.83 | 11.52 | 11.99 | 12.01 | 11.94 |
-| `sp` | High-range S11, 2.40 to 2.48 GHz | bare | dB | at most -7 dB | -21.98 | -20.64 | -20.78 | -25.83 | -23.78 |
-| `sp` | High-range S11, 2.40 to 2.48 GHz | estimate | dB | at most -7 dB | -12.80 | -12.42 | -15.07 | -13.41 | -14.71 |
-| `sp` | Low-range S11, 2.40 to 2.48 GHz | bare | dB | at most -7 dB | -14.02 | -15.54 | -11.92 | -14.95 | -12.82 |
-| `sp` | Low-range S11, 2.40 to 2.48 GHz | estimate | dB | at most -7 dB | -21.61 | -19.34 | -20.45 | -24.11 | -21.49 |
-| `noise` | High-range NF | bare | dB | at most 4.0 dB | 1.47 | 1.05 | 0.95 | 1.46 | 1.43 |
-| `noise` | High-range NF | estimate | dB | at most 4.0 dB | 1.71 | 1.24 | 1.08 | 1.69 | 1.63 |
-| `noise` | Low-range NF | bare | dB | none | 5.86 | 4.58 | 4.46 | 5.95 | 5.86 |
-| `noise` | Low-range NF | estimate | dB | none | 6.43 | 5.17 | 4.91 | 6.51 | 6.37 |
-| `bias` | Output current | bare | uA | none | 385.90 | 294.76 | 380.62 | 374.61 | 431.96 |
-| `bias` | Output current | estimate | uA | none | 385.90 | 294.76 | 380.62 | 374.61 | 431.96 |
-| `bias` | Supply current less the output | bare | uA | none | 109.26 | 85.19 | 108.85 | 104.99 | 122.30 |
-| `bias` | Supply current less the output | estimate | uA | none | 109.26 | 85.19 | 108.85 | 104.98 | 122.30 |
+| `sp` | High-range gain | bare | dB | at least 11 dB | 15.34 | 15.33 | 16.63 | 15.45 | 15.87 |
+| `sp` | High-range gain | estimate | dB | at least 11 dB | 14.03 | 14.05 | 15.49 | 14.20 | 14.67 |
+| `sp` | Low-range gain | bare | dB | none | 2.96 | 3.42 | 4.24 | 2.93 | 3.43 |
+| `sp` | Low-range gain | estimate | dB | none | 2.08 | 2.50 | 3.44 | 2.07 | 2.63 |
+| `sp` | Gain step | bare | dB | 10.5 to 13.5 dB | 12.38 | 11.92 | 12.38 | 12.53 | 12.43 |
+| `sp` | Gain step | estimate | dB | 10.5 to 13.5 dB | 11.95 | 11.55 | 12.04 | 12.12 | 12.04 |
+| `sp` | High-range S11, 2.40 to 2.48 GHz | bare | dB | at most -7 dB | -16.16 | -16.35 | -16.64 | -18.15 | -17.03 |
+| `sp` | High-range S11, 2.40 to 2.48 GHz | estimate | dB | at most -7 dB | -13.11 | -13.11 | -15.82 | -14.15 | -14.99 |
+| `sp` | Low-range S11, 2.40 to 2.48 GHz | bare | dB | at most -7 dB | -13.55 | -14.31 | -12.20 | -14.44 | -12.93 |
+| `sp` | Low-range S11, 2.40 to 2.48 GHz | estimate | dB | at most -7 dB | -16.15 | -16.29 | -16.65 | -17.26 | -16.54 |
+| `noise` | High-range NF | bare | dB | at most 4.0 dB | 1.54 | 1.07 | 0.96 | 1.52 | 1.49 |
+| `noise` | High-range NF | estimate | dB | at most 4.0 dB | 1.79 | 1.25 | 1.10 | 1.75 | 1.71 |
+| `noise` | Low-range NF | bare | dB | none | 6.50 | 4.95 | 4.91 | 6.57 | 6.53 |
+| `noise` | Low-range NF | estimate | dB | none | 7.04 | 5.47 | 5.33 | 7.10 | 7.02 |
+| `bias` | Output current | bare | uA | none | 386.55 | 293.84 | 379.17 | 375.36 | 432.05 |
+| `bias` | Output current | estimate | uA | none | 386.55 | 293.84 | 379.17 | 375.36 | 432.05 |
+| `bias` | Supply current less the output | bare | uA | none | 109.44 | 84.92 | 108.44 | 105.19 | 122.33 |
+| `bias` | Supply current less the output | estimate | uA | none | 109.44 | 84.92 | 108.44 | 105.19 | 122.33 |
 | `bias` | Supply current in power-down | bare | uA | none | 1.40 | 0.00 | 0.00 | 1.49 | 0.16 |
 | `bias` | Supply current in power-down | estimate | uA | none | 1.40 | 0.00 | 0.00 | 1.49 | 0.16 |
 | `bias` | Start-up after the supply ramp | bare | us | at most 10 us | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | `bias` | Start-up after the supply ramp | estimate | us | at most 10 us | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| `bias` | Restart after power-down | bare | us | at most 10 us | 0.09 | 0.12 | 0.09 | 0.07 | 0.10 |
-| `bias` | Restart after power-down | estimate | us | at most 10 us | 0.10 | 0.13 | 0.10 | 0.08 | 0.11 |
+| `bias` | Restart after power-down | bare | us | at most 10 us | 0.08 | 0.11 | 0.09 | 0.07 | 0.10 |
+| `bias` | Restart after power-down | estimate | us | at most 10 us | 0.09 | 0.13 | 0.10 | 0.08 | 0.11 |
 | `start` | Start-up after the supply ramp | bare | us | at most 10 us | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | `start` | Start-up after the supply ramp | estimate | us | at most 10 us | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| `start` | Start-up after a 100 ns supply step | bare | us | none | 0.75 | 0.85 | 0.69 | 0.90 | 0.79 |
-| `start` | Start-up after a 100 ns supply step | estimate | us | none | 0.76 | 0.86 | 0.70 | 0.91 | 0.80 |
-| `start` | Restart after power-down | bare | us | at most 10 us | 0.86 | 0.93 | 0.76 | 0.99 | 0.89 |
-| `start` | Restart after power-down | estimate | us | at most 10 us | 0.87 | 0.95 | 0.77 | 1.01 | 0.91 |
-| `start` | Supply current, high range | bare | mA | none | 8.63 | 6.12 | 8.32 | 9.45 | 9.66 |
-| `start` | Supply current, high range | estimate | mA | none | 8.63 | 6.12 | 8.32 | 9.45 | 9.66 |
-| `start` | Supply power, high range | bare | mW | none | 9.33 | 6.61 | 10.98 | 12.47 | 12.75 |
-| `start` | Supply power, high range | estimate | mW | none | 9.33 | 6.61 | 10.98 | 12.47 | 12.75 |
-| `start` | Supply current in power-down | bare | uA | none | 1.64 | 0.00 | 0.00 | 1.75 | 0.17 |
-| `start` | Supply current in power-down | estimate | uA | none | 1.64 | 0.00 | 0.00 | 1.75 | 0.17 |
+| `start` | Start-up after a 100 ns supply step | bare | us | none | 0.74 | 0.84 | 0.69 | 0.88 | 0.78 |
+| `start` | Start-up after a 100 ns supply step | estimate | us | none | 0.75 | 0.86 | 0.69 | 0.89 | 0.79 |
+| `start` | Restart after power-down | bare | us | at most 10 us | 0.84 | 0.92 | 0.74 | 0.97 | 0.88 |
+| `start` | Restart after power-down | estimate | us | at most 10 us | 0.85 | 0.94 | 0.76 | 0.99 | 0.90 |
+| `start` | Supply current, high range | bare | mA | none | 8.92 | 6.32 | 8.49 | 9.60 | 9.93 |
+| `start` | Supply current, high range | estimate | mA | none | 8.92 | 6.32 | 8.49 | 9.60 | 9.93 |
+| `start` | Supply power, high range | bare | mW | none | 9.64 | 6.83 | 11.21 | 12.66 | 13.11 |
+| `start` | Supply power, high range | estimate | mW | none | 9.64 | 6.83 | 11.21 | 12.66 | 13.11 |
+| `start` | Supply current in power-down | bare | uA | none | 1.82 | 0.00 | 0.00 | 1.94 | 0.18 |
+| `start` | Supply current in power-down | estimate | uA | none | 1.82 | 0.00 | 0.00 | 1.94 | 0.18 |
 
 ## Inductor tolerance
 
@@ -88,20 +88,20 @@ The same figures at tt with one inductor 5 % off its value (tt_lg_low is Lg time
 
 | Bench | Figure | Reading | Unit | Limit | tt | tt_lg_low | tt_lg_high | tt_ls_low | tt_ls_high | tt_ld_low | tt_ld_high |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| `sp` | High-range gain | bare | dB | at least 11 dB | 16.50 | 16.52 | 16.46 | 16.66 | 16.33 | 16.27 | 16.62 |
-| `sp` | High-range gain | estimate | dB | at least 11 dB | 15.04 | 15.12 | 14.94 | 15.17 | 14.91 | 14.88 | 15.10 |
-| `sp` | Low-range gain | bare | dB | none | 4.12 | 4.09 | 4.14 | 4.32 | 3.93 | 3.89 | 4.28 |
-| `sp` | Low-range gain | estimate | dB | none | 3.18 | 3.20 | 3.15 | 3.34 | 3.02 | 2.98 | 3.30 |
-| `sp` | Gain step | bare | dB | 10.5 to 13.5 dB | 12.37 | 12.43 | 12.32 | 12.34 | 12.40 | 12.38 | 12.34 |
-| `sp` | Gain step | estimate | dB | 10.5 to 13.5 dB | 11.86 | 11.93 | 11.80 | 11.82 | 11.89 | 11.90 | 11.80 |
-| `sp` | High-range S11, 2.40 to 2.48 GHz | bare | dB | at most -7 dB | -22.98 | -19.96 | -23.23 | -21.66 | -23.95 | -21.64 | -24.56 |
-| `sp` | High-range S11, 2.40 to 2.48 GHz | estimate | dB | at most -7 dB | -13.58 | -14.91 | -12.36 | -12.98 | -14.20 | -13.51 | -13.71 |
-| `sp` | Low-range S11, 2.40 to 2.48 GHz | bare | dB | at most -7 dB | -13.98 | -12.62 | -15.61 | -14.35 | -13.58 | -13.94 | -14.03 |
-| `sp` | Low-range S11, 2.40 to 2.48 GHz | estimate | dB | at most -7 dB | -22.34 | -19.41 | -23.16 | -21.35 | -22.89 | -22.21 | -22.47 |
-| `noise` | High-range NF | bare | dB | at most 4.0 dB | 1.25 | 1.22 | 1.28 | 1.24 | 1.25 | 1.25 | 1.25 |
-| `noise` | High-range NF | estimate | dB | at most 4.0 dB | 1.44 | 1.41 | 1.49 | 1.44 | 1.45 | 1.45 | 1.44 |
-| `noise` | Low-range NF | bare | dB | none | 5.28 | 5.29 | 5.28 | 5.16 | 5.40 | 5.29 | 5.27 |
-| `noise` | Low-range NF | estimate | dB | none | 5.83 | 5.80 | 5.86 | 5.72 | 5.93 | 5.84 | 5.82 |
+| `sp` | High-range gain | bare | dB | at least 11 dB | 15.78 | 15.79 | 15.76 | 15.94 | 15.62 | 15.56 | 15.89 |
+| `sp` | High-range gain | estimate | dB | at least 11 dB | 14.54 | 14.59 | 14.47 | 14.67 | 14.41 | 14.38 | 14.59 |
+| `sp` | Low-range gain | bare | dB | none | 3.45 | 3.42 | 3.46 | 3.63 | 3.26 | 3.23 | 3.58 |
+| `sp` | Low-range gain | estimate | dB | none | 2.59 | 2.60 | 2.57 | 2.75 | 2.43 | 2.41 | 2.69 |
+| `sp` | Gain step | bare | dB | 10.5 to 13.5 dB | 12.33 | 12.37 | 12.29 | 12.30 | 12.35 | 12.33 | 12.31 |
+| `sp` | Gain step | estimate | dB | 10.5 to 13.5 dB | 11.94 | 11.99 | 11.90 | 11.91 | 11.97 | 11.97 | 11.90 |
+| `sp` | High-range S11, 2.40 to 2.48 GHz | bare | dB | at most -7 dB | -17.00 | -15.66 | -18.22 | -16.32 | -17.60 | -16.40 | -17.67 |
+| `sp` | High-range S11, 2.40 to 2.48 GHz | estimate | dB | at most -7 dB | -14.23 | -14.86 | -13.45 | -13.49 | -15.02 | -13.98 | -14.53 |
+| `sp` | Low-range S11, 2.40 to 2.48 GHz | bare | dB | at most -7 dB | -13.52 | -12.35 | -14.89 | -13.61 | -13.36 | -13.48 | -13.56 |
+| `sp` | Low-range S11, 2.40 to 2.48 GHz | estimate | dB | at most -7 dB | -16.79 | -15.43 | -18.09 | -16.23 | -17.22 | -16.73 | -16.85 |
+| `noise` | High-range NF | bare | dB | at most 4.0 dB | 1.28 | 1.26 | 1.30 | 1.27 | 1.28 | 1.28 | 1.28 |
+| `noise` | High-range NF | estimate | dB | at most 4.0 dB | 1.48 | 1.45 | 1.51 | 1.47 | 1.48 | 1.48 | 1.48 |
+| `noise` | Low-range NF | bare | dB | none | 5.79 | 5.81 | 5.79 | 5.67 | 5.91 | 5.80 | 5.78 |
+| `noise` | Low-range NF | estimate | dB | none | 6.30 | 6.29 | 6.32 | 6.19 | 6.40 | 6.31 | 6.29 |
 
 Every figure with a limit meets it at every crossing and inductor case.
 
@@ -111,15 +111,15 @@ The table gives Vds - Vdsat in mV at the DC operating point, the one that `sp` a
 
 | Device | Range | tt | ss_hot | ss_cold | ff_cold | ff_hot_1v08 | tt_cold_1v08 | ss_cold_1v32_bcs | ff_hot_1v32_wcs | ss_hot_1v32 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| M1 (xm1) | high | 268 | 141 | 170 | 401 | 197 | 186 | 322 | 404 | 304 |
-| M1 (xm1) | low | 397 | 269 | 273 | 528 | 334 | 296 | 446 | 550 | 453 |
-| M2 (xm2) | high | 447 | 460 | 528 | 438 | 347 | 476 | 543 | 366 | 480 |
-| M2 (xm2) | low | 433 | 434 | 514 | 438 | 329 | 464 | 541 | 350 | 462 |
-| M3, one unit (xm3a) | high | 614 | 608 | 663 | 630 | 520 | 623 | 731 | 554 | 672 |
-| M3, one unit (xm3a) | low | 447 | 446 | 524 | 454 | 344 | 475 | 556 | 367 | 479 |
-| Xtrim (lna_bias) | high | 260 | 92 | 85 | 441 | 236 | 153 | 272 | 474 | 281 |
-| Xtrim (lna_bias) | low | 260 | 92 | 85 | 441 | 236 | 153 | 272 | 474 | 281 |
-| Xout (lna_bias) | high | 436 | 272 | 295 | 602 | 369 | 332 | 492 | 614 | 479 |
-| Xout (lna_bias) | low | 436 | 272 | 295 | 602 | 369 | 332 | 492 | 614 | 479 |
+| M1 (xm1) | high | 263 | 125 | 168 | 404 | 186 | 187 | 321 | 396 | 288 |
+| M1 (xm1) | low | 391 | 253 | 270 | 530 | 323 | 296 | 444 | 541 | 436 |
+| M2 (xm2) | high | 447 | 460 | 528 | 437 | 347 | 476 | 542 | 366 | 480 |
+| M2 (xm2) | low | 434 | 436 | 516 | 439 | 330 | 466 | 542 | 352 | 464 |
+| M3, one unit (xm3a) | high | 618 | 613 | 666 | 633 | 524 | 626 | 734 | 556 | 676 |
+| M3, one unit (xm3a) | low | 449 | 449 | 526 | 455 | 347 | 477 | 558 | 369 | 482 |
+| Xtrim (lna_bias) | high | 260 | 92 | 85 | 441 | 235 | 153 | 272 | 473 | 281 |
+| Xtrim (lna_bias) | low | 260 | 92 | 85 | 441 | 235 | 153 | 272 | 473 | 281 |
+| Xout (lna_bias) | high | 479 | 310 | 340 | 648 | 406 | 380 | 537 | 651 | 515 |
+| Xout (lna_bias) | low | 479 | 310 | 340 | 648 | 406 | 380 | 537 | 651 | 515 |
 
 No device is under 50 mV at any corner.
