@@ -12,23 +12,23 @@ The `settle` bench reads settling times from the ratio of the envelope to its fi
 | --- | --- |
 | Command | `make converge` |
 | Date | 2026-12-24 |
-| Revision | bbb55f4 |
+| Revision | 9cf4442 |
 | Tool | signoff 1.6c, `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`, with `--at` for the step |
-| Run time | 2.5 minutes, 3 runs at a time |
+| Run time | 4.2 minutes, 3 runs at a time |
 
 ## High-range gain from `top` at tt
 
-The reference is the high-range gain from `sp`, 15.4158 dB, at the DC operating point.
+The reference is the high-range gain from `sp`, 15.7758 dB, at the DC operating point.
 
 | Step | Points a period | Gain (dB) | Against `sp` (dB) |
 | --- | --- | --- | --- |
-| TMAX 1 ns, trtol 0.3 (CI) | 80.7 | 15.3958 | -0.0200 |
-| TMAX 1 ns, trtol 0.15 | 101.2 | 15.4042 | -0.0116 |
-| TMAX 1 ns, trtol 0.075 | 124.8 | 15.4087 | -0.0071 |
+| TMAX 1 ns, trtol 0.3 (CI) | 80.4 | 15.7552 | -0.0206 |
+| TMAX 1 ns, trtol 0.15 | 100.1 | 15.7643 | -0.0115 |
+| TMAX 1 ns, trtol 0.075 | 125.1 | 15.7691 | -0.0067 |
 
 ## Settling from `settle` at tt
 
 | Step | To low (ns) | To high (ns) | Gate kick to low (mV) | Gate kick to high (mV) |
 | --- | --- | --- | --- | --- |
-| TMAX 10 ps (CI) | 5.90 | 0.98 | 2.299 | 2.347 |
-| TMAX 5 ps | 5.90 | 0.98 | 2.298 | 2.347 |
+| TMAX 10 ps (CI) | 5.90 | 0.98 | 2.333 | 2.381 |
+| TMAX 5 ps | 5.90 | 0.98 | 2.332 | 2.382 |
