@@ -16,7 +16,7 @@ Komva is a 2.4 GHz low-noise amplifier IP on IHP SG13G2 for a Bluetooth Low Ener
                                 s -- Ls -- vss
 ```
 
-M2 and M3 are built from the same cascode finger and driven by NOR stages of the same size per unit, with the same `cap_cmim` decoupling per unit. In the high range gsteer is held low and M2 carries all of M1's current into the tank. In the low range gsteer goes to vdd, and M3 (three units) takes three quarters of it. Each M3 unit is exactly M2's unit, 80 fingers of 2 um, so the ratio is the specified 1:3. The drain tank Ld and the series `cap_cmim` Co form the L-match into the 50 ohm output, and Rd (150 ohm `rppd`) in series with Cd (0.1 pF `cap_cmim`) from d to vdd damps the drain above 10 GHz, where the drawn cascode's drain-to-x coupling would otherwise make it unstable. Lg (4.85 nH), Ls (0.65 nH) and Ld (4.8 nH) are lumped inductors with a Q of 10 at 2.44 GHz.
+M2 and M3 are built from the same cascode finger and driven by NOR stages of the same size per unit, with the same `cap_cmim` decoupling per unit. In the high range gsteer is held low and M2 carries all of M1's current into the tank. In the low range gsteer goes to vdd, and M3 (three units) takes three quarters of it. Each M3 unit is exactly M2's unit, 80 fingers of 2 um, so the ratio is the specified 1:3. The drain tank Ld and the series `cap_cmim` Co form the L-match into the 50 ohm output, and Rd (150 ohm `rppd`) in series with Cd (0.1 pF `cap_cmim`) from d to vdd damps the drain above 10 GHz, where the drawn cascode's drain-to-x coupling would otherwise make it unstable. M1 and its replica are drawn at 0.18 um, longer than the minimum, so that M1's current rises less when x moves up in the low range. Lg (4.05 nH), Ls (0.68 nH) and Ld (4.8 nH) are lumped inductors with a Q of 10 at 2.44 GHz.
 
 The core (`lna_core`: M1, the cascodes, their drivers and decoupling, the replica, the gate feed and the pd pull-down) and the bias reference (`lna_bias`) are drawn by Magic scripts and simulated as their extraction, with a LEF abstract of each for placement. The inductors, the coupling, output and supply capacitors and the kit's pin buffers stay schematic. Magic extracts the wiring but not a transistor's gate overlap, which the kit's model estimates only with `pre_layout=1`, so every drawn block is simulated on two readings of its extraction, bare (`pre_layout=0`) and estimate (`pre_layout=1`), and every row must hold on both. The floorplans and the readings are described in `doc/layout.md`.
 

@@ -12,7 +12,7 @@ M1 and the cascodes share their diffusion. Each row is one strip of two-finger u
 
 There are eight rows, each with one cascode half-unit of 20 two-finger units and 24 or 26 of M1's fingers spread evenly and symmetrically among them. From the bottom the half-units run M3 M3 M3 M2 M2 M3 M3 M3, so M2 and M3 share one centroid and their ratio holds under a linear gradient in either direction. M2 and every M3 unit are the same 80 fingers, so the drawn ratio is exactly the specified 1:3. A two-finger dummy tied to vss ends each row at both sides, and a full row of dummies lies below the first row and above the last, across a drain gap with its tie, so that the outer half-units have a row beside them just as the inner ones do.
 
-The gate length of M1 and its replica is one variable of the script, `input_length` (0.13 um), and the schematic's `xm1` and `xmr` must carry the same value. A unit steps along its row by two finger pitches of its own gate length plus 0.38 um, so with a longer M1 its units are wider than the cascodes' and each row is centred on its own length. At 0.18 um (script and schematic set alike, then set back) the core passed the kit's DRC and LVS in `signoff run signoff/lna_core.toml --only drc,lvs,lef`, had 747 MOS fingers against 739 and kept its size of 109.7 by 120.5 um, since the caps set the outline.
+The gate length of M1 and its replica is one variable of the script, `input_length`, 0.18 um (the note on the gain step's terms says why), and the schematic's `xm1` and `xmr` carry the same value. A unit steps along its row by two finger pitches of its own gate length plus 0.38 um, so M1's units are wider than the cascodes' and each row is centred on its own length. The caps set the outline, so the core is 109.7 by 120.5 um at 0.13 um and at 0.18 um alike.
 
 The replica (8 fingers) is split into two 4-finger islands in the middle of the two M2 rows. They are mirror images about M1's centroid, each between two of M1's units, with the same 2 um fingers in the same direction, its gate contacted on the drain-gap side, and 0.21 um of diffusion gap on each side. The M1 units beside it are the two middle units of the row, moved in by one place. The islands' gates face the M2 rows' drain gap, where their vss contacts drop onto the tie, their iref contacts and gates are joined on metal 2 and metal 3 across the gap, and iref leaves on metal 5 over the array. The d bus is open over the islands, and the gcas bars hop over them on metal 3.
 
@@ -39,7 +39,7 @@ The vias on the x contacts and on the cascode drains stay short, and placed apar
 
 ## Currents
 
-Every stack and wire is rated at its worst range at ff_cold. The currents come from an operating point of the whole IP with both extracted blocks, at ff_cold in each range, from a deck built on the one that `signoff sim signoff/lna.toml sp --corner ff_cold -D reading=bare` wrote (the DC point is the same on both readings), at revision 99d61ca. M1 draws 8.31 mA in the high range and 8.80 mA in the low range, M2 8.31 and 2.18 mA, M3 6.62 mA in the low range, and the replica 0.37 mA. The kit allows 0.4 mA a cut on via 1 to via 4, 1.4 mA a cut on top via 1, 1 mA per um on metal 1, 2 mA per um on metal 2 to 5 and 15 mA per um on top metal 1, and our own margin on every metal is 1 mA per um. The columns share their net's current evenly, and cuts were counted in the GDS.
+Every stack and wire is rated at its worst range at ff_cold. The currents come from an operating point of the whole IP with both extracted blocks, at ff_cold in each range, from a deck built on the one that `signoff sim signoff/lna.toml sp --corner ff_cold -D reading=bare` wrote (the DC point is the same on both readings), at revision 99d61ca. M1 draws 8.31 mA in the high range and 8.80 mA in the low range, M2 8.31 and 2.18 mA, M3 6.62 mA in the low range, and the replica 0.37 mA. These were taken with M1 at 0.13 um. At the drawn 0.18 um the same operating point gives M1 7.75 and 8.21 mA, M2 7.75 and 2.04 mA and M3 6.18 mA (revision 785b0a7), so every current below is about 7 % higher than the drawn core's. The kit allows 0.4 mA a cut on via 1 to via 4, 1.4 mA a cut on top via 1, 1 mA per um on metal 1, 2 mA per um on metal 2 to 5 and 15 mA per um on top metal 1, and our own margin on every metal is 1 mA per um. The columns share their net's current evenly, and cuts were counted in the GDS.
 
 | Stack or wire | Range | Current | Cuts or width | Per cut | Per um |
 |---|---|---|---|---|---|
@@ -105,35 +105,24 @@ CI extracts capacitance only. `make rc-check` extracts the core again with resis
 
 ## Figures
 
-The figures below come from the same runs as the gain step, `signoff run signoff/lna_core.toml -j 2 -D reading=READING` (signoff 1.6c, 2026-12-24) at revision a031878, one run on each reading.
+The figures below come from the same runs as the gain step, `signoff run signoff/lna_core.toml -j 2 -D reading=READING` (signoff 1.6c, 2026-12-24) at revision 7c2457b, one run on each reading.
 
 | Figure | Value |
 |---|---|
 | Size (`lna_core.area_um2`) | 109.7 by 120.5 um, 13,219 um² |
-| Devices in Magic's extraction | 739 MOS fingers (184 of them dummies), 10 MIM caps, 1 rppd |
+| Devices in Magic's extraction | 747 MOS fingers (192 of them dummies with every terminal on vss), 10 MIM caps, 1 rppd |
 | Devices after merging fingers | 15 MOS, 10 MIM caps, 1 rppd |
-| Wiring capacitance (`lna_core.wiring_fF`) | 894 fF |
-| Capacitance on x | 367 fF, of which 154 fF to s, 125 fF to vdd and 38 fF to d |
+| Wiring capacitance (`lna_core.wiring_fF`) | 883 fF |
+| Capacitance on x | 350 fF, of which 135 fF to s, 125 fF to vdd and 38 fF to d |
 
 The gain step on the extracted core (dB):
 
 | Reading | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| bare | 12.10 | 11.57 | 11.44 | 12.46 |
-| estimate | 11.60 | 11.11 | 11.03 | 11.94 |
+| bare | 12.33 | 11.76 | 11.61 | 12.66 |
+| estimate | 11.94 | 11.39 | 11.28 | 12.28 |
 
-Both runs ended in SIGNOFF PASS, with the kit's DRC clean, LVS matched, the LEF check passed and both planted faults caught. With M3 at exactly three of M2's units, the step is 0.26 to 0.27 dB lower than in the previous drawing, at ff_cold (12.73 and 12.20 dB before) and at ss_cold (11.71 and 11.29 dB before). The least high-range K over 0.1 to 20 GHz at ff_cold is 2.31 bare and 2.54 with the estimate (2.30 and 2.55 before), from `signoff sim signoff/lna.toml stab --corner ff_cold --samples 0 -D reading=READING` at the same revision, and `sp` at ff_cold and ss_cold gives:
-
-| Figure | Reading | ff_cold | ss_cold |
-|---|---|---|---|
-| High-range gain (dB) | bare | 17.41 | 15.25 |
-| | estimate | 15.94 | 13.73 |
-| Gain step (dB) | bare | 12.46 | 11.44 |
-| | estimate | 11.94 | 11.03 |
-| High-range S11, band worst (dB) | bare | -22.10 | -19.25 |
-| | estimate | -13.77 | -11.91 |
-| Low-range S11, band worst (dB) | bare | -12.49 | -17.58 |
-| | estimate | -21.68 | -16.50 |
+Both runs ended in SIGNOFF PASS, with the kit's DRC clean, LVS matched, the LEF check passed and both planted faults caught. With M3 at exactly three of M2's units and M1 still at 0.13 um, the step was 0.26 to 0.27 dB lower than in the drawing with M3 units of 84 fingers (11.03 to 12.46 dB over the corners and readings, revision a031878). M1 and its replica at 0.18 um with Lg and Ls retuned took it back to 11.28 to 12.66 dB. The other figures of the core over the corners and readings are in the datasheet.
 
 The merged netlist made a tone transient no slower than the schematic did: `top` at tt took 30 s on either (`signoff sim signoff/lna.toml top --corner tt`, with and without `--schematic`, on the first cut of the layout).
 
