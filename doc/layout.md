@@ -101,7 +101,7 @@ The gsteer driver is three NOR stages and the gcas driver one, each a stacked pa
 
 ## Wiring resistance
 
-CI extracts capacitance only. `make rc-check` extracts the core again with resistance on g, x, s, d and vss, lumps each net's network into the merged netlists and runs `sp` and `noise` at tt on both readings (the note on the core's wiring resistance has the method and the figures). g has 1.9 ohm from its pin to M1's gates, worth 0.05 dB of NF, and the replica's source 4.4 ohm, or 1.6 mV at its current. The largest term is 0.54 ohm in the s wiring, which degenerates M1 and takes 0.24 dB of gain in both ranges, and together the wiring costs about 0.4 dB of gain and 0.1 dB of high-range NF and leaves the step unmoved.
+CI extracts capacitance only. `make rc-check` extracts the core again with resistance on g, x, s, d and vss, lumps each net's network into the merged netlists and runs `sp` and `noise` at tt on both readings (the note on the core's wiring resistance has the method and the figures). At revision ba1e38d, g has 1.9 ohm from its pin to M1's gates, worth 0.07 dB of NF, as the estimate of 1.7 ohm and 0.07 dB made before the check had it, and the replica's source 4.4 ohm, or 1.6 mV at its current. The largest term is 0.53 ohm in the s wiring, which degenerates M1 and takes 0.23 dB of gain in both ranges. Together the wiring costs about 0.4 dB of gain and 0.11 to 0.13 dB of high-range NF, moves the worst S11 by at most 0.5 dB, and leaves the step unmoved.
 
 ## Figures
 

@@ -10,18 +10,18 @@ CI simulates the drawn core as Magic's capacitance-only extraction. This check e
 | --- | --- |
 | Command | `make rc-check` |
 | Date | 2026-12-24 |
-| Revision | 4dc0ba5 |
+| Revision | ba1e38d |
 | Tool | Magic 8.3.629 with `extresist` on g, x, s, d and vss, and signoff 1.6c with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0 -D reading=READING` |
 | Readings | bare, estimate, rc-bare, rc-estimate, rc-bare-g, rc-bare-s, rc-bare-d, rc-bare-vss, rc-bare-x |
-| Run time | 0.8 minutes, 2 runs at a time |
-| Resistors | 5467 in Magic's network |
+| Run time | 0.7 minutes, 2 runs at a time |
+| Resistors | 5741 in Magic's network |
 
 ## Lumped resistance
 
 | Net | Resistance |
 | --- | --- |
-| g, pin to M1's gates | 1.91 ohm |
-| s, pin to M1's sources | 0.54 ohm |
+| g, pin to M1's gates | 1.90 ohm |
+| s, pin to M1's sources | 0.53 ohm |
 | d, pin to M2's drains | 1.39 ohm |
 | vss, pin to the replica's sources | 4.42 ohm |
 | x, M1's drains to the star point | 0.32 ohm |
@@ -36,32 +36,32 @@ Capacitance only is the netlist that CI simulates, and with resistance the same 
 
 | Figure | Reading | Capacitance only | With resistance | Change |
 | --- | --- | --- | --- | --- |
-| High-range gain | bare | 16.52 dB | 16.14 dB | -0.38 dB |
-| High-range gain | estimate | 15.05 dB | 14.63 dB | -0.41 dB |
-| Low-range gain | bare | 4.42 dB | 4.04 dB | -0.38 dB |
-| Low-range gain | estimate | 3.45 dB | 3.05 dB | -0.40 dB |
-| Gain step | bare | 12.10 dB | 12.10 dB | -0.00 dB |
-| Gain step | estimate | 11.60 dB | 11.59 dB | -0.01 dB |
-| High-range S11, band worst | bare | -22.74 dB | -21.77 dB | +0.97 dB |
-| High-range S11, band worst | estimate | -13.45 dB | -13.45 dB | +0.00 dB |
-| Low-range S11, band worst | bare | -14.24 dB | -14.27 dB | -0.03 dB |
-| Low-range S11, band worst | estimate | -22.08 dB | -20.97 dB | +1.11 dB |
-| High-range S22, band worst | bare | -12.13 dB | -12.05 dB | +0.08 dB |
-| High-range S22, band worst | estimate | -14.56 dB | -14.43 dB | +0.13 dB |
-| High-range NF | bare | 1.25 dB | 1.35 dB | +0.10 dB |
-| High-range NF | estimate | 1.44 dB | 1.56 dB | +0.11 dB |
-| Low-range NF | bare | 5.14 dB | 5.33 dB | +0.20 dB |
-| Low-range NF | estimate | 5.68 dB | 5.91 dB | +0.23 dB |
+| High-range gain | bare | 15.78 dB | 15.41 dB | -0.37 dB |
+| High-range gain | estimate | 14.54 dB | 14.13 dB | -0.41 dB |
+| Low-range gain | bare | 3.45 dB | 3.07 dB | -0.37 dB |
+| Low-range gain | estimate | 2.59 dB | 2.20 dB | -0.39 dB |
+| Gain step | bare | 12.33 dB | 12.33 dB | +0.00 dB |
+| Gain step | estimate | 11.94 dB | 11.93 dB | -0.01 dB |
+| High-range S11, band worst | bare | -17.00 dB | -16.58 dB | +0.42 dB |
+| High-range S11, band worst | estimate | -14.23 dB | -14.25 dB | -0.01 dB |
+| Low-range S11, band worst | bare | -13.52 dB | -13.30 dB | +0.23 dB |
+| Low-range S11, band worst | estimate | -16.79 dB | -16.26 dB | +0.53 dB |
+| High-range S22, band worst | bare | -11.33 dB | -11.29 dB | +0.04 dB |
+| High-range S22, band worst | estimate | -13.46 dB | -13.38 dB | +0.08 dB |
+| High-range NF | bare | 1.28 dB | 1.39 dB | +0.11 dB |
+| High-range NF | estimate | 1.48 dB | 1.61 dB | +0.13 dB |
+| Low-range NF | bare | 5.79 dB | 6.00 dB | +0.21 dB |
+| Low-range NF | estimate | 6.30 dB | 6.53 dB | +0.23 dB |
 
 Each net's lumps alone, on the bare reading (the change against capacitance only):
 
 | Figure | g | s | d | vss | x |
 | --- | --- | --- | --- | --- | --- |
-| High-range gain | -0.04 dB | -0.24 dB | -0.02 dB | +0.05 dB | -0.11 dB |
-| Low-range gain | -0.03 dB | -0.24 dB | -0.03 dB | +0.03 dB | -0.11 dB |
-| Gain step | -0.01 dB | -0.01 dB | +0.00 dB | +0.01 dB | +0.00 dB |
-| High-range S11, band worst | -0.38 dB | +1.80 dB | -0.10 dB | -0.19 dB | -0.24 dB |
-| Low-range S11, band worst | +0.08 dB | +0.02 dB | -0.00 dB | +0.08 dB | -0.19 dB |
-| High-range S22, band worst | -0.03 dB | +0.13 dB | -0.06 dB | -0.03 dB | +0.07 dB |
-| High-range NF | +0.05 dB | +0.04 dB | +0.00 dB | -0.01 dB | +0.01 dB |
-| Low-range NF | +0.04 dB | +0.11 dB | +0.00 dB | -0.00 dB | +0.05 dB |
+| High-range gain | -0.06 dB | -0.23 dB | -0.02 dB | +0.04 dB | -0.10 dB |
+| Low-range gain | -0.04 dB | -0.22 dB | -0.03 dB | +0.03 dB | -0.11 dB |
+| Gain step | -0.01 dB | -0.01 dB | +0.01 dB | +0.01 dB | +0.01 dB |
+| High-range S11, band worst | -0.28 dB | +0.94 dB | -0.05 dB | -0.09 dB | -0.13 dB |
+| Low-range S11, band worst | +0.02 dB | +0.33 dB | -0.00 dB | +0.02 dB | -0.12 dB |
+| High-range S22, band worst | -0.03 dB | +0.10 dB | -0.05 dB | -0.02 dB | +0.05 dB |
+| High-range NF | +0.07 dB | +0.04 dB | +0.00 dB | -0.01 dB | +0.01 dB |
+| Low-range NF | +0.05 dB | +0.11 dB | +0.00 dB | -0.00 dB | +0.05 dB |
