@@ -44,14 +44,14 @@ mismatch-corner: layout
 # the model's IIP3 from the typical two-tone, checked at 6 dB less input, outside CI
 .PHONY: model-iip3
 model-iip3: layout
-	tclsh flow/model_iip3.tcl
+	tclsh flow/model_iip3.tcl $(MODEL_RUNS)
 
 # the model's parameter packages from the model bench at every corner and reading, outside CI
 .PHONY: model-params
 model-params: layout
 	tclsh flow/model_params.tcl $(MODEL_RUNS)
 
-# the model's saturated outputs from the single-tone sweep at tt, outside CI
+# the model's compression figures from the single-tone sweep at tt on both readings, outside CI
 .PHONY: model-sat
 model-sat: layout
 	tclsh flow/model_sat.tcl

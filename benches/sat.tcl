@@ -8,20 +8,32 @@ proc fail {message} {
     exit 1
 }
 
+# the extraction's reading names the committed figures to hold
+set reading [lindex $argv 0]
+if {$reading ni {bare estimate}} {
+    fail "give the extraction's reading, bare or estimate, not \"$reading\""
+}
+
 set tone 2.44e9
 set period [expr {1.0 / $tone}]
 
 # the deck's levels in dBm available, high range first
 set levels {
-    high {-40 -16 -12 -9 -6 -3 0}
-    low {-40 -12 -6 -3 -1 1 3.5}
+    high {-40 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7}
+    low {-40 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2}
+}
+set runs 0
+foreach {range list} $levels {
+    incr runs [llength $list]
 }
 
-# 61 periods from 15 ns, and its two halves of 30 periods for the drift check
-set start 15e-9
-set stop [expr {$start + 61 * $period}]
-set middle [expr {$start + 30 * $period}]
-set late [expr {$start + 60 * $period}]
+# 36 periods from 5 ns, and its two halves for the drift check
+set start 5e-9
+set stop [expr {$start + 36 * $period}]
+set middle [expr {$start + 18 * $period}]
+
+# Drift allowed between the halves: 0.05 dB over 30 periods, scaled to their 18.
+set drift [expr {0.05 * 18.0 / 30.0}]
 
 set plots {}
 foreach plot [meas::readraw [file join $::env(SIGNOFF_DIR) sat.raw]] {
@@ -29,8 +41,8 @@ foreach plot [meas::readraw [file join $::env(SIGNOFF_DIR) sat.raw]] {
         lappend plots $plot
     }
 }
-if {[llength $plots] != 14} {
-    fail "sat.raw holds [llength $plots] transient runs, not 14"
+if {[llength $plots] != $runs} {
+    fail "sat.raw holds [llength $plots] transient runs, not $runs"
 }
 
 set density Inf
@@ -53,8 +65,8 @@ foreach range {high low} {
 
         # The gate's DC moves under a large tone, so the output must have stopped moving.
         set first [meas::dbm [meas::tone $time $out $tone $start $middle] 50.0]
-        set second [meas::dbm [meas::tone $time $out $tone $middle $late] 50.0]
-        if {abs($second - $first) > 0.05} {
+        set second [meas::dbm [meas::tone $time $out $tone $middle $stop] 50.0]
+        if {abs($second - $first) > $drift} {
             fail [format "the %s range's output moves by %.3f dB inside the window at %.1f dBm" $range [expr {$second - $first}] $pin]
         }
 
@@ -78,6 +90,12 @@ foreach range {high low} {
         fail "the $range range never compresses by 1 dB up to [format %.1f [lindex $inputs end]] dBm"
     }
 
+    # The sweep must hold 5 dB of levels below the compression point too.
+    if {[lindex $inputs 1] > $p1db - 5.0} {
+        fail [format "the %s range's sweep starts at %.2f dBm, short of 5 dB under its compression point (%.2f dBm)" \
+            $range [lindex $inputs 1] $p1db]
+    }
+
     # saturated output: the output fundamental 5 dB past the compression point
     set past [expr {$p1db + 5.0}]
     if {$past > [lindex $inputs end]} {
@@ -85,6 +103,8 @@ foreach range {high low} {
             $range [lindex $inputs end] $past]
     }
     set psat($range) [meas::at $inputs $outputs $past]
+    set gain($range) $small
+    set compression($range) $p1db
     set op1db [meas::at $inputs $outputs $p1db]
 
     puts [format "gain_small_%s_db = %.4f" $range $small]
@@ -99,22 +119,31 @@ foreach range {high low} {
     }
 }
 
-# the committed saturated outputs against these, so a stale package fails its row
-set package [file join $root model lna_model_sat.sv]
+# The committed figures of this reading against these, so a stale package
+# fails its row. A missing figure fails the row alone, as make model-sat
+# must still run on such a package to rewrite it.
+set package [file join $root model lna_model_sat_$reading.sv]
+set text {}
 if {[catch {open $package} channel]} {
-    fail "no committed package $package"
+    puts stderr "sat: no committed package $package; run make model-sat"
+} else {
+    set text [read $channel]
+    close $channel
 }
-set text [read $channel]
-close $channel
 set gap 0.0
 foreach range {high low} {
-    if {![regexp "localparam real PSAT_[string toupper $range]_DBM = (\[^;\]+);" $text -> committed]
-            || ![string is double -strict $committed]} {
-        fail "$package gives no PSAT_[string toupper $range]_DBM"
+    foreach {name live} [list GAIN $gain($range) P1DB $compression($range) PSAT $psat($range)] {
+        set key [string toupper "${name}_$range"]
+        if {![regexp "localparam real ${key}_(DB|DBM) = (\[^;\]+);" $text -> unit committed]
+                || ![string is double -strict $committed]} {
+            puts stderr "sat: $package gives no $key; run make model-sat"
+            set gap 1000.0
+            continue
+        }
+        set gap [expr {max($gap, abs($committed - $live))}]
     }
-    set gap [expr {max($gap, abs($committed - $psat($range)))}]
 }
-puts [format "psat_package_gap_db = %.3f" $gap]
+puts [format "package_gap_db = %.3f" $gap]
 
 # Gear integration damps a tone with fewer than about 60 points a period.
 puts [format "points_per_period = %.1f" $density]

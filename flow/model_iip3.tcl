@@ -4,6 +4,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root flow simjobs.tcl]
 
+# usage: tclsh flow/model_iip3.tcl ?RUNS_AT_ONCE?, four by default
+set parallel [expr {$argc > 0 ? [lindex $argv 0] : 4}]
 set config signoff/lna.toml
 set out build/model_iip3
 
@@ -28,7 +30,7 @@ foreach reading $readings {
 }
 set revision [string trim [exec git describe --always --dirty]]
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
-set results [simjobs::run $commands 4 $out]
+set results [simjobs::run $commands $parallel $out]
 
 foreach reading $readings {
     foreach run $runs {
@@ -68,7 +70,8 @@ foreach reading $readings {
     }
 }
 # The two readings differ by more than the model's IIP3 may stray from the
-# live two-tone, so each has its own package (macro LNA_MODEL_IIP3).
+# live two-tone, so each has its own package, which the corner packages of
+# that reading name.
 foreach reading $readings {
     set target model/params/lna_model_iip3_$reading.sv
     set channel [open $target w]
@@ -78,6 +81,7 @@ foreach reading $readings {
         [dict get $figures($reading.minus_6db) iip3_high_dbm] [dict get $figures($reading.minus_6db) iip3_low_dbm]]
     puts $channel "`timescale 1ps / 1fs"
     puts $channel "package lna_model_iip3_$reading;"
+    puts $channel [format "    localparam real TONE_DBM = %.1f;" [lindex $runs 0 2]]
     puts $channel [format "    localparam real IIP3_HIGH_DBM = %.3f;" [dict get $figures($reading.nominal) iip3_high_dbm]]
     puts $channel [format "    localparam real IIP3_LOW_DBM = %.3f;" [dict get $figures($reading.nominal) iip3_low_dbm]]
     puts $channel "endpackage"
