@@ -11,11 +11,12 @@ if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
 set work $::env(SIGNOFF_DIR)
 file mkdir $work
 
-# the model's packages come before the model
+# The model's packages come before the model, and its reading's IIP3 and
+# compression before the corner package that names them.
 set sources {
-    model/params/lna_model_params_tt_bare.sv
     model/params/lna_model_iip3_bare.sv
-    model/lna_model_sat.sv
+    model/lna_model_sat_bare.sv
+    model/params/lna_model_params_tt_bare.sv
     model/lna_model.sv
     rtl/lna_ctrl.sv
     benches/ctrl_tb.sv

@@ -83,8 +83,10 @@ module model_drive;
             if (!quiet)
                 $fwrite(channel, "%.12e %.9e %.9e\n", k * TS, rf_in, rf_out);
             t = (k + 1) * TS;
-            if (t < tone_stop)
+            if (t < tone_stop && amplitude2 != 0.0)
                 rf_in = amplitude1 * $sin(2.0 * PI * frequency1 * t) + amplitude2 * $sin(2.0 * PI * frequency2 * t);
+            else if (t < tone_stop)
+                rf_in = amplitude1 * $sin(2.0 * PI * frequency1 * t);
             else
                 rf_in = 0.0;
             #(TS / TIME_UNIT);

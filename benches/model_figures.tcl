@@ -124,18 +124,19 @@ proc modelbench::SmoothedCrossing {p tau w} {
     return [expr {($low + $high) / 2.0}]
 }
 
-# Time constant whose period-averaged step has this 10-90% span. The span
-# grows with tau from 0.8 periods at tau = 0, and a faster change than that,
-# as a kick at the edge can give, is taken as a step.
-proc modelbench::SpanTau {span period} {
-    if {$span <= [SmoothedCrossing 0.9 0.0 $period] - [SmoothedCrossing 0.1 0.0 $period]} {
+# Time constant whose period-averaged step takes this span from the share
+# 0.1 to the share late. The span grows with tau from its value at tau = 0,
+# and a faster change than that, as a kick at the edge can give, is taken as
+# a step.
+proc modelbench::SpanTau {span period {late 0.9}} {
+    if {$span <= [SmoothedCrossing $late 0.0 $period] - [SmoothedCrossing 0.1 0.0 $period]} {
         return 0.0
     }
     set low 0.0
     set high $span
     for {set k 0} {$k < 60} {incr k} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[SmoothedCrossing 0.9 $middle $period] - [SmoothedCrossing 0.1 $middle $period] < $span} {
+        if {[SmoothedCrossing $late $middle $period] - [SmoothedCrossing 0.1 $middle $period] < $span} {
             set low $middle
         } else {
             set high $middle
@@ -144,14 +145,12 @@ proc modelbench::SpanTau {span period} {
     return [expr {($low + $high) / 2.0}]
 }
 
-# Delay and time constant of the tone's amplitude after a mode edge. The
-# amplitude is taken over one period centred on points a period/8 apart, and
-# its 10% and 90% points between the levels before the edge and before the
-# next are matched to a first-order step seen through the same one-period
-# average, which alone would stretch a time constant near the period by about
-# 10%. What remains moves with the edge's place against the tone, by up to
-# 40 ps and 10% for a time constant of 0.3 ns or more.
-proc modelbench::edge_timing {time out tone edge next} {
+# The tone's amplitude after a mode edge, over one period centred on points a
+# period/8 apart up to the next edge: its levels before the edge and before
+# the next, as {before after t10 settled late}, where t10 is its 10% point and
+# settled the time from which it stays within 1 dB of the level before the
+# next edge, which it reaches at the share late of its change.
+proc modelbench::EdgeScan {time out tone edge next} {
     set period [expr {1.0 / $tone}]
     set before [meas::tone $time $out $tone [expr {$edge - 46 * $period}] [expr {$edge - 2 * $period}]]
     set after [meas::tone $time $out $tone [expr {$next - 46 * $period}] [expr {$next - 2 * $period}]]
@@ -159,37 +158,58 @@ proc modelbench::edge_timing {time out tone edge next} {
         error "modelbench::edge_timing: the tone moves by less than 1 dB at the edge at $edge s"
     }
     set change [expr {$after - $before}]
+    set bound [expr {$after * pow(10.0, ($after < $before ? 1.0 : -1.0) / 20.0)}]
+    set late [expr {($bound - $before) / $change}]
 
-    set found {}
+    set t10 {}
+    set settled {}
     set hop [expr {$period / 8.0}]
     set last [expr {$next - 46 * $period}]
     set previous {}
-    for {set k -8} {[llength $found] < 2} {incr k} {
+    for {set k -8} {$edge + $k * $hop <= $last} {incr k} {
         set centre [expr {$edge + $k * $hop}]
-        if {$centre > $last} {
-            error "modelbench::edge_timing: the tone never passes 90% of its change after the edge at $edge s"
-        }
         set amplitude [meas::tone $time $out $tone [expr {$centre - $period / 2.0}] [expr {$centre + $period / 2.0}]]
         set share [expr {($amplitude - $before) / $change}]
         if {$previous ne ""} {
             lassign $previous previousCentre previousShare
-            foreach target {0.1 0.9} {
-                if {[llength $found] < 2 && $target == [lindex {0.1 0.9} [llength $found]] && $share >= $target} {
-                    lappend found [expr {$previousCentre + ($target - $previousShare) / ($share - $previousShare) * ($centre - $previousCentre)}]
-                }
+            if {$t10 eq "" && $share >= 0.1} {
+                set t10 [expr {$previousCentre + (0.1 - $previousShare) / ($share - $previousShare) * ($centre - $previousCentre)}]
+            }
+            if {$share < $late && $previousShare >= $late} {
+                set settled {}
+            } elseif {$share >= $late && $previousShare < $late} {
+                set settled [expr {$previousCentre + ($late - $previousShare) / ($share - $previousShare) * ($centre - $previousCentre)}]
             }
         }
         set previous [list $centre $share]
     }
-    lassign $found t10 t90
-    set span [expr {$t90 - $t10}]
+    if {$t10 eq "" || $settled eq "" || [lindex $previous 1] < $late} {
+        error "modelbench::edge_timing: the tone never settles within 1 dB after the edge at $edge s"
+    }
+    return [list $before $after $t10 $settled $late]
+}
 
-    set tau [SpanTau $span $period]
+# Delay and time constant of the tone's amplitude after a mode edge. Its 10%
+# point and its settling within 1 dB, which the specification bounds, are
+# matched to a first-order step seen through the same one-period average,
+# which alone would stretch a time constant near the period by about 10%. The
+# transistors' tail is slower than first order, so a fit to the 90% point
+# would settle early.
+proc modelbench::edge_timing {time out tone edge next} {
+    set period [expr {1.0 / $tone}]
+    lassign [EdgeScan $time $out $tone $edge $next] before after t10 settled late
+    set tau [SpanTau [expr {$settled - $t10}] $period $late]
 
     # A response that starts faster than first order would give a negative
     # delay, so the delay is held at zero.
     set delay [expr {max(0.0, $t10 - $edge - [SmoothedCrossing 0.1 $tau $period])}]
     return [list $delay $tau]
+}
+
+# Time from a mode edge until the tone's one-period amplitude stays within
+# 1 dB of its level before the next edge.
+proc modelbench::settle_time {time out tone edge next} {
+    return [expr {[lindex [EdgeScan $time $out $tone $edge $next] 3] - $edge}]
 }
 
 # Phase in degrees of a complex vector at f, interpolated as meas::at does.
@@ -209,7 +229,8 @@ proc modelbench::phase_deg {plot name f} {
     return [expr {atan2($im, $re) * 180.0 / acos(-1.0)}]
 }
 
-# The real localparams of package NAME in a file, as a dict.
+# The real localparams of package NAME in a file, as a dict. A value is a
+# number or a name in another package (PACKAGE::NAME), kept as written.
 proc modelbench::package_values {path name} {
     if {![file isfile $path]} {
         error "modelbench::package_values: no file $path"
@@ -223,7 +244,7 @@ proc modelbench::package_values {path name} {
     set values {}
     foreach line [split $text \n] {
         if {[regexp {^\s*localparam real (\w+) = ([^;]+);\s*$} $line -> key value]} {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] && ![regexp {^\w+::\w+$} $value]} {
                 error "modelbench::package_values: $key in $path is \"$value\", not a number"
             }
             dict set values $key $value

@@ -2,11 +2,11 @@
 
 // Real-number carrier model of the Komva LNA for the radio's top-level simulations.
 // Once every TS it reads the incident wave rf_in, delays it by each range's phase at
-// 2.44 GHz, adds the range's input-referred noise, and passes the sum through a cubic
-// gain that is clipped at pi/4 of the saturated output, so that a hard-driven tone has
-// exactly the saturated fundamental. A mode edge moves the gain to the other range
-// after a delay with a first-order time constant, and pd holds rf_out at zero until
-// RESTART after it falls.
+// 2.44 GHz, adds the range's input-referred noise, and scales the sum by a gain that
+// falls with the input's envelope, read from three samples a quarter period apart. The
+// gain follows the transistors' single-tone compression and is held at the saturated
+// output. A mode edge moves the gain to the other range after a delay with a
+// first-order time constant, and pd holds rf_out at zero until RESTART after it falls.
 //
 // rf_in is the incident wave, half the EMF of a matched 50 ohm source, and any source
 // noise must already be in it. rf_out is the voltage across a 50 ohm load. Drive rf_in
@@ -14,14 +14,10 @@
 // frequency dependence beyond the phase, supply and temperature beyond the corner of
 // the parameters, and the input reflection in power-down, which stays that of the range.
 
-// parameter package, one per corner and reading (model/params)
+// parameter package, one per corner and reading (model/params), which names its
+// reading's IIP3 and compression
 `ifndef LNA_MODEL_CORNER
 `define LNA_MODEL_CORNER lna_model_params_tt_bare
-`endif
-
-// IIP3 from the typical two-tone, one package per reading (model/params)
-`ifndef LNA_MODEL_IIP3
-`define LNA_MODEL_IIP3 lna_model_iip3_bare
 `endif
 
 module lna_model #(
@@ -37,10 +33,15 @@ module lna_model #(
     parameter real S11_LOW_DB = `LNA_MODEL_CORNER::S11_LOW_DB,
     parameter real S11_PHASE_HIGH_DEG = `LNA_MODEL_CORNER::S11_PHASE_HIGH_DEG,
     parameter real S11_PHASE_LOW_DEG = `LNA_MODEL_CORNER::S11_PHASE_LOW_DEG,
-    parameter real IIP3_HIGH_DBM = `LNA_MODEL_IIP3::IIP3_HIGH_DBM,
-    parameter real IIP3_LOW_DBM = `LNA_MODEL_IIP3::IIP3_LOW_DBM,
-    parameter real PSAT_HIGH_DBM = lna_model_sat::PSAT_HIGH_DBM,
-    parameter real PSAT_LOW_DBM = lna_model_sat::PSAT_LOW_DBM,
+    parameter real IIP3_HIGH_DBM = `LNA_MODEL_CORNER::IIP3_HIGH_DBM,
+    parameter real IIP3_LOW_DBM = `LNA_MODEL_CORNER::IIP3_LOW_DBM,
+    parameter real IIP3_TONE_DBM = `LNA_MODEL_CORNER::IIP3_TONE_DBM,
+    parameter real P1DB_HIGH_DBM = `LNA_MODEL_CORNER::P1DB_HIGH_DBM,
+    parameter real P1DB_LOW_DBM = `LNA_MODEL_CORNER::P1DB_LOW_DBM,
+    parameter real PSAT_HIGH_DBM = `LNA_MODEL_CORNER::PSAT_HIGH_DBM,
+    parameter real PSAT_LOW_DBM = `LNA_MODEL_CORNER::PSAT_LOW_DBM,
+    parameter real SWEEP_GAIN_HIGH_DB = `LNA_MODEL_CORNER::SWEEP_GAIN_HIGH_DB,
+    parameter real SWEEP_GAIN_LOW_DB = `LNA_MODEL_CORNER::SWEEP_GAIN_LOW_DB,
     parameter real TO_LOW_DELAY = `LNA_MODEL_CORNER::TO_LOW_DELAY,
     parameter real TO_LOW_TAU = `LNA_MODEL_CORNER::TO_LOW_TAU,
     parameter real TO_HIGH_DELAY = `LNA_MODEL_CORNER::TO_HIGH_DELAY,
@@ -64,11 +65,18 @@ module lna_model #(
     // (2.48 GHz), which the phase delay's interpolation needs
     localparam real TS_MIN = 1.0e-15;
     localparam real TS_MAX = 1.0 / (8.0 * 2.48e9);
+    localparam bit TS_GOOD = TS >= TS_MIN && TS <= TS_MAX;
+
+    // The envelope is read from samples LAG apart, the whole number of samples
+    // nearest a quarter period at 2.44 GHz (at least 2 at the longest TS).
+    localparam int LAG = TS_GOOD ? $rtoi(1.0 / (4.0 * CARRIER * TS) + 0.5) : 1;
+    localparam real LAG_SINE = TS_GOOD ? $sin(2.0 * PI * CARRIER * LAG * TS) : 1.0;
 
     // input history for the phase delays: a carrier period, the interpolation's
-    // six taps and the least delay of two samples
+    // six taps, the least delay and the envelope's reach on both sides
     localparam int TAPS = 6;
-    localparam int HISTORY = (TS >= TS_MIN && TS <= TS_MAX) ? $rtoi($ceil(1.0 / (CARRIER * TS))) + TAPS + 2 : TAPS + 2;
+    localparam int LEAST = LAG > 2 ? LAG : 2;
+    localparam int HISTORY = (TS_GOOD ? $rtoi($ceil(1.0 / (CARRIER * TS))) : 0) + TAPS + LEAST + LAG + 2;
 
     // peak wave of a power in dBm on 50 ohm
     function automatic real peak_wave(input real power_dbm);
@@ -80,64 +88,241 @@ module lna_model #(
         return $sqrt(BOLTZMANN * T0 * Z0 * ($pow(10.0, nf_db / 10.0) - 1.0) / (2.0 * TS));
     endfunction
 
-    // The phase at 2.44 GHz as a delay of at least two samples, so that the
-    // interpolation has three samples on each side.
+    // The phase at 2.44 GHz as a delay of at least LEAST samples, so that the
+    // interpolation has three samples on each side and the envelope is read
+    // at the same instant.
     function automatic real phase_delay(input real phase_deg);
         real turns;
-        turns = -phase_deg / 360.0 - 2.0 * TS * CARRIER;
+        turns = -phase_deg / 360.0 - LEAST * TS * CARRIER;
         turns = turns - $floor(turns);
-        return 2.0 * TS + turns / CARRIER;
+        return LEAST * TS + turns / CARRIER;
     endfunction
 
     // range coefficients
     localparam real A1_HIGH = $pow(10.0, GAIN_HIGH_DB / 20.0);
     localparam real A1_LOW = $pow(10.0, GAIN_LOW_DB / 20.0);
-    localparam real A3_HIGH = 4.0 * A1_HIGH / (3.0 * peak_wave(IIP3_HIGH_DBM) ** 2);
-    localparam real A3_LOW = 4.0 * A1_LOW / (3.0 * peak_wave(IIP3_LOW_DBM) ** 2);
-    localparam real CLIP_HIGH = PI / 4.0 * peak_wave(PSAT_HIGH_DBM);
-    localparam real CLIP_LOW = PI / 4.0 * peak_wave(PSAT_LOW_DBM);
     localparam real S11_HIGH = $pow(10.0, S11_HIGH_DB / 20.0);
     localparam real S11_LOW = $pow(10.0, S11_LOW_DB / 20.0);
     localparam real SIGMA_HIGH = noise_sigma(NF_HIGH_DB);
     localparam real SIGMA_LOW = noise_sigma(NF_LOW_DB);
 
-    // y = a1 x - a3 x^3, held beyond the cubic's peak input sqrt(a1 / (3 a3)),
-    // then clipped at pi/4 of the saturated output's peak
-    function automatic real limited(input real x, input real a1, input real a3, input real clip);
-        real peak;
-        real y;
-        peak = $sqrt(a1 / (3.0 * a3));
-        if (x > peak)
-            x = peak;
-        else if (x < -peak)
-            x = -peak;
-        y = a1 * x - a3 * x * x * x;
-        if (y > clip)
-            y = clip;
-        else if (y < -clip)
-            y = -clip;
-        return y;
+    // Inputs are bounded here, so that the envelope's squares stay finite.
+    localparam real INPUT_BOUND = 1.0e100;
+
+    // compression
+
+    // The gain at an envelope of peak r is a1 (1 + alpha r^2 + beta r^4)^-q up to
+    // 5 dB past the input compression point, and beyond it the output is held at
+    // the saturated output. Three figures of the transistors set alpha, beta and
+    // q: 1 dB of compression at P1DB, the saturated output 5 dB past it, and the
+    // two-tone IIP3 at IIP3_TONE_DBM a tone. At another corner the curve keeps
+    // its shape against the input, so the saturated output moves with the gain.
+    real alpha_high;
+    real beta_high;
+    real q_high;
+    real hold_high;
+    real level_high;
+    real alpha_low;
+    real beta_low;
+    real q_low;
+    real hold_low;
+    real level_low;
+
+    // Icarus calls static functions faster than automatic ones, so those that
+    // run at every sample are static.
+    function real shrink(input real u, input real alpha, input real beta, input real q);
+        return $pow(1.0 + alpha * u + beta * u * u, -q);
     endfunction
+
+    // gain for an envelope of squared peak u, held where the output saturates
+    function real compressed(input real u, input real a1, input real alpha, input real beta, input real q,
+                             input real hold, input real level);
+        real x;
+        if (!(u < hold))
+            return level / $sqrt(u);
+
+        // Below 1e-3 the binomial series to x^3 is exact to 1e-13 and costs no power.
+        x = u * (alpha + beta * u);
+        if (x < 1.0e-3 && x > -1.0e-3)
+            return a1 * (1.0 - q * x * (1.0 - (q + 1.0) / 2.0 * x * (1.0 - (q + 2.0) / 3.0 * x)));
+        return a1 * shrink(u, alpha, beta, q);
+    endfunction
+
+    // alpha and beta for a given q, from the two single-tone figures
+    task automatic polynomial(input real q, input real p1db_power, input real past_power, input real past_db,
+                              output real alpha, output real beta);
+        real at_p1db;
+        real at_past;
+        real determinant;
+        at_p1db = $pow(10.0, 1.0 / (20.0 * q)) - 1.0;
+        at_past = $pow(10.0, past_db / (20.0 * q)) - 1.0;
+        determinant = p1db_power * past_power * (past_power - p1db_power);
+        alpha = (at_p1db * past_power * past_power - at_past * p1db_power * p1db_power) / determinant;
+        beta = (at_past * p1db_power - at_p1db * past_power) / determinant;
+    endtask
+
+    // IIP3 of two equal tones of peak a, from 64 points of their beat
+    function automatic real two_tone_iip3(input real a, input real tone_dbm, input real alpha, input real beta, input real q);
+        real angle;
+        real x_i;
+        real x_q;
+        real g;
+        real fundamental_i;
+        real fundamental_q;
+        real product_i;
+        real product_q;
+        fundamental_i = 0.0;
+        fundamental_q = 0.0;
+        product_i = 0.0;
+        product_q = 0.0;
+        for (int k = 0; k < 64; k++) begin
+            angle = 2.0 * PI * (k + 0.5) / 64.0;
+            x_i = a * (1.0 + $cos(angle));
+            x_q = a * $sin(angle);
+            g = shrink(x_i * x_i + x_q * x_q, alpha, beta, q);
+            fundamental_i = fundamental_i + g * x_i;
+            fundamental_q = fundamental_q + g * x_q;
+            product_i = product_i + g * (x_i * $cos(angle) - x_q * $sin(angle));
+            product_q = product_q + g * (x_i * $sin(angle) + x_q * $cos(angle));
+        end
+        return tone_dbm + 10.0 * $log10($sqrt(fundamental_i * fundamental_i + fundamental_q * fundamental_q)
+                                        / ($sqrt(product_i * product_i + product_q * product_q) + 1.0e-300));
+    endfunction
+
+    // The cubic term vanishes at some q0, below which it would expand. Above
+    // q0 the two-tone IIP3 falls from infinity as q grows, so q is found by
+    // bisection there.
+    task automatic fit_compression(input string range, input real a1, input real iip3_dbm, input real p1db_dbm,
+                                   input real psat_dbm, input real sweep_gain_db,
+                                   output real alpha, output real beta, output real q, output real hold, output real level);
+        real p1db_power;
+        real past_power;
+        real past_db;
+        real low;
+        real high;
+        real middle;
+        real u;
+        real previous;
+        p1db_power = peak_wave(p1db_dbm) ** 2;
+        past_power = peak_wave(p1db_dbm + 5.0) ** 2;
+        past_db = sweep_gain_db + p1db_dbm + 5.0 - psat_dbm;
+        if (!(past_db > 1.0 && past_db < 10.0))
+            $fatal(1, "lna_model: the %s range compresses by %g dB 5 dB past its compression point, outside 1 to 10 dB", range, past_db);
+
+        low = 0.01;
+        high = 100.0;
+        for (int k = 0; k < 80; k++) begin
+            middle = $sqrt(low * high);
+            polynomial(middle, p1db_power, past_power, past_db, alpha, beta);
+            if (alpha < 0.0)
+                low = middle;
+            else
+                high = middle;
+        end
+
+        low = high * (1.0 + 1.0e-9);
+        high = 100.0;
+        polynomial(high, p1db_power, past_power, past_db, alpha, beta);
+        if (two_tone_iip3(peak_wave(IIP3_TONE_DBM), IIP3_TONE_DBM, alpha, beta, high) > iip3_dbm) begin
+            $warning("lna_model: the %s range's IIP3 of %g dBm is too low for its compression point, so the model's is higher", range, iip3_dbm);
+            low = high;
+        end
+        for (int k = 0; k < 80; k++) begin
+            middle = $sqrt(low * high);
+            polynomial(middle, p1db_power, past_power, past_db, alpha, beta);
+            if (two_tone_iip3(peak_wave(IIP3_TONE_DBM), IIP3_TONE_DBM, alpha, beta, middle) > iip3_dbm)
+                low = middle;
+            else
+                high = middle;
+        end
+        q = $sqrt(low * high);
+        polynomial(q, p1db_power, past_power, past_db, alpha, beta);
+
+        // The output must rise up to the hold, or it is held where it stops.
+        hold = past_power;
+        previous = 0.0;
+        for (int k = 1; k <= 256 && hold == past_power; k++) begin
+            u = past_power * k / 256.0;
+            if (1.0 + alpha * u + beta * u * u <= 0.0 || $sqrt(u) * shrink(u, alpha, beta, q) <= previous) begin
+                $warning("lna_model: the %s range's compression curve stops rising at %g V, where it is held", range, $sqrt(u));
+                hold = past_power * (k - 1) / 256.0;
+            end else
+                previous = $sqrt(u) * shrink(u, alpha, beta, q);
+        end
+        level = a1 * $sqrt(hold) * shrink(hold, alpha, beta, q);
+    endtask
 
     // gaussian draws
 
-    // splitmix64 and Box-Muller, the same sequence in every simulator
-    longint unsigned random_state = 64'(SEED);
+    // L'Ecuyer's MRG32k3a in exact double arithmetic, and Box-Muller, the same
+    // sequence in every simulator. Its six seeds come from SEED through
+    // splitmix64, whose 64-bit products are too slow in Icarus for every draw.
+    localparam real M1 = 4294967087.0;
+    localparam real M2 = 4294944443.0;
+    real state10;
+    real state11;
+    real state12;
+    real state20;
+    real state21;
+    real state22;
+
+    function automatic longint unsigned splitmix(input longint unsigned x);
+        longint unsigned z;
+        z = x + 64'h9e3779b97f4a7c15;
+        z = (z ^ (z >> 30)) * 64'hbf58476d1ce4e5b9;
+        z = (z ^ (z >> 27)) * 64'h94d049bb133111eb;
+        return z ^ (z >> 31);
+    endfunction
+
+    initial begin
+        longint unsigned z;
+        z = splitmix(64'(SEED));
+        state10 = real'(z % 64'd4294967087);
+        z = splitmix(z);
+        state11 = real'(z % 64'd4294967087);
+        z = splitmix(z);
+        state12 = real'(z % 64'd4294967087);
+        z = splitmix(z);
+        state20 = real'(z % 64'd4294944443);
+        z = splitmix(z);
+        state21 = real'(z % 64'd4294944443);
+        z = splitmix(z);
+        state22 = real'(z % 64'd4294944443);
+        if (state10 == 0.0 && state11 == 0.0 && state12 == 0.0)
+            state10 = 1.0;
+        if (state20 == 0.0 && state21 == 0.0 && state22 == 0.0)
+            state20 = 1.0;
+    end
+
+    // in (0, 1), so that the logarithm stays finite
+    function real uniform();
+        real p1;
+        real p2;
+        p1 = 1403580.0 * state11 - 810728.0 * state10;
+        p1 = p1 - $floor(p1 / M1) * M1;
+        if (p1 < 0.0)
+            p1 = p1 + M1;
+        else if (p1 >= M1)
+            p1 = p1 - M1;
+        state10 = state11;
+        state11 = state12;
+        state12 = p1;
+        p2 = 527612.0 * state22 - 1370589.0 * state20;
+        p2 = p2 - $floor(p2 / M2) * M2;
+        if (p2 < 0.0)
+            p2 = p2 + M2;
+        else if (p2 >= M2)
+            p2 = p2 - M2;
+        state20 = state21;
+        state21 = state22;
+        state22 = p2;
+        return (p1 > p2 ? p1 - p2 : p1 - p2 + M1) / (M1 + 1.0);
+    endfunction
+
     real spare = 0.0;
     bit spare_ready = 1'b0;
 
-    function automatic real uniform();
-        longint unsigned z;
-        random_state = random_state + 64'h9e3779b97f4a7c15;
-        z = random_state;
-        z = (z ^ (z >> 30)) * 64'hbf58476d1ce4e5b9;
-        z = (z ^ (z >> 27)) * 64'h94d049bb133111eb;
-        z = z ^ (z >> 31);
-        // 53 bits in (0, 1], so that the logarithm stays finite
-        return (real'(z >> 11) + 1.0) / 9007199254740992.0;
-    endfunction
-
-    function automatic real normal();
+    function real normal();
         real radius;
         real angle;
         if (spare_ready) begin
@@ -164,6 +349,7 @@ module lna_model #(
     localparam logic [1:0] REFLECTED_LOW = 2'd3;
     real tap_weight[0:3][0:TAPS-1];
     int tap_start[0:3];
+    int envelope_back[0:3];
 
     // Six-point Lagrange weights on the samples from whole - 2 to whole + 3
     // samples back, for a delay of (whole + mu) TS. At 8 samples a period the
@@ -176,6 +362,7 @@ module lna_model #(
         whole = $rtoi($floor(position));
         mu = position - whole;
         tap_start[which] = whole - 2;
+        envelope_back[which] = $rtoi(position + 0.5);
         for (int i = 0; i < TAPS; i++) begin
             tap_weight[which][i] = 1.0;
             for (int j = 0; j < TAPS; j++)
@@ -185,12 +372,23 @@ module lna_model #(
     endtask
 
     // rf_in one of the four delays ago
-    function automatic real delayed(input logic [1:0] which);
+    function real delayed(input logic [1:0] which);
         int index;
         index = newest - tap_start[which] + HISTORY;
         return tap_weight[which][0] * history[index] + tap_weight[which][1] * history[index - 1]
              + tap_weight[which][2] * history[index - 2] + tap_weight[which][3] * history[index - 3]
              + tap_weight[which][4] * history[index - 4] + tap_weight[which][5] * history[index - 5];
+    endfunction
+
+    // Squared envelope of rf_in at one of the gain delays. For any single tone
+    // x(t - d)^2 - x(t) x(t - 2 d) is the squared peak times sin^2(2 pi f d),
+    // so it has no ripple at twice the carrier.
+    function real envelope_power(input logic [1:0] which);
+        int index;
+        real power;
+        index = newest - envelope_back[which] + HISTORY;
+        power = history[index] * history[index] - history[index + LAG] * history[index - LAG];
+        return power > 0.0 ? power / (LAG_SINE * LAG_SINE) : 0.0;
     endfunction
 
     // range state: share 0 is the high range, 1 the low range
@@ -212,6 +410,7 @@ module lna_model #(
     bit pd_level = 1'b1;
     real restart_end = 0.0;
     bit checked = 1'b0;
+    bit bad_input = 1'b0;
 
     // Under Verilator 5.046, $realtime inside a product is rounded to whole time units,
     // so it goes through a variable first.
@@ -221,12 +420,18 @@ module lna_model #(
         return t * TIME_UNIT;
     endfunction
 
+    // Once within 1e-12 of its target, the share takes it, so that a settled
+    // range costs no exponential and the other range is left out again.
     task automatic settle_to(input real t);
         if (t > share_time) begin
-            if (share_tau > 0.0)
-                share = share_target + (share - share_target) * $exp(-(t - share_time) / share_tau);
-            else
-                share = share_target;
+            if (share != share_target) begin
+                if (share_tau > 0.0)
+                    share = share_target + (share - share_target) * $exp(-(t - share_time) / share_tau);
+                else
+                    share = share_target;
+                if (share - share_target < 1.0e-12 && share_target - share < 1.0e-12)
+                    share = share_target;
+            end
             share_time = t;
         end
     endtask
@@ -243,12 +448,10 @@ module lna_model #(
             $fatal(1, "lna_model: a noise figure is negative (%g, %g dB)", NF_HIGH_DB, NF_LOW_DB);
         if (TO_LOW_DELAY < 0.0 || TO_LOW_TAU < 0.0 || TO_HIGH_DELAY < 0.0 || TO_HIGH_TAU < 0.0 || RESTART < 0.0)
             $fatal(1, "lna_model: a delay, time constant or restart time is negative");
-        // The cubic's held peak, a1 A/3 at an IIP3 of peak A, lies below the clip
-        // when IIP3 is low against the saturated output, and then sets the limit.
-        if (2.0 / 3.0 * A1_HIGH * $sqrt(A1_HIGH / (3.0 * A3_HIGH)) < CLIP_HIGH)
-            $warning("lna_model: the high range's cubic flattens below its clip, so it saturates under PSAT_HIGH_DBM");
-        if (2.0 / 3.0 * A1_LOW * $sqrt(A1_LOW / (3.0 * A3_LOW)) < CLIP_LOW)
-            $warning("lna_model: the low range's cubic flattens below its clip, so it saturates under PSAT_LOW_DBM");
+        fit_compression("high", A1_HIGH, IIP3_HIGH_DBM, P1DB_HIGH_DBM, PSAT_HIGH_DBM, SWEEP_GAIN_HIGH_DB,
+                        alpha_high, beta_high, q_high, hold_high, level_high);
+        fit_compression("low", A1_LOW, IIP3_LOW_DBM, P1DB_LOW_DBM, PSAT_LOW_DBM, SWEEP_GAIN_LOW_DB,
+                        alpha_low, beta_low, q_low, hold_low, level_low);
         for (int k = 0; k < 2 * HISTORY; k++)
             history[k] = 0.0;
         set_taps(GAIN_HIGH, phase_delay(PHASE_HIGH_DEG));
@@ -303,18 +506,28 @@ module lna_model #(
     endtask
 
     // power-down edges
-    // The first known level takes effect at once. An unknown pd counts as power-down.
+    // A known level at the first sample takes effect at once. An unknown pd
+    // counts as power-down, so its fall to 0 starts a restart as from 1.
     task automatic follow_pd();
-        if (pd === 1'b0 || pd === 1'b1) begin
-            if (pd === 1'b0 && pd_known && pd_level)
+        if (pd === 1'b0) begin
+            if (pd_known && pd_level)
                 restart_end = now() + RESTART;
-            pd_level = pd;
-            pd_known = 1'b1;
-        end
+            pd_level = 1'b0;
+        end else
+            pd_level = 1'b1;
+        pd_known = 1'b1;
     endtask
 
     always @(pd)
         follow_pd();
+
+    function automatic real bound(input real value, input real limit);
+        if (value > limit)
+            return limit;
+        if (value < -limit)
+            return -limit;
+        return value;
+    endfunction
 
     // one sample
     task automatic step();
@@ -324,19 +537,22 @@ module lna_model #(
         real low_out;
         real high_reflected;
         real low_reflected;
+        real sample;
 
-        // A level given in a declaration raises no event, so each sample looks at the pins too.
+        // A level given in a declaration raises no event, so the first sample
+        // looks at the pins too.
         if (!checked) begin
             if ($isunknown(mode))
                 $warning("lna_model: mode is %b at the first sample", mode);
             if ($isunknown(pd))
                 $warning("lna_model: pd is %b at the first sample", pd);
+            follow_mode();
+            follow_pd();
             checked = 1'b1;
         end
-        follow_mode();
-        follow_pd();
 
-        t = now();
+        t = $realtime;
+        t = t * TIME_UNIT;
         while (pending_count > 0 && pending_time[0] <= t) begin
             settle_to(pending_time[0]);
             share_target = pending_target[0];
@@ -348,27 +564,47 @@ module lna_model #(
             end
             pending_count = pending_count - 1;
         end
-        settle_to(t);
+        if (share != share_target)
+            settle_to(t);
+
+        // A NaN or infinite input reads as zero, with one warning for the run.
+        sample = rf_in;
+        if (!(sample - sample == 0.0)) begin
+            if (!bad_input)
+                $warning("lna_model: rf_in is %g at %t; such samples read as zero", sample, $realtime);
+            bad_input = 1'b1;
+            sample = 0.0;
+        end else if (sample > INPUT_BOUND || sample < -INPUT_BOUND)
+            sample = bound(sample, INPUT_BOUND);
 
         newest = newest == HISTORY - 1 ? 0 : newest + 1;
-        history[newest] = rf_in;
-        history[newest + HISTORY] = rf_in;
+        history[newest] = sample;
+        history[newest + HISTORY] = sample;
 
-        // The noise goes in after the delay, which would otherwise filter it.
-        // A range with no share is left out.
+        // The noise goes in after the delay, which would otherwise filter it,
+        // and the gain is set by the envelope of the signal alone. A range with
+        // no share is left out.
         z = normal();
         high_out = 0.0;
         low_out = 0.0;
         high_reflected = 0.0;
         low_reflected = 0.0;
         if (share < 1.0) begin
-            high_out = limited(delayed(GAIN_HIGH) + SIGMA_HIGH * z, A1_HIGH, A3_HIGH, CLIP_HIGH);
+            high_out = compressed(envelope_power(GAIN_HIGH), A1_HIGH, alpha_high, beta_high, q_high, hold_high, level_high)
+                     * (delayed(GAIN_HIGH) + SIGMA_HIGH * z);
             high_reflected = S11_HIGH * delayed(REFLECTED_HIGH);
         end
         if (share > 0.0) begin
-            low_out = limited(delayed(GAIN_LOW) + SIGMA_LOW * z, A1_LOW, A3_LOW, CLIP_LOW);
+            low_out = compressed(envelope_power(GAIN_LOW), A1_LOW, alpha_low, beta_low, q_low, hold_low, level_low)
+                    * (delayed(GAIN_LOW) + SIGMA_LOW * z);
             low_reflected = S11_LOW * delayed(REFLECTED_LOW);
         end
+
+        // No tone drives a range beyond its saturated peak, but a step or a
+        // spike at the input has no envelope to compress it, so each output is
+        // bounded at 1.5 times that peak.
+        high_out = bound(high_out, 1.5 * level_high);
+        low_out = bound(low_out, 1.5 * level_low);
 
         // While the range changes, both ranges' outputs are mixed by the share.
         if (pd === 1'b0 && t >= restart_end)

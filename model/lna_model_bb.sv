@@ -1,28 +1,26 @@
 `timescale 1ps / 1fs
 
-// Complex-envelope model of the Komva LNA around 2.44 GHz, the twin of lna_model.
-// Once every TS it reads the incident wave's envelope (rf_in_i + j rf_in_q), adds the
-// range's input-referred noise, and applies the cubic in envelope form, limited as the
-// carrier view's clip limits a tone, then each range's complex gain. Mode edges, pd and
-// the restart follow exactly the carrier view's timing, sampled at TS.
+// Complex-envelope model of the Komva LNA, the twin of lna_model, for a band of WIDTH
+// around CENTRE. Once every TS it reads the incident wave's envelope
+// (rf_in_i + j rf_in_q), adds the range's input-referred noise, and applies the carrier
+// view's compression, a gain set by the input's magnitude, then each range's complex
+// gain. Mode edges, pd and the restart follow the carrier view's timing, sampled at TS.
 //
-// A carrier view input x(t) = Re{(rf_in_i + j rf_in_q) exp(j 2 pi 2.44 GHz t)} has the
-// same power, so a tone of peak A on rf_in is rf_in_i = A here. TS sets the band that
-// the envelope holds, 1/(2 TS) on each side of 2.44 GHz, which must reach 2.40 and
-// 2.48 GHz. Edges and the restart are resolved to one TS.
+// A carrier view input x(t) = Re{(rf_in_i + j rf_in_q) exp(j 2 pi CENTRE t)} has the
+// same power, so a tone of peak A at CENTRE is rf_in_i = A here. The compression
+// spreads a signal to three times its width, so TS may be at most 1/(3 WIDTH).
+// Edges and the restart are resolved to one TS.
 
-// parameter package, one per corner and reading (model/params)
+// parameter package, one per corner and reading (model/params), which names its
+// reading's IIP3 and compression
 `ifndef LNA_MODEL_CORNER
 `define LNA_MODEL_CORNER lna_model_params_tt_bare
 `endif
 
-// IIP3 from the typical two-tone, one package per reading (model/params)
-`ifndef LNA_MODEL_IIP3
-`define LNA_MODEL_IIP3 lna_model_iip3_bare
-`endif
-
 module lna_model_bb #(
-    parameter real TS = 10.0e-9,
+    parameter real CENTRE = 2.44e9,
+    parameter real WIDTH = 80.0e6,
+    parameter real TS = 1.0 / (3.0 * WIDTH),
     parameter int SEED = 1,
     parameter real GAIN_HIGH_DB = `LNA_MODEL_CORNER::GAIN_HIGH_DB,
     parameter real GAIN_LOW_DB = `LNA_MODEL_CORNER::GAIN_LOW_DB,
@@ -34,10 +32,15 @@ module lna_model_bb #(
     parameter real S11_LOW_DB = `LNA_MODEL_CORNER::S11_LOW_DB,
     parameter real S11_PHASE_HIGH_DEG = `LNA_MODEL_CORNER::S11_PHASE_HIGH_DEG,
     parameter real S11_PHASE_LOW_DEG = `LNA_MODEL_CORNER::S11_PHASE_LOW_DEG,
-    parameter real IIP3_HIGH_DBM = `LNA_MODEL_IIP3::IIP3_HIGH_DBM,
-    parameter real IIP3_LOW_DBM = `LNA_MODEL_IIP3::IIP3_LOW_DBM,
-    parameter real PSAT_HIGH_DBM = lna_model_sat::PSAT_HIGH_DBM,
-    parameter real PSAT_LOW_DBM = lna_model_sat::PSAT_LOW_DBM,
+    parameter real IIP3_HIGH_DBM = `LNA_MODEL_CORNER::IIP3_HIGH_DBM,
+    parameter real IIP3_LOW_DBM = `LNA_MODEL_CORNER::IIP3_LOW_DBM,
+    parameter real IIP3_TONE_DBM = `LNA_MODEL_CORNER::IIP3_TONE_DBM,
+    parameter real P1DB_HIGH_DBM = `LNA_MODEL_CORNER::P1DB_HIGH_DBM,
+    parameter real P1DB_LOW_DBM = `LNA_MODEL_CORNER::P1DB_LOW_DBM,
+    parameter real PSAT_HIGH_DBM = `LNA_MODEL_CORNER::PSAT_HIGH_DBM,
+    parameter real PSAT_LOW_DBM = `LNA_MODEL_CORNER::PSAT_LOW_DBM,
+    parameter real SWEEP_GAIN_HIGH_DB = `LNA_MODEL_CORNER::SWEEP_GAIN_HIGH_DB,
+    parameter real SWEEP_GAIN_LOW_DB = `LNA_MODEL_CORNER::SWEEP_GAIN_LOW_DB,
     parameter real TO_LOW_DELAY = `LNA_MODEL_CORNER::TO_LOW_DELAY,
     parameter real TO_LOW_TAU = `LNA_MODEL_CORNER::TO_LOW_TAU,
     parameter real TO_HIGH_DELAY = `LNA_MODEL_CORNER::TO_HIGH_DELAY,
@@ -59,9 +62,10 @@ module lna_model_bb #(
     localparam real PI = 3.141592653589793;
     localparam real TIME_UNIT = 1.0e-12;
 
-    // TS limits: the time precision, and a half band of 40 MHz
+    // TS limits: the time precision, and three times the band, which the
+    // compression's third-order products fill
     localparam real TS_MIN = 1.0e-15;
-    localparam real TS_MAX = 1.0 / (2.0 * 40.0e6);
+    localparam real TS_MAX = 1.0 / (3.0 * WIDTH);
 
     // peak wave of a power in dBm on 50 ohm
     function automatic real peak_wave(input real power_dbm);
@@ -77,14 +81,11 @@ module lna_model_bb #(
     // range coefficients
     localparam real A1_HIGH = $pow(10.0, GAIN_HIGH_DB / 20.0);
     localparam real A1_LOW = $pow(10.0, GAIN_LOW_DB / 20.0);
-    localparam real A3_HIGH = 4.0 * A1_HIGH / (3.0 * peak_wave(IIP3_HIGH_DBM) ** 2);
-    localparam real A3_LOW = 4.0 * A1_LOW / (3.0 * peak_wave(IIP3_LOW_DBM) ** 2);
-    localparam real CLIP_HIGH = PI / 4.0 * peak_wave(PSAT_HIGH_DBM);
-    localparam real CLIP_LOW = PI / 4.0 * peak_wave(PSAT_LOW_DBM);
     localparam real S11_HIGH = $pow(10.0, S11_HIGH_DB / 20.0);
     localparam real S11_LOW = $pow(10.0, S11_LOW_DB / 20.0);
     localparam real SIGMA_HIGH = noise_sigma(NF_HIGH_DB);
     localparam real SIGMA_LOW = noise_sigma(NF_LOW_DB);
+
     localparam real RADIANS = PI / 180.0;
 
     // complex gains' phases and the reflections, as I and Q parts
@@ -97,63 +98,217 @@ module lna_model_bb #(
     localparam real S11_LOW_I = S11_LOW * $cos(S11_PHASE_LOW_DEG * RADIANS);
     localparam real S11_LOW_Q = S11_LOW * $sin(S11_PHASE_LOW_DEG * RADIANS);
 
-    // Where the carrier view's held and clipped cubic goes flat: the level and
-    // the input at which a1 x - a3 x^3 reaches it, by bisection.
-    real level_high;
-    real level_low;
-    real knee_high;
-    real knee_low;
+    // Inputs are bounded here, so that the envelope's squares stay finite.
+    localparam real INPUT_BOUND = 1.0e100;
 
-    task automatic flat_part(input real a1, input real a3, input real clip, output real level, output real knee);
-        real peak;
+    // compression
+
+    // The gain at an envelope of peak r is a1 (1 + alpha r^2 + beta r^4)^-q up to
+    // 5 dB past the input compression point, and beyond it the output is held at
+    // the saturated output. Three figures of the transistors set alpha, beta and
+    // q: 1 dB of compression at P1DB, the saturated output 5 dB past it, and the
+    // two-tone IIP3 at IIP3_TONE_DBM a tone. At another corner the curve keeps
+    // its shape against the input, so the saturated output moves with the gain.
+    real alpha_high;
+    real beta_high;
+    real q_high;
+    real hold_high;
+    real level_high;
+    real alpha_low;
+    real beta_low;
+    real q_low;
+    real hold_low;
+    real level_low;
+
+    // Icarus calls static functions faster than automatic ones, so those that
+    // run at every sample are static.
+    function real shrink(input real u, input real alpha, input real beta, input real q);
+        return $pow(1.0 + alpha * u + beta * u * u, -q);
+    endfunction
+
+    // gain for an envelope of squared peak u, held where the output saturates
+    function real compressed(input real u, input real a1, input real alpha, input real beta, input real q,
+                             input real hold, input real level);
+        real x;
+        if (!(u < hold))
+            return level / $sqrt(u);
+
+        // Below 1e-3 the binomial series to x^3 is exact to 1e-13 and costs no power.
+        x = u * (alpha + beta * u);
+        if (x < 1.0e-3 && x > -1.0e-3)
+            return a1 * (1.0 - q * x * (1.0 - (q + 1.0) / 2.0 * x * (1.0 - (q + 2.0) / 3.0 * x)));
+        return a1 * shrink(u, alpha, beta, q);
+    endfunction
+
+    // alpha and beta for a given q, from the two single-tone figures
+    task automatic polynomial(input real q, input real p1db_power, input real past_power, input real past_db,
+                              output real alpha, output real beta);
+        real at_p1db;
+        real at_past;
+        real determinant;
+        at_p1db = $pow(10.0, 1.0 / (20.0 * q)) - 1.0;
+        at_past = $pow(10.0, past_db / (20.0 * q)) - 1.0;
+        determinant = p1db_power * past_power * (past_power - p1db_power);
+        alpha = (at_p1db * past_power * past_power - at_past * p1db_power * p1db_power) / determinant;
+        beta = (at_past * p1db_power - at_p1db * past_power) / determinant;
+    endtask
+
+    // IIP3 of two equal tones of peak a, from 64 points of their beat
+    function automatic real two_tone_iip3(input real a, input real tone_dbm, input real alpha, input real beta, input real q);
+        real angle;
+        real x_i;
+        real x_q;
+        real g;
+        real fundamental_i;
+        real fundamental_q;
+        real product_i;
+        real product_q;
+        fundamental_i = 0.0;
+        fundamental_q = 0.0;
+        product_i = 0.0;
+        product_q = 0.0;
+        for (int k = 0; k < 64; k++) begin
+            angle = 2.0 * PI * (k + 0.5) / 64.0;
+            x_i = a * (1.0 + $cos(angle));
+            x_q = a * $sin(angle);
+            g = shrink(x_i * x_i + x_q * x_q, alpha, beta, q);
+            fundamental_i = fundamental_i + g * x_i;
+            fundamental_q = fundamental_q + g * x_q;
+            product_i = product_i + g * (x_i * $cos(angle) - x_q * $sin(angle));
+            product_q = product_q + g * (x_i * $sin(angle) + x_q * $cos(angle));
+        end
+        return tone_dbm + 10.0 * $log10($sqrt(fundamental_i * fundamental_i + fundamental_q * fundamental_q)
+                                        / ($sqrt(product_i * product_i + product_q * product_q) + 1.0e-300));
+    endfunction
+
+    // The cubic term vanishes at some q0, below which it would expand. Above
+    // q0 the two-tone IIP3 falls from infinity as q grows, so q is found by
+    // bisection there.
+    task automatic fit_compression(input string range, input real a1, input real iip3_dbm, input real p1db_dbm,
+                                   input real psat_dbm, input real sweep_gain_db,
+                                   output real alpha, output real beta, output real q, output real hold, output real level);
+        real p1db_power;
+        real past_power;
+        real past_db;
         real low;
         real high;
         real middle;
-        peak = $sqrt(a1 / (3.0 * a3));
-        level = 2.0 / 3.0 * a1 * peak;
-        knee = peak;
-        if (clip < level) begin
-            level = clip;
-            low = 0.0;
-            high = peak;
-            for (int k = 0; k < 60; k++) begin
-                middle = (low + high) / 2.0;
-                if (a1 * middle - a3 * middle * middle * middle < clip)
-                    low = middle;
-                else
-                    high = middle;
-            end
-            knee = (low + high) / 2.0;
-        end
-    endtask
+        real u;
+        real previous;
+        p1db_power = peak_wave(p1db_dbm) ** 2;
+        past_power = peak_wave(p1db_dbm + 5.0) ** 2;
+        past_db = sweep_gain_db + p1db_dbm + 5.0 - psat_dbm;
+        if (!(past_db > 1.0 && past_db < 10.0))
+            $fatal(1, "lna_model_bb: the %s range compresses by %g dB 5 dB past its compression point, outside 1 to 10 dB", range, past_db);
 
-    // Fundamental of the carrier view's nonlinearity for a tone of peak r: the
-    // cubic's own a1 r - 3/4 a3 r^3 below the knee, and the describing function
-    // of the flat part above it, which tends to 4/pi of the clip, the saturated output.
-    function automatic real fundamental(input real r, input real a1, input real a3, input real level, input real knee);
-        real angle;
-        if (r <= knee)
-            return a1 * r - 0.75 * a3 * r * r * r;
-        angle = $asin(knee / r);
-        return 4.0 / PI * (a1 * r * (angle / 2.0 - $sin(2.0 * angle) / 4.0)
-                           - a3 * r * r * r * (3.0 * angle / 8.0 - $sin(2.0 * angle) / 4.0 + $sin(4.0 * angle) / 32.0)
-                           + level * $cos(angle));
-    endfunction
+        low = 0.01;
+        high = 100.0;
+        for (int k = 0; k < 80; k++) begin
+            middle = $sqrt(low * high);
+            polynomial(middle, p1db_power, past_power, past_db, alpha, beta);
+            if (alpha < 0.0)
+                low = middle;
+            else
+                high = middle;
+        end
+
+        low = high * (1.0 + 1.0e-9);
+        high = 100.0;
+        polynomial(high, p1db_power, past_power, past_db, alpha, beta);
+        if (two_tone_iip3(peak_wave(IIP3_TONE_DBM), IIP3_TONE_DBM, alpha, beta, high) > iip3_dbm) begin
+            $warning("lna_model_bb: the %s range's IIP3 of %g dBm is too low for its compression point, so the model's is higher", range, iip3_dbm);
+            low = high;
+        end
+        for (int k = 0; k < 80; k++) begin
+            middle = $sqrt(low * high);
+            polynomial(middle, p1db_power, past_power, past_db, alpha, beta);
+            if (two_tone_iip3(peak_wave(IIP3_TONE_DBM), IIP3_TONE_DBM, alpha, beta, middle) > iip3_dbm)
+                low = middle;
+            else
+                high = middle;
+        end
+        q = $sqrt(low * high);
+        polynomial(q, p1db_power, past_power, past_db, alpha, beta);
+
+        // The output must rise up to the hold, or it is held where it stops.
+        hold = past_power;
+        previous = 0.0;
+        for (int k = 1; k <= 256 && hold == past_power; k++) begin
+            u = past_power * k / 256.0;
+            if (1.0 + alpha * u + beta * u * u <= 0.0 || $sqrt(u) * shrink(u, alpha, beta, q) <= previous) begin
+                $warning("lna_model_bb: the %s range's compression curve stops rising at %g V, where it is held", range, $sqrt(u));
+                hold = past_power * (k - 1) / 256.0;
+            end else
+                previous = $sqrt(u) * shrink(u, alpha, beta, q);
+        end
+        level = a1 * $sqrt(hold) * shrink(hold, alpha, beta, q);
+    endtask
 
     // gaussian draws
 
-    // splitmix64 and Box-Muller, the same sequence in every simulator
-    longint unsigned random_state = 64'(SEED);
+    // L'Ecuyer's MRG32k3a in exact double arithmetic, and Box-Muller, the same
+    // sequence in every simulator. Its six seeds come from SEED through
+    // splitmix64, whose 64-bit products are too slow in Icarus for every draw.
+    localparam real M1 = 4294967087.0;
+    localparam real M2 = 4294944443.0;
+    real state10;
+    real state11;
+    real state12;
+    real state20;
+    real state21;
+    real state22;
 
-    function automatic real uniform();
+    function automatic longint unsigned splitmix(input longint unsigned x);
         longint unsigned z;
-        random_state = random_state + 64'h9e3779b97f4a7c15;
-        z = random_state;
+        z = x + 64'h9e3779b97f4a7c15;
         z = (z ^ (z >> 30)) * 64'hbf58476d1ce4e5b9;
         z = (z ^ (z >> 27)) * 64'h94d049bb133111eb;
-        z = z ^ (z >> 31);
-        // 53 bits in (0, 1], so that the logarithm stays finite
-        return (real'(z >> 11) + 1.0) / 9007199254740992.0;
+        return z ^ (z >> 31);
+    endfunction
+
+    initial begin
+        longint unsigned z;
+        z = splitmix(64'(SEED));
+        state10 = real'(z % 64'd4294967087);
+        z = splitmix(z);
+        state11 = real'(z % 64'd4294967087);
+        z = splitmix(z);
+        state12 = real'(z % 64'd4294967087);
+        z = splitmix(z);
+        state20 = real'(z % 64'd4294944443);
+        z = splitmix(z);
+        state21 = real'(z % 64'd4294944443);
+        z = splitmix(z);
+        state22 = real'(z % 64'd4294944443);
+        if (state10 == 0.0 && state11 == 0.0 && state12 == 0.0)
+            state10 = 1.0;
+        if (state20 == 0.0 && state21 == 0.0 && state22 == 0.0)
+            state20 = 1.0;
+    end
+
+    // in (0, 1), so that the logarithm stays finite
+    function real uniform();
+        real p1;
+        real p2;
+        p1 = 1403580.0 * state11 - 810728.0 * state10;
+        p1 = p1 - $floor(p1 / M1) * M1;
+        if (p1 < 0.0)
+            p1 = p1 + M1;
+        else if (p1 >= M1)
+            p1 = p1 - M1;
+        state10 = state11;
+        state11 = state12;
+        state12 = p1;
+        p2 = 527612.0 * state22 - 1370589.0 * state20;
+        p2 = p2 - $floor(p2 / M2) * M2;
+        if (p2 < 0.0)
+            p2 = p2 + M2;
+        else if (p2 >= M2)
+            p2 = p2 - M2;
+        state20 = state21;
+        state21 = state22;
+        state22 = p2;
+        return (p1 > p2 ? p1 - p2 : p1 - p2 + M1) / (M1 + 1.0);
     endfunction
 
     // range state: share 0 is the high range, 1 the low range
@@ -175,6 +330,7 @@ module lna_model_bb #(
     bit pd_level = 1'b1;
     real restart_end = 0.0;
     bit checked = 1'b0;
+    bit bad_input = 1'b0;
 
     // Under Verilator 5.046, $realtime inside a product is rounded to whole time units,
     // so it goes through a variable first.
@@ -184,12 +340,18 @@ module lna_model_bb #(
         return t * TIME_UNIT;
     endfunction
 
+    // Once within 1e-12 of its target, the share takes it, so that a settled
+    // range costs no exponential and the other range is left out again.
     task automatic settle_to(input real t);
         if (t > share_time) begin
-            if (share_tau > 0.0)
-                share = share_target + (share - share_target) * $exp(-(t - share_time) / share_tau);
-            else
-                share = share_target;
+            if (share != share_target) begin
+                if (share_tau > 0.0)
+                    share = share_target + (share - share_target) * $exp(-(t - share_time) / share_tau);
+                else
+                    share = share_target;
+                if (share - share_target < 1.0e-12 && share_target - share < 1.0e-12)
+                    share = share_target;
+            end
             share_time = t;
         end
     endtask
@@ -200,20 +362,21 @@ module lna_model_bb #(
             $fatal(1, "lna_model_bb: TS must be positive, got %g s", TS);
         if (TS < TS_MIN)
             $fatal(1, "lna_model_bb: TS of %g s is shorter than the 1 fs time precision", TS);
+        if (!(WIDTH > 0.0) || !(CENTRE > WIDTH / 2.0))
+            $fatal(1, "lna_model_bb: the band of %g Hz around %g Hz is empty or reaches zero", WIDTH, CENTRE);
         if (TS > TS_MAX)
-            $fatal(1, "lna_model_bb: TS of %g s cannot hold 2.40 to 2.48 GHz around 2.44 GHz (at most %g s)", TS, TS_MAX);
+            $fatal(1, "lna_model_bb: TS of %g s is longer than 1/(3 WIDTH) for a band of %g Hz (at most %g s)", TS, WIDTH, TS_MAX);
+        if (CENTRE - WIDTH / 2.0 < 2.40e9 - 1.0 || CENTRE + WIDTH / 2.0 > 2.48e9 + 1.0)
+            $warning("lna_model_bb: the band %g to %g Hz leaves 2.40 to 2.48 GHz, and the gains there are those of 2.44 GHz",
+                     CENTRE - WIDTH / 2.0, CENTRE + WIDTH / 2.0);
         if (NF_HIGH_DB < 0.0 || NF_LOW_DB < 0.0)
             $fatal(1, "lna_model_bb: a noise figure is negative (%g, %g dB)", NF_HIGH_DB, NF_LOW_DB);
         if (TO_LOW_DELAY < 0.0 || TO_LOW_TAU < 0.0 || TO_HIGH_DELAY < 0.0 || TO_HIGH_TAU < 0.0 || RESTART < 0.0)
             $fatal(1, "lna_model_bb: a delay, time constant or restart time is negative");
-        // The cubic's held peak, a1 A/3 at an IIP3 of peak A, lies below the clip
-        // when IIP3 is low against the saturated output, and then sets the limit.
-        if (2.0 / 3.0 * A1_HIGH * $sqrt(A1_HIGH / (3.0 * A3_HIGH)) < CLIP_HIGH)
-            $warning("lna_model_bb: the high range's cubic flattens below its clip, so it saturates under PSAT_HIGH_DBM");
-        if (2.0 / 3.0 * A1_LOW * $sqrt(A1_LOW / (3.0 * A3_LOW)) < CLIP_LOW)
-            $warning("lna_model_bb: the low range's cubic flattens below its clip, so it saturates under PSAT_LOW_DBM");
-        flat_part(A1_HIGH, A3_HIGH, CLIP_HIGH, level_high, knee_high);
-        flat_part(A1_LOW, A3_LOW, CLIP_LOW, level_low, knee_low);
+        fit_compression("high", A1_HIGH, IIP3_HIGH_DBM, P1DB_HIGH_DBM, PSAT_HIGH_DBM, SWEEP_GAIN_HIGH_DB,
+                        alpha_high, beta_high, q_high, hold_high, level_high);
+        fit_compression("low", A1_LOW, IIP3_LOW_DBM, P1DB_LOW_DBM, PSAT_LOW_DBM, SWEEP_GAIN_LOW_DB,
+                        alpha_low, beta_low, q_low, hold_low, level_low);
     end
 
     // unknown pins
@@ -262,18 +425,35 @@ module lna_model_bb #(
     endtask
 
     // power-down edges
-    // The first known level takes effect at once. An unknown pd counts as power-down.
+    // A known level at the first sample takes effect at once. An unknown pd
+    // counts as power-down, so its fall to 0 starts a restart as from 1.
     task automatic follow_pd();
-        if (pd === 1'b0 || pd === 1'b1) begin
-            if (pd === 1'b0 && pd_known && pd_level)
+        if (pd === 1'b0) begin
+            if (pd_known && pd_level)
                 restart_end = now() + RESTART;
-            pd_level = pd;
-            pd_known = 1'b1;
-        end
+            pd_level = 1'b0;
+        end else
+            pd_level = 1'b1;
+        pd_known = 1'b1;
     endtask
 
     always @(pd)
         follow_pd();
+
+    // A NaN or infinite part reads as zero, with one warning for the run.
+    function automatic real bounded(input real value, input string name);
+        if (!(value - value == 0.0)) begin
+            if (!bad_input)
+                $warning("lna_model_bb: %s is %g at %t; such samples read as zero", name, value, $realtime);
+            bad_input = 1'b1;
+            return 0.0;
+        end
+        if (value > INPUT_BOUND)
+            return INPUT_BOUND;
+        if (value < -INPUT_BOUND)
+            return -INPUT_BOUND;
+        return value;
+    endfunction
 
     // one sample
     task automatic step();
@@ -282,29 +462,33 @@ module lna_model_bb #(
         real angle;
         real noise_i;
         real noise_q;
+        real signal_i;
+        real signal_q;
+        real power;
+        real scale;
+        real input_i;
+        real input_q;
         real high_i;
         real high_q;
         real low_i;
         real low_q;
-        real input_i;
-        real input_q;
-        real magnitude;
-        real scale;
         real reflected_i;
         real reflected_q;
 
-        // A level given in a declaration raises no event, so each sample looks at the pins too.
+        // A level given in a declaration raises no event, so the first sample
+        // looks at the pins too.
         if (!checked) begin
             if ($isunknown(mode))
                 $warning("lna_model_bb: mode is %b at the first sample", mode);
             if ($isunknown(pd))
                 $warning("lna_model_bb: pd is %b at the first sample", pd);
+            follow_mode();
+            follow_pd();
             checked = 1'b1;
         end
-        follow_mode();
-        follow_pd();
 
-        t = now();
+        t = $realtime;
+        t = t * TIME_UNIT;
         while (pending_count > 0 && pending_time[0] <= t) begin
             settle_to(pending_time[0]);
             share_target = pending_target[0];
@@ -316,7 +500,17 @@ module lna_model_bb #(
             end
             pending_count = pending_count - 1;
         end
-        settle_to(t);
+        if (share != share_target)
+            settle_to(t);
+
+        signal_i = rf_in_i;
+        signal_q = rf_in_q;
+        power = signal_i * signal_i + signal_q * signal_q;
+        if (!(power < INPUT_BOUND * INPUT_BOUND)) begin
+            signal_i = bounded(signal_i, "rf_in_i");
+            signal_q = bounded(signal_q, "rf_in_q");
+            power = signal_i * signal_i + signal_q * signal_q;
+        end
 
         // one complex unit normal, both ranges alike
         radius = $sqrt(-2.0 * $ln(uniform()));
@@ -324,29 +518,26 @@ module lna_model_bb #(
         noise_i = radius * $cos(angle);
         noise_q = radius * $sin(angle);
 
-        // Each range's envelope nonlinearity scales the input, then its phase
-        // turns it. A range with no share is left out.
+        // Each range's gain is set by the signal's magnitude alone, as in the
+        // carrier view, then its phase turns the output. A range with no share
+        // is left out.
         high_i = 0.0;
         high_q = 0.0;
         low_i = 0.0;
         low_q = 0.0;
         if (share < 1.0) begin
-            input_i = rf_in_i + SIGMA_HIGH * noise_i;
-            input_q = rf_in_q + SIGMA_HIGH * noise_q;
-            magnitude = $sqrt(input_i * input_i + input_q * input_q);
-            scale = magnitude > knee_high ? fundamental(magnitude, A1_HIGH, A3_HIGH, level_high, knee_high) / magnitude
-                                          : A1_HIGH - 0.75 * A3_HIGH * magnitude * magnitude;
-            high_i = scale * (input_i * TURN_HIGH_I - input_q * TURN_HIGH_Q);
-            high_q = scale * (input_i * TURN_HIGH_Q + input_q * TURN_HIGH_I);
+            scale = compressed(power, A1_HIGH, alpha_high, beta_high, q_high, hold_high, level_high);
+            input_i = scale * (signal_i + SIGMA_HIGH * noise_i);
+            input_q = scale * (signal_q + SIGMA_HIGH * noise_q);
+            high_i = input_i * TURN_HIGH_I - input_q * TURN_HIGH_Q;
+            high_q = input_i * TURN_HIGH_Q + input_q * TURN_HIGH_I;
         end
         if (share > 0.0) begin
-            input_i = rf_in_i + SIGMA_LOW * noise_i;
-            input_q = rf_in_q + SIGMA_LOW * noise_q;
-            magnitude = $sqrt(input_i * input_i + input_q * input_q);
-            scale = magnitude > knee_low ? fundamental(magnitude, A1_LOW, A3_LOW, level_low, knee_low) / magnitude
-                                         : A1_LOW - 0.75 * A3_LOW * magnitude * magnitude;
-            low_i = scale * (input_i * TURN_LOW_I - input_q * TURN_LOW_Q);
-            low_q = scale * (input_i * TURN_LOW_Q + input_q * TURN_LOW_I);
+            scale = compressed(power, A1_LOW, alpha_low, beta_low, q_low, hold_low, level_low);
+            input_i = scale * (signal_i + SIGMA_LOW * noise_i);
+            input_q = scale * (signal_q + SIGMA_LOW * noise_q);
+            low_i = input_i * TURN_LOW_I - input_q * TURN_LOW_Q;
+            low_q = input_i * TURN_LOW_Q + input_q * TURN_LOW_I;
         end
 
         // While the range changes, both ranges' outputs are mixed by the share.
@@ -360,8 +551,8 @@ module lna_model_bb #(
 
         reflected_i = (1.0 - share) * S11_HIGH_I + share * S11_LOW_I;
         reflected_q = (1.0 - share) * S11_HIGH_Q + share * S11_LOW_Q;
-        rf_reflected_i = reflected_i * rf_in_i - reflected_q * rf_in_q;
-        rf_reflected_q = reflected_i * rf_in_q + reflected_q * rf_in_i;
+        rf_reflected_i = reflected_i * signal_i - reflected_q * signal_q;
+        rf_reflected_q = reflected_i * signal_q + reflected_q * signal_i;
     endtask
 
     // The first sample waits for the other processes of time zero, so that

@@ -15,13 +15,22 @@ set drive [file join $root benches model_drive.sv]
 set envelopeDrive [file join $cases envelope_drive.sv]
 set known [file join $cases known_params.sv]
 set knownName lna_model_params_known
+set knownDefines [list LNA_MODEL_CORNER lna_model_params_known]
 
-# the committed defaults
+# The committed defaults. A corner package names its reading's IIP3 and
+# compression packages, so Icarus needs those two first.
 set defaultName lna_model_params_tt_bare
 set defaultParams [file join $root model params $defaultName.sv]
 set iip3File [file join $root model params lna_model_iip3_bare.sv]
-set satFile [file join $root model lna_model_sat.sv]
-set defaults [list $defaultParams $iip3File $satFile]
+set satFile [file join $root model lna_model_sat_bare.sv]
+set defaults [list $iip3File $satFile $defaultParams]
+
+# the packages of a corner and reading, in that order
+proc packagesOf {corner reading} {
+    global root
+    return [list [file join $root model params lna_model_iip3_$reading.sv] [file join $root model lna_model_sat_$reading.sv] \
+        [file join $root model params lna_model_params_${corner}_$reading.sv]]
+}
 
 # Cases that still fail after an honest attempt carry this constraint.
 testConstraint knownMiss 0
@@ -40,8 +49,10 @@ array set knownParam {
     phase_high -150.0 phase_low 100.0
     nf_high 2.0 nf_low 8.0
     s11_high -15.0 s11_low -9.0
-    iip3_high -5.0 iip3_low 3.0
-    psat_high 5.0 psat_low 6.0
+    iip3_tone -27.0 iip3_high -5.0 iip3_low 3.0
+    sweep_gain_high 19.5 sweep_gain_low 6.0
+    p1db_high -16.5 p1db_low -7.5
+    psat_high 4.7 psat_low 0.2
     to_low_delay 3.0e-9 to_low_tau 2.0e-9
     to_high_delay 1.0e-9 to_high_tau 0.5e-9
     restart 200.0e-9
@@ -120,18 +131,13 @@ proc runColumns {simulator image path columns args} {
     return [modelbench::read_columns $path $columns]
 }
 
-# the model's own equations, for the expected values
+# peak wave of a power in dBm on 50 ohm, and back
 proc peakWave {dbm} {
     return [expr {sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, $dbm / 10.0))}]
 }
 
-proc cubicOut {x gainDb iip3Dbm psatDbm} {
-    set a1 [expr {pow(10.0, $gainDb / 20.0)}]
-    set a3 [expr {4.0 * $a1 / (3.0 * [peakWave $iip3Dbm] ** 2)}]
-    set clip [expr {acos(-1.0) / 4.0 * [peakWave $psatDbm]}]
-    set peak [expr {sqrt($a1 / (3.0 * $a3))}]
-    set x [expr {min($peak, max(-$peak, $x))}]
-    return [expr {min($clip, max(-$clip, $a1 * $x - $a3 * $x ** 3))}]
+proc waveDbm {peak} {
+    return [expr {10.0 * log10($peak * $peak / (2.0 * 50.0 * 1e-3))}]
 }
 
 # "ok", or a line saying how far off the value is.

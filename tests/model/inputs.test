@@ -43,7 +43,7 @@ foreach simulator $simulators {
     test inputs-no-plusarg-$simulator "the drive testbench stops when an input level is not given ($simulator)" -setup {
         set dir [scratchDir noplusarg]
     } -body {
-        set image [compile $simulator $dir noplusarg model_drive [list $known $model $drive] {} [list LNA_MODEL_CORNER $knownName LNA_MODEL_IIP3 lna_model_iip3_known]]
+        set image [compile $simulator $dir noplusarg model_drive [list $known $model $drive] {} $knownDefines]
         run $simulator $image [file join $dir out.txt] +amplitude1=1e-3 +frequency1=2.44e9
     } -cleanup {
         file delete -force $dir

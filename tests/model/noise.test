@@ -8,7 +8,7 @@ foreach simulator $simulators {
     foreach ts {25e-12 50e-12} {
         set label [format %.0fps [expr {$ts * 1e12}]]
         set image [compile $simulator $dir drive_${label}_$simulator model_drive [list $known $model $drive] \
-            [list TS $ts] [list LNA_MODEL_CORNER $knownName LNA_MODEL_IIP3 lna_model_iip3_known]]
+            [list TS $ts] $knownDefines]
         foreach range {high low} {
             lassign [run $simulator $image [file join $dir drive_${label}_$range.txt] +mode=[expr {$range eq "low"}] \
                 +amplitude1=3.16228e-3 +frequency1=2.44e9 +amplitude2=0 +frequency2=2.44e9 \

@@ -16,13 +16,20 @@ test sources-timescale "every model file has a timescale before its module or pa
     set missing
 } -result {}
 
-test sources-params "a package for every corner and reading" -body {
+test sources-params "a package for every corner and reading, which names its reading's IIP3 and compression" -body {
     set missing {}
     foreach corner {tt ss_hot ss_cold ff_cold} {
         foreach reading {bare estimate} {
             set path [file join $root model params lna_model_params_${corner}_$reading.sv]
-            if {[catch {modelbench::package_values $path lna_model_params_${corner}_$reading} values] || [dict size $values] != 15} {
+            if {[catch {modelbench::package_values $path lna_model_params_${corner}_$reading} values] || [dict size $values] != 24} {
                 lappend missing [file tail $path]
+                continue
+            }
+            foreach {name reference} [list IIP3_HIGH_DBM lna_model_iip3_${reading}::IIP3_HIGH_DBM \
+                    P1DB_LOW_DBM lna_model_sat_${reading}::P1DB_LOW_DBM PSAT_HIGH_DBM lna_model_sat_${reading}::PSAT_HIGH_DBM] {
+                if {[dict get $values $name] ne $reference} {
+                    lappend missing "[file tail $path] $name"
+                }
             }
         }
     }
@@ -51,7 +58,7 @@ test sources-no-waiver "neither view holds a lint waiver" -body {
 # sample periods that neither view can serve, and one that only the carrier view can
 set dir [scratchDir sources]
 set pins [list $known $model $envelope [file join $cases pins_tb.sv]]
-set defines [list LNA_MODEL_CORNER $knownName LNA_MODEL_IIP3 lna_model_iip3_known]
+set defines $knownDefines
 foreach simulator $simulators {
     foreach {label parameters expected} {
         carrier_zero {CARRIER_TS 0.0} "*lna_model: TS must be positive*"
@@ -61,21 +68,29 @@ foreach simulator $simulators {
         envelope_zero {ENVELOPE_TS 0.0} "*lna_model_bb: TS must be positive*"
         envelope_negative {ENVELOPE_TS -10e-9} "*lna_model_bb: TS must be positive*"
         envelope_tiny {ENVELOPE_TS 1e-16} "*lna_model_bb: TS of 1e-16 s is shorter than the 1 fs time precision*"
-        envelope_long {ENVELOPE_TS 20e-9} "*lna_model_bb: TS of 2e-08 s cannot hold 2.40 to 2.48 GHz*"
+        envelope_long {ENVELOPE_TS 4.2e-9} "*lna_model_bb: TS of 4.2e-09 s is longer than 1/(3 WIDTH) for a band of 8e+07 Hz*"
+        envelope_channel_long {ENVELOPE_WIDTH 20e6 ENVELOPE_TS 16.8e-9} "*lna_model_bb: TS of 1.68e-08 s is longer than 1/(3 WIDTH) for a band of 2e+07 Hz*"
+        envelope_no_band {ENVELOPE_WIDTH 0.0} "*lna_model_bb: the band of 0 Hz*is empty*"
     } {
-        test sources-ts-$label-$simulator "a sample period of [lindex $parameters 1] s stops the [lindex [split $label _] 0] view ($simulator)" -body {
+        test sources-ts-$label-$simulator "[join $parameters { = }] stops the [lindex [split $label _] 0] view ($simulator)" -body {
             set image [compile $simulator $dir ts_${label}_$simulator pins_tb $pins $parameters $defines]
             execute $simulator $image
         } -returnCodes error -match glob -result $expected
     }
 
-    # The known low range flattens below its clip, which only warns.
-    test sources-ts-good-$simulator "the default sample periods run ($simulator)" -body {
+    test sources-ts-good-$simulator "the default sample periods run with no message ($simulator)" -body {
         set image [compile $simulator $dir ts_good_$simulator pins_tb $pins {} $defines]
         set printed [execute $simulator $image]
-        list [expr {[regexp -nocase {fatal|error} $printed] || [regexp {TS (of|must)} $printed]}] [regexp {lna_model: the low range's cubic flattens below its clip} $printed] \
-            [regexp {lna_model_bb: the low range's cubic flattens below its clip} $printed] [regexp {high range's cubic} $printed]
-    } -result {0 1 1 0}
+        regexp -nocase {fatal|error|warning} $printed
+    } -result 0
+
+    test sources-ts-channel-$simulator "one channel's band runs at 16.6 ns, and a band off 2.40 to 2.48 GHz warns ($simulator)" -body {
+        set image [compile $simulator $dir ts_channel_$simulator pins_tb $pins {ENVELOPE_WIDTH 20e6 ENVELOPE_TS 16.6e-9} $defines]
+        set inside [execute $simulator $image]
+        set image [compile $simulator $dir ts_edge_$simulator pins_tb $pins {ENVELOPE_CENTRE 2.402e9 ENVELOPE_WIDTH 20e6 ENVELOPE_TS 16.6e-9} $defines]
+        set outside [execute $simulator $image]
+        list [regexp -nocase {fatal|error|warning} $inside] [regexp {lna_model_bb: the band 2.392e\+09 to 2.412e\+09 Hz leaves 2.40 to 2.48 GHz} $outside]
+    } -result {0 1}
 }
 
 # Icarus is four-state, so it sees the X and Z. Verilator reads them as 0

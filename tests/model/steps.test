@@ -30,9 +30,10 @@ proc expectedOut {t} {
     if {$t > $pdRise && $t < $pdFall + $knownParam(restart)} {
         return 0.0
     }
+    # A constant input has no envelope, so each range gives its small-signal gain.
     set s [share $t]
-    set high [cubicOut $x $knownParam(gain_high) $knownParam(iip3_high) $knownParam(psat_high)]
-    set low [cubicOut $x $knownParam(gain_low) $knownParam(iip3_low) $knownParam(psat_low)]
+    set high [expr {pow(10.0, $knownParam(gain_high) / 20.0) * $x}]
+    set low [expr {pow(10.0, $knownParam(gain_low) / 20.0) * $x}]
     return [expr {(1.0 - $s) * $high + $s * $low}]
 }
 
@@ -51,7 +52,7 @@ proc worstOut {t0 t1} {
 
 # The first nanosecond fills the model's input history, so the checks start after it.
 foreach simulator $simulators {
-    set image [compile $simulator $dir steps_$simulator steps_tb [list $known $model [file join $cases steps_tb.sv]] {} [list LNA_MODEL_CORNER $knownName LNA_MODEL_IIP3 lna_model_iip3_known]]
+    set image [compile $simulator $dir steps_$simulator steps_tb [list $known $model [file join $cases steps_tb.sv]] {} $knownDefines]
     lassign [run $simulator $image [file join $dir steps.txt]] times outputs reflected
 
     test steps-to-low-$simulator "a rising mode edge moves to the low range after TO_LOW_DELAY with TO_LOW_TAU" -body {
@@ -92,6 +93,25 @@ foreach simulator $simulators {
         expr {$worst < 1e-10}
     } -result 1
 }
+
+# Icarus is four-state, so it alone is given an X on pd.
+test steps-unknown-pd "pd from X to 0 starts a restart as from 1 (icarus)" -body {
+    set image [compile icarus $dir unknown steps_tb [list $known $model [file join $cases steps_tb.sv]] {} $knownDefines]
+    lassign [run icarus $image [file join $dir unknown.txt] +unknown] times outputs reflected
+    set fall 450.0101e-9
+    set back [expr {$fall + $knownParam(restart)}]
+    set first {}
+    set held 1
+    foreach t $times y $outputs {
+        if {$t > 400.0101e-9 && $t < $back && $y != 0.0} {
+            set held 0
+        }
+        if {$t >= $back && $y != 0.0 && $first eq ""} {
+            set first $t
+        }
+    }
+    list $held [expr {$first ne "" && $first < $back + 25e-12}]
+} -result {1 1}
 
 file delete -force $dir
 cleanupTests

@@ -6,6 +6,9 @@ set dir [scratchDir views]
 set tone 2.44e9
 set period [expr {1.0 / $tone}]
 set carrierSources [concat $defaults [list $model $drive]]
+
+# the envelope view's default sample period, the longest for 2.40 to 2.48 GHz
+set envelopeTs [expr {1.0 / (3.0 * 80e6)}]
 set envelopeSources [concat $defaults [list $envelope $envelopeDrive]]
 
 proc degrees {re im} {
@@ -16,7 +19,8 @@ proc wrap {angle} {
     return [expr {fmod($angle + 540.0, 360.0) - 180.0}]
 }
 
-# the transistors' single-tone sweep at tt, as make model-sat wrote it
+# the transistors' single-tone sweep at tt on the bare reading, the defaults' own,
+# as make model-sat wrote it
 set sweepFile [file join $root model lna_model_sweep.txt]
 set channel [open $sweepFile]
 set sweep {}
@@ -24,10 +28,12 @@ foreach line [split [read $channel] \n] {
     if {[regexp {^\s*(#|$)} $line]} {
         continue
     }
-    if {[llength $line] != 6 || [lindex $line 0] ni {high low}} {
+    if {[llength $line] != 7 || [lindex $line 0] ni {bare estimate} || [lindex $line 1] ni {high low}} {
         error "unparsed line in $sweepFile: \"$line\""
     }
-    lappend sweep $line
+    if {[lindex $line 0] eq "bare"} {
+        lappend sweep [lrange $line 1 end]
+    }
 }
 close $channel
 
@@ -43,6 +49,7 @@ foreach simulator $simulators {
     set envelopeView [compile $simulator $dir envelope_$simulator envelope_drive $envelopeSources]
     set envelopeClean [compile $simulator $dir envelope_clean_$simulator envelope_drive $envelopeSources {NOISELESS 1}]
     set envelopeFine [compile $simulator $dir envelope_fine_$simulator envelope_drive $envelopeSources {NOISELESS 1 TS 0.1e-9}]
+    set envelopeChannel [compile $simulator $dir envelope_channel_$simulator envelope_drive $envelopeSources {WIDTH 20e6}]
     puts "views under $simulator:"
 
     # gain and phase, -40 dBm at 2.44 GHz
@@ -91,7 +98,7 @@ foreach simulator $simulators {
         lassign [runColumns $simulator $envelopeView [file join $dir noise_bb_$range.txt] 5 +mode=$low \
             +amplitude1=$incident +frequency1=$tone +amplitude2=0 +frequency2=$tone +tone_stop=120e-9 +stop=200e-6] \
             times inI inQ outI outQ
-        set envelopeNf [modelbench::noise_figure_iq $times $outI $outQ $envelopeGain($range) 10e-9 130e-9]
+        set envelopeNf [modelbench::noise_figure_iq $times $outI $outQ $envelopeGain($range) $envelopeTs 130e-9]
         puts [format "  %s range NF: carrier %.3f dB, envelope %.3f dB" $range $carrierNf $envelopeNf]
 
         test views-nf-$range-$simulator "the $range range's NF agrees within 0.2 dB ($simulator)" -body {
@@ -194,9 +201,10 @@ foreach simulator $simulators {
     # Wall time over the same 5 us with a tone and noise, each net of its
     # image's own start (the least of three runs of no length). The envelope
     # view's 5 us are too short to time, so it runs 5 ms and a thousandth of
-    # that is taken.
+    # that is taken. It runs at its longest TS for the whole band (2.40 to
+    # 2.48 GHz) and for one channel with its neighbours (20 MHz).
     set levels [list +mode=0 +amplitude1=$incident +frequency1=$tone +amplitude2=0 +frequency2=$tone +tone_stop=1]
-    foreach view {carrier envelopeView} label {carrier envelope} span {5e-6 5e-3} {
+    foreach view {carrier envelopeView envelopeChannel} label {carrier band channel} span {5e-6 5e-3 5e-3} {
         set image [set $view]
         set idle Inf
         for {set k 0} {$k < 3} {incr k} {
@@ -204,8 +212,10 @@ foreach simulator $simulators {
         }
         set busy($label) [expr {max(1e-6, [wall $simulator $image {*}$levels +stop=$span] - $idle) * 5e-6 / $span}]
     }
-    puts [format "  wall time over 5 us: carrier %.4g s, envelope %.4g s, ratio %.0f" \
-        $busy(carrier) $busy(envelope) [expr {$busy(carrier) / $busy(envelope)}]]
+    puts [format "  wall time over 5 us: carrier at 25 ps %.4g s, envelope at 4.17 ns (80 MHz) %.4g s, at 16.7 ns (20 MHz) %.4g s" \
+        $busy(carrier) $busy(band) $busy(channel)]
+    puts [format "  speed against the carrier view: %.0f for the band, %.0f for one channel (%s)" \
+        [expr {$busy(carrier) / $busy(band)}] [expr {$busy(carrier) / $busy(channel)}] $simulator]
 }
 
 file delete -force $dir

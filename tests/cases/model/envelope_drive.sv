@@ -8,7 +8,8 @@
 `endif
 
 module envelope_drive;
-    parameter real TS = 10.0e-9;
+    parameter real WIDTH = 80.0e6;
+    parameter real TS = 1.0 / (3.0 * WIDTH);
     parameter int NOISELESS = 0;
 
     localparam real TIME_UNIT = 1.0e-12;
@@ -25,6 +26,7 @@ module envelope_drive;
     logic pd;
 
     lna_model_bb #(
+        .WIDTH(WIDTH),
         .TS(TS),
         .NF_HIGH_DB(NOISELESS != 0 ? 0.0 : `LNA_MODEL_CORNER::NF_HIGH_DB),
         .NF_LOW_DB(NOISELESS != 0 ? 0.0 : `LNA_MODEL_CORNER::NF_LOW_DB)
@@ -66,9 +68,13 @@ module envelope_drive;
         real phase2;
         if (at < tone_stop) begin
             phase1 = 2.0 * PI * (frequency1 - CARRIER) * at;
-            phase2 = 2.0 * PI * (frequency2 - CARRIER) * at;
-            rf_in_i = amplitude1 * $sin(phase1) + amplitude2 * $sin(phase2);
-            rf_in_q = -amplitude1 * $cos(phase1) - amplitude2 * $cos(phase2);
+            rf_in_i = amplitude1 * $sin(phase1);
+            rf_in_q = -amplitude1 * $cos(phase1);
+            if (amplitude2 != 0.0) begin
+                phase2 = 2.0 * PI * (frequency2 - CARRIER) * at;
+                rf_in_i = rf_in_i + amplitude2 * $sin(phase2);
+                rf_in_q = rf_in_q - amplitude2 * $cos(phase2);
+            end
         end else begin
             rf_in_i = 0.0;
             rf_in_q = 0.0;

@@ -17,15 +17,15 @@ package lna_model_params_known;
     localparam real TO_HIGH_DELAY = 1.0e-9;
     localparam real TO_HIGH_TAU = 0.5e-9;
     localparam real RESTART = 200.0e-9;
-endpackage
 
-package lna_model_iip3_known;
+    // The high range's sweep had 0.5 dB less gain than this corner.
+    localparam real IIP3_TONE_DBM = -27.0;
     localparam real IIP3_HIGH_DBM = -5.0;
     localparam real IIP3_LOW_DBM = 3.0;
-endpackage
-
-// The high range clips below its cubic's peak, the low range holds at the peak first.
-package lna_model_sat;
-    localparam real PSAT_HIGH_DBM = 5.0;
-    localparam real PSAT_LOW_DBM = 6.0;
+    localparam real SWEEP_GAIN_HIGH_DB = 19.5;
+    localparam real SWEEP_GAIN_LOW_DB = 6.0;
+    localparam real P1DB_HIGH_DBM = -16.5;
+    localparam real P1DB_LOW_DBM = -7.5;
+    localparam real PSAT_HIGH_DBM = 4.7;
+    localparam real PSAT_LOW_DBM = 0.2;
 endpackage

@@ -1,6 +1,6 @@
 `timescale 1ps / 1fs
 
-// Both views with X and Z on mode and pd, and the sample periods given at build
+// Both views with X and Z on mode and pd, and the sample periods and band given at build
 
 `ifndef LNA_MODEL_CORNER
 `define LNA_MODEL_CORNER lna_model_params_known
@@ -8,7 +8,9 @@
 
 module pins_tb;
     parameter real CARRIER_TS = 25.0e-12;
-    parameter real ENVELOPE_TS = 10.0e-9;
+    parameter real ENVELOPE_TS = 4.0e-9;
+    parameter real ENVELOPE_WIDTH = 80.0e6;
+    parameter real ENVELOPE_CENTRE = 2.44e9;
 
     real rf_in = 0.0;
     real rf_out;
@@ -28,7 +30,7 @@ module pins_tb;
         .rf_reflected(rf_reflected)
     );
 
-    lna_model_bb #(.TS(ENVELOPE_TS)) envelope (
+    lna_model_bb #(.CENTRE(ENVELOPE_CENTRE), .WIDTH(ENVELOPE_WIDTH), .TS(ENVELOPE_TS)) envelope (
         .rf_in_i(rf_in),
         .rf_in_q(rf_in),
         .mode(mode),

@@ -28,12 +28,23 @@ module steps_tb;
     string path;
     integer channel;
 
-    // Edges fall between the model's instants, a little after 20, 60, 100 and 150 ns.
+    // Edges fall between the model's instants, a little after 20, 60, 100 and
+    // 150 ns, and with +unknown pd goes to X a little after 400 ns and back to 0
+    // after 450 ns.
+    bit unknown;
+    real stop;
+
     initial begin
+        unknown = $test$plusargs("unknown") != 0;
+        stop = unknown ? 700.0e-9 : 400.0e-9;
         #20010.1 mode = 1'b1;
         #40000.0 mode = 1'b0;
         #40000.0 pd = 1'b1;
         #50000.0 pd = 1'b0;
+        if (unknown) begin
+            #250000.0 pd = 1'bx;
+            #50000.0 pd = 1'b0;
+        end
     end
 
     initial begin
@@ -43,7 +54,7 @@ module steps_tb;
         if (channel == 0)
             $fatal(1, "steps_tb: cannot write %s", path);
         #(TS / 2.0 / TIME_UNIT);
-        for (int k = 0; k * TS < 400.0e-9; k++) begin
+        for (int k = 0; k * TS < stop; k++) begin
             $fwrite(channel, "%.12e %.9e %.9e\n", k * TS, rf_out, rf_reflected);
             #(TS / TIME_UNIT);
         end
