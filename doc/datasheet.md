@@ -118,11 +118,11 @@ Figures with no limit, from the same run:
 
 | Figure | High range | Low range | Unit |
 |---|---|---|---|
-| Input 1 dB compression point, available power | -13.8 | -4.8 | dBm |
-| Output at that point | 1.7 | -1.7 | dBm |
-| Saturated output (output fundamental 5 dB past input compression) | 4.6 | 1.1 | dBm |
+| Input 1 dB compression point, available power | -13.5 / -12.4 | -4.6 / -3.6 | dBm |
+| Output at that point | 2.0 / 1.6 | -1.4 / -1.4 | dBm |
+| Saturated output (output fundamental 5 dB past input compression) | 4.7 / 4.5 | 1.2 / 1.3 | dBm |
 
-The figures come from the `sat` bench at tt on the bare reading, a single 2.44 GHz tone from 50 ohm at seven levels a range, each read over 61 periods after 15 ns, as committed by `make model-sat` (`model/lna_model_sat.sv` names its run). The estimate reading gives the same saturated outputs within 0.22 dB. The transistors' output keeps rising slowly past the saturated output (6.3 dBm at 0 dBm in, high range).
+The figures are bare / estimate reading at tt, from the `sat` bench, a single 2.44 GHz tone from 50 ohm at -40 dBm and then every 1 dB from 5 dB under to 5 dB past the compression point, each level read over 36 periods after 5 ns. `make model-sat` commits them with their runs named (`model/lna_model_sat_bare.sv` and `model/lna_model_sat_estimate.sv`). The transistors' output keeps rising slowly past the saturated output (5.2 dBm at -7 dBm in, high range on the bare reading).
 
 The maximum input in operation is 0 dBm available in either range. Up to it the gate's DC point holds during a tone and the figures above apply. Above it the gate rectifies the tone and its mean voltage drifts, so the output drifts with it. No breakdown or reliability limit was simulated, so none is stated.
 
@@ -150,9 +150,9 @@ The S21, S11 and noise curves are at tt on both readings (solid bare, dashed est
 
 ## Real-number model
 
-Two SystemVerilog views of the whole IP are supplied. `lna_model` (`model/lna_model.sv`) is the carrier view, which samples the RF wave itself every `TS`. `lna_model_bb` (`model/lna_model_bb.sv`) is its complex-envelope twin around 2.44 GHz, which samples the envelope and runs about 500 times faster. Both take the same parameters and give the same gain, phase, noise figure, IIP3, compression, mode-edge timing and restart.
+Two SystemVerilog views of the whole IP are supplied. `lna_model` (`model/lna_model.sv`) is the carrier view, which samples the RF wave itself every `TS`. `lna_model_bb` (`model/lna_model_bb.sv`) is its complex-envelope twin for a band of the radio's choice, which samples the envelope and runs SPEEDBAND times faster for the whole band and SPEEDCHANNEL times faster for one channel with its neighbours (Icarus). Both take the same parameters and give the same gain, phase, noise figure, IIP3, compression, mode-edge timing and restart.
 
-Each view reads its input once a sample, adds the range's input-referred noise, and applies the range's gain and phase with a cubic term set by IIP3. In the carrier view each range's phase at 2.44 GHz is a delay of the input (six-point Lagrange interpolation between samples), so a range change steps the phase as in the envelope view, and the cubic is clipped at pi/4 of the saturated output's peak, so that a hard-driven tone gives the saturated output as its fundamental. The envelope view applies the cubic in its envelope form, a1 x - 3/4 a3 |x|^2 x, and above the knee the fundamental of the carrier view's clipped cubic, so both views follow one curve over a single-tone sweep. A `mode` edge moves the gain to the other range after the delay and with the time constant measured on the transistors, and `pd` holds the output at zero until the restart time after it falls.
+Each view reads its input once a sample, adds the range's input-referred noise, and scales the sum by the range's gain, which falls with the input's envelope as the transistors' gain does. The envelope view reads the envelope directly. The carrier view reads it from three input samples a quarter period apart, x(t - d)^2 - x(t) x(t - 2 d), which gives the squared peak of any single tone with no ripple at twice the carrier, and it turns each range's phase at 2.44 GHz into a delay of the input (six-point Lagrange interpolation between samples), so that a range change steps the phase as in the envelope view. Because the carrier view only scales its input, it makes no harmonics of its own, so nothing aliases back beside a saturated tone at any sample period. A `mode` edge moves the gain to the other range after the delay and with the time constant measured on the transistors, and `pd` holds the output at zero until the restart time after it falls.
 
 ### Carrier view ports
 
@@ -174,10 +174,12 @@ A source of EMF e behind 50 ohm gives `rf_in` = e/2, and its available power is 
 | `rf_out_i`, `rf_out_q` | `real`, out | envelope of the voltage across the 50 ohm load (V) |
 | `rf_reflected_i`, `rf_reflected_q` | `real`, out | envelope of the reflected wave (V), S11 times the input |
 
-The carrier wave is the real part of (`rf_in_i` + j `rf_in_q`) exp(j 2 pi 2.44 GHz t), so a tone of peak A at 2.44 GHz is `rf_in_i` = A, and a tone at 2.445 GHz is an envelope turning at 5 MHz. Power is |envelope|^2/(2 x 50), as for the peak of a carrier. The default `TS` of 10 ns holds 2.39 to 2.49 GHz. A mode edge and the restart act at the first sample after their time, so timing studies of a range change need a shorter `TS` (0.1 ns puts the edges within 0.1 ns of the carrier view's). The noise is one complex Gaussian draw a sample, with variance 50 k 290 (F - 1)/`TS` in each of I and Q.
+The carrier wave is the real part of (`rf_in_i` + j `rf_in_q`) exp(j 2 pi `CENTRE` t), so a tone of peak A at `CENTRE` is `rf_in_i` = A, and a tone 5 MHz above it is an envelope turning at 5 MHz. Power is |envelope|^2/(2 x 50), as for the peak of a carrier. The band is `WIDTH` around `CENTRE`, by default 2.40 to 2.48 GHz. The compression spreads a signal to three times its width, so `TS` may be at most 1/(3 `WIDTH`), and that is its default (4.17 ns for the whole band). At that rate the third-order products of any two signals in the band are held without aliasing, and fifth-order products fold back only outside the band. For a radio that follows one channel, `WIDTH` of 20 MHz around the channel keeps its neighbours at +-10 MHz and allows 16.7 ns. The gains stay those of 2.44 GHz at any `CENTRE`, and a band that leaves 2.40 to 2.48 GHz gives a warning. A mode edge and the restart act at the first sample after their time, so timing studies of a range change need a shorter `TS` (0.1 ns puts the edges within 0.1 ns of the carrier view's). The noise is one complex Gaussian draw a sample, with variance 50 k 290 (F - 1)/`TS` in each of I and Q.
+
+For example, a channel at 2.426 GHz with its neighbours:
 
 ```systemverilog
-lna_model_bb #(.TS(10.0e-9), .SEED(7)) lna (
+lna_model_bb #(.CENTRE(2.426e9), .WIDTH(20.0e6), .SEED(7)) lna (
     .rf_in_i       (antenna_i),
     .rf_in_q       (antenna_q),
     .mode          (lna_mode),
@@ -196,54 +198,80 @@ Each view stops with a message at time zero on a `TS` that cannot serve its sign
 | View | Least `TS` | Greatest `TS` | Reason for the greatest |
 |---|---|---|---|
 | `lna_model` | 1 fs | 50.4 ps | 8 samples a period at 2.48 GHz, which the phase delays need (gain error under 0.01 dB) |
-| `lna_model_bb` | 1 fs | 12.5 ns | a half band of 40 MHz, to hold 2.40 to 2.48 GHz |
+| `lna_model_bb` | 1 fs | 1/(3 `WIDTH`) | the compression's third-order products, three times as wide as the band |
 
 ### Parameters
 
-Both views take these parameters. The defaults are the typical corner's on the bare reading, from the generated packages below.
+Both views take these parameters, and the envelope view takes `CENTRE` (default 2.44e9 Hz) and `WIDTH` (default 80e6 Hz) besides. The defaults are the typical corner's on the bare reading, from the generated packages below.
 
 | Parameter | Meaning | Default | Unit |
 |---|---|---|---|
-| `TS` | sample period | 25e-12 carrier, 10e-9 envelope | s |
+| `TS` | sample period | 25e-12 carrier, 1/(3 `WIDTH`) envelope | s |
 | `SEED` | noise seed | 1 | |
-| `GAIN_HIGH_DB`, `GAIN_LOW_DB` | transducer gain at 2.44 GHz | 16.49, 4.12 | dB |
-| `PHASE_HIGH_DEG`, `PHASE_LOW_DEG` | phase of S21 at 2.44 GHz | 138.4, 147.5 | degree |
-| `NF_HIGH_DB`, `NF_LOW_DB` | noise figure at 2.44 GHz | 1.25, 5.28 | dB |
-| `S11_HIGH_DB`, `S11_LOW_DB` | input reflection at 2.44 GHz | -25.3, -15.0 | dB |
-| `S11_PHASE_HIGH_DEG`, `S11_PHASE_LOW_DEG` | phase of S11 at 2.44 GHz | -167.1, -74.3 | degree |
-| `IIP3_HIGH_DBM`, `IIP3_LOW_DBM` | input third-order intercept at -27 dBm a tone, available power | -1.78, 6.13 | dBm |
-| `PSAT_HIGH_DBM`, `PSAT_LOW_DBM` | saturated output, the fundamental into 50 ohm | 4.62, 1.12 | dBm |
-| `TO_LOW_DELAY`, `TO_LOW_TAU` | delay and time constant of the gain after `mode` rises | 2.37, 0.93 | ns |
-| `TO_HIGH_DELAY`, `TO_HIGH_TAU` | the same after `mode` falls | 0.29, 0.17 | ns |
-| `RESTART` | gain returns this long after `pd` falls | 0.89 | us |
+| `GAIN_HIGH_DB`, `GAIN_LOW_DB` | transducer gain at 2.44 GHz | PGAINH, PGAINL | dB |
+| `PHASE_HIGH_DEG`, `PHASE_LOW_DEG` | phase of S21 at 2.44 GHz | PPHASEH, PPHASEL | degree |
+| `NF_HIGH_DB`, `NF_LOW_DB` | noise figure at 2.44 GHz | PNFH, PNFL | dB |
+| `S11_HIGH_DB`, `S11_LOW_DB` | input reflection at 2.44 GHz | PS11H, PS11L | dB |
+| `S11_PHASE_HIGH_DEG`, `S11_PHASE_LOW_DEG` | phase of S11 at 2.44 GHz | PS11PH, PS11PL | degree |
+| `IIP3_HIGH_DBM`, `IIP3_LOW_DBM` | input third-order intercept, available power | PIIP3H, PIIP3L | dBm |
+| `IIP3_TONE_DBM` | available power a tone at which the IIP3 was taken | PTONE | dBm |
+| `P1DB_HIGH_DBM`, `P1DB_LOW_DBM` | input 1 dB compression point, available power | PP1H, PP1L | dBm |
+| `PSAT_HIGH_DBM`, `PSAT_LOW_DBM` | saturated output, the fundamental into 50 ohm 5 dB past the compression point | PPSATH, PPSATL | dBm |
+| `SWEEP_GAIN_HIGH_DB`, `SWEEP_GAIN_LOW_DB` | small-signal gain of the single-tone sweep that gave the three figures above | PSWH, PSWL | dB |
+| `TO_LOW_DELAY`, `TO_LOW_TAU` | delay and time constant of the gain after `mode` rises | PTLD, PTLT | ns |
+| `TO_HIGH_DELAY`, `TO_HIGH_TAU` | the same after `mode` falls | PTHD, PTHT | ns |
+| `RESTART` | gain returns this long after `pd` falls | PRESTART | us |
+
+### Compression
+
+Each range's gain at an input envelope of peak r is a1 (1 + alpha r^2 + beta r^4)^-q, where a1 is the small-signal gain. It applies up to 5 dB past the input compression point, and beyond it the output is held at the saturated output. At time zero each view finds alpha, beta and q from three figures of the transistors, so that the gain falls by exactly 1 dB at `P1DB_*_DBM`, the output 5 dB past that point is `PSAT_*_DBM`, and two tones of `IIP3_TONE_DBM` each give back `IIP3_*_DBM`. For a given q the first two fix alpha and beta, and q is then found by bisection on the two-tone IIP3. The curve is input-referred, so at a corner whose gain differs from the sweep's (`SWEEP_GAIN_*_DB`) the saturated output moves with the gain. A view warns at time zero if no q meets the IIP3, and stops if the compression 5 dB past the compression point lies outside 1 to 10 dB.
+
+The fit follows the transistors well past the compression point, as the views' test prints it against the committed sweep (tt, bare reading, `tests/model/views.test` in SWEEPRUN):
+
+| Range | Largest difference up to saturation | Difference at the sweep's top |
+|---|---|---|
+| High | SWEEPHIGH dB | SWEEPHIGHTOP dB at -7 dBm |
+| Low | SWEEPLOW dB | SWEEPLOWTOP dB at 2 dBm |
+
+The input compression points of both views lie within 0.01 dB of the transistors' in both ranges on both readings (`tests/model/compression.test`, which allows 0.3 dB). Beyond the sweep the transistors' output keeps rising slowly (6.3 dBm at 0 dBm in, high range, in the seven-level sweep that came before this one) while the model's stays at the saturated output. Below the IIP3's tone level the fitted curve gives less intermodulation than a pure cubic, as the transistors do: two -30 dBm blockers give their product 1.7 dB under a cubic's (`tests/model/band.test`).
 
 ### Parameter packages
 
-`make model-params` runs the model bench at the four corners on both readings and writes one package a corner and reading, `model/params/lna_model_params_CORNER_READING.sv` (for example `lna_model_params_ss_hot_estimate`). The model bench holds each committed package to the parameters that it has just measured (the `model_package` row: 0.1 dB, 1 degree, and 5 % of a time, at least 5 ps), so a stale package fails CI. The IIP3 is the typical corner's at every corner, one package a reading from `make model-iip3` (`model/params/lna_model_iip3_READING.sv`), and the saturated outputs are the typical corner's from `make model-sat` (`model/lna_model_sat.sv`, with the transistors' sweep in `model/lna_model_sweep.txt`). Every package names the run that made it. A view takes the packages named by the macros `LNA_MODEL_CORNER` (default `lna_model_params_tt_bare`) and `LNA_MODEL_IIP3` (default `lna_model_iip3_bare`).
+`make model-params` runs the model bench at the four corners on both readings and writes one package a corner and reading, `model/params/lna_model_params_CORNER_READING.sv` (for example `lna_model_params_ss_hot_estimate`). The model bench holds each committed package to the parameters that it has just measured (the `model_package` row: 0.1 dB, 1 degree, and 5 % of a time, at least 5 ps), so a stale package fails CI. The IIP3 and the compression are the typical corner's at every corner, one package of each a reading: `make model-iip3` writes `model/params/lna_model_iip3_READING.sv` from the two-tone, and `make model-sat` writes `model/lna_model_sat_READING.sv` from the single-tone sweep, with the transistors' sweep of both readings in `model/lna_model_sweep.txt`. A corner package takes these figures from the packages of its own reading by name, so a view built for `lna_model_params_tt_estimate` has the estimate reading's IIP3 and compression or does not build, and the one macro `LNA_MODEL_CORNER` (default `lna_model_params_tt_bare`) chooses everything. The model bench checks that the committed corner package names its reading's packages. Every package names the run that made it.
 
 ### Building under Icarus and Verilator
 
-Every file of the model has a `timescale`, and both views pass `verilator --lint-only -Wall` with no waiver. Under Icarus (13):
+Every file of the model has a `timescale`, and both views pass `verilator --lint-only -Wall` with no waiver. A corner package takes its IIP3 and compression from the packages of its reading, so those two files must come before it. The top module must be named (`-s` for Icarus, `--top-module` for Verilator). Otherwise a view that the testbench does not instantiate becomes a second top level and runs alongside, and an idle carrier view beside an envelope run costs more than the run itself. Under Icarus (13), for the ss_hot corner on the estimate reading:
 
-    iverilog -g2012 -DLNA_MODEL_CORNER=lna_model_params_ss_hot_bare \
-        model/params/lna_model_params_ss_hot_bare.sv model/params/lna_model_iip3_bare.sv \
-        model/lna_model_sat.sv model/lna_model.sv model/lna_model_bb.sv radio_tb.sv
+    iverilog -g2012 -s radio_tb -DLNA_MODEL_CORNER=lna_model_params_ss_hot_estimate \
+        model/params/lna_model_iip3_estimate.sv model/lna_model_sat_estimate.sv \
+        model/params/lna_model_params_ss_hot_estimate.sv \
+        model/lna_model.sv model/lna_model_bb.sv radio_tb.sv
 
 Under Verilator (5.046), with the same files:
 
-    verilator --binary --top-module radio_tb +define+LNA_MODEL_CORNER=lna_model_params_ss_hot_bare \
-        model/params/lna_model_params_ss_hot_bare.sv model/params/lna_model_iip3_bare.sv \
-        model/lna_model_sat.sv model/lna_model.sv model/lna_model_bb.sv radio_tb.sv
+    verilator --binary --top-module radio_tb +define+LNA_MODEL_CORNER=lna_model_params_ss_hot_estimate \
+        model/params/lna_model_iip3_estimate.sv model/lna_model_sat_estimate.sv \
+        model/params/lna_model_params_ss_hot_estimate.sv \
+        model/lna_model.sv model/lna_model_bb.sv radio_tb.sv
 
-Both views draw their noise from their own generator (splitmix64 and Box-Muller), so a given `SEED` gives the same samples in both simulators. Over the same 5 us with a tone and noise the carrier view at 25 ps took 10.3 s in Icarus and 0.095 s in Verilator, and the envelope view at 10 ns took 509 and 553 times less (`tests/model/views.test` in the clean-clone CI run named above, on a machine shared with the signoff runs). The ratio is about that of the two sample periods, and the band keeps the envelope's sample period at 12.5 ns or less.
+`tests/model/datasheet.test` builds and runs both commands as written here, with a `radio_tb` that instantiates the envelope view alone.
 
 ### X and Z on the pins
 
-Under a four-state simulator such as Icarus, an X or Z at `mode` or `pd` gives a `$warning` from each view, at the first sample and at every change to X or Z. An unknown `mode` keeps the range that the last known level set, and an unknown `pd` holds the output at zero. Verilator is two-state: it reads an X or Z on a pin as 0 or 1, gives no warning, and the views then act on that level. A testbench that drives `1'bz` onto a pin can hang under Verilator, so a radio simulation that relies on the X checks must run under a four-state simulator.
+Under a four-state simulator such as Icarus, an X or Z at `mode` or `pd` gives a `$warning` from each view, at the first sample and at every change to X or Z. An unknown `mode` keeps the range that the last known level set. An unknown `pd` counts as power-down: it holds the output at zero, and when it resolves to 0 the restart time runs as after a 1. Only a level that `pd` has at the first sample takes effect at once. Verilator is two-state: it reads an X or Z on a pin as 0 or 1, gives no warning, and the views then act on that level. A testbench that drives `1'bz` onto a pin can hang under Verilator, so a radio simulation that relies on the X checks must run under a four-state simulator.
+
+### NaN and infinite inputs
+
+A NaN or infinite sample at `rf_in`, or at `rf_in_i` or `rf_in_q`, reads as zero, and each view gives one `$warning` for the first such sample of the run. Inputs beyond 1e100 V are bounded there. The envelope view's output never exceeds the saturated output. The carrier view reads a step or a spike as having no envelope, so it bounds each range's output at 1.5 times its saturated peak, which no tone reaches. `tests/model/bad_input.test` drives both views with NaN and infinite samples and with 1e30 V.
 
 ### Limits of the model
 
-The model does not cover S22 or reverse isolation, frequency dependence beyond the phase at 2.44 GHz, supply or temperature beyond the corner whose package it holds, or the input reflection in power-down, which stays that of the range. Its IIP3 is the typical corner's at -27 dBm a tone at every corner, and a pure cubic, so at lower levels it overstates the high range's intermodulation (the compression section). Up to saturation (where the small-signal output would reach the saturated output) both views follow the transistors' single-tone sweep within 0.32 dB (the same run's model tests). Past it the transistors' output keeps rising and the model's stays at the saturated output: 1.41 dB under at -3 dBm in the high range and 1.48 dB under at 3.5 dBm in the low range.
+The model does not cover S22 or reverse isolation, frequency dependence beyond the phase at 2.44 GHz, supply or temperature beyond the corner whose package it holds, or the input reflection in power-down, which stays that of the range. Its IIP3 and compression are the typical corner's at every corner.
+
+The mode-edge delay and time constant are fitted to the transistors' 10 % point and to the moment from which the output stays within 1 dB of its final level, the settling that the specification bounds. Measured the same way on the same run, the model settles within SETTLEGAP ns of the transistors at tt (model bench, SETTLERUN). Between those two points the transistors' tail is slower than first order, so the model's 90 % point can differ from theirs by a few tens of picoseconds. The `settle` bench reads each 4-period window at its end, so its figures (5.90 ns into the low range at tt) lie up to 4 periods later than the moment at which the output enters the band (5.38 ns on the model bench's finer reading). Compare the model with that bench only through the same measurement.
+
+The carrier view reads the envelope of a single tone exactly at any frequency in the band, and that of several signals to within their beat over a quarter period. A step, a spike or a DC level at `rf_in` has no envelope in this reading and passes at the small-signal gain, up to the bound above.
 
 ## Deliverables
 
