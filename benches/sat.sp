@@ -23,22 +23,22 @@ rload rf_out 0 50
 
 xdut rf_in rf_out mode pd vdd 0 lna
 
-* EMF for -40 dBm available, then every 1 dB from -19 to -7 dBm (high range)
-* and from -10 to 2 dBm (low range), 5 dB either side of the compression
+* EMF for -40 dBm available, then every 1 dB from -18 to -6 dBm (high range)
+* and from -10 to 3 dBm (low range), 5 dB either side of the compression
 * point on both readings. The output has settled to 0.01 dB 3 ns after the
 * tone starts, so each run stops at 20 ns.
 .control
 option trtol=$&trtol
 set appendwrite
 alterparam modelevel=0
-foreach level 6.3246m 70.963m 79.621m 89.337m 100.24m 112.47m 126.19m 141.59m 158.87m 178.25m 200m 224.4m 251.79m 282.51m
+foreach level 6.3246m 79.621m 89.337m 100.24m 112.47m 126.19m 141.59m 158.87m 178.25m 200m 224.4m 251.79m 282.51m 316.98m
   alterparam emf=$level
   reset
   tran 1p 20n 0 $&tmax
   write sat.raw v(rf_out) v(source)
 end
 alterparam modelevel=1
-foreach level 6.3246m 200m 224.4m 251.79m 282.51m 316.98m 355.66m 399.05m 447.74m 502.38m 563.68m 632.46m 709.63m 796.21m
+foreach level 6.3246m 200m 224.4m 251.79m 282.51m 316.98m 355.66m 399.05m 447.74m 502.38m 563.68m 632.46m 709.63m 796.21m 893.37m
   alterparam emf=$level
   reset
   tran 1p 20n 0 $&tmax

@@ -19,8 +19,8 @@ set period [expr {1.0 / $tone}]
 
 # the deck's levels in dBm available, high range first
 set levels {
-    high {-40 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7}
-    low {-40 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2}
+    high {-40 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6}
+    low {-40 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3}
 }
 set runs 0
 foreach {range list} $levels {
