@@ -398,3 +398,131 @@ covered by a run or test of this revision.
        which widens the low-to-att shortfall, so the quarter unit must be
        sized from the split measured at that drain resistance.
      - The third range is later work and not part of this revision.
+
+Review of both readings, the drawn bias and the envelope view
+-------------------------------------------------------------
+
+The landing with both readings, the drawn bias and the envelope view was run
+from a clean clone and read as a designer, a layout reviewer and a radio
+integrator would read it, and the plan for the next steps (the specified
+ratio, tape-out readiness, the envelope's band, the third range) was read by a
+fresh reviewer. Each case below is covered by a run or test of this revision,
+or says that its part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The design used a cascode width ratio of 1:3.15 (M3 units of 84
+       fingers against M2's 80) where the specification sets 1:3. With
+       exactly 1:3 the step was 11.03 to 12.46 dB, and mean - 3 sigma over
+       100 samples at ss_cold 10.58 dB.
+     - high
+     - Every M3 unit is M2's unit in the schematic, the layout and the
+       extraction. The term that the trim offset, M1's current rise as x
+       moves, is lowered by M1 and its replica at 0.18 um, with Lg 4.05 nH
+       and Ls 0.68 nH (the gain step note, with its attempts). The step is
+       11.28 to 12.66 dB over the corners and readings.
+     - ``lna_core`` and ``lna`` on both readings (``sp`` at four corners and
+       30 samples, LVS of the drawn units), and ``make mismatch-corner``
+       (mean - 3 sigma 10.94 dB).
+   * - Node x reached the M2 rows through one via 3 cut per column and row,
+       0.79 mA a cut at ff_cold against the kit's 0.4 mA. The cascode drain
+       stubs carried 1.04 mA per um.
+     - high
+     - Every stack of x, s, d, vdd and the cascode drains sized for its
+       current at its worst range from an operating point at ff_cold in each
+       range: four cuts a column and row on x, 0.3 um drain stubs, columns
+       rebalanced, iref and the bias block's iout on two cuts.
+     - The current table of the layout description (cuts counted in the
+       GDS, not in CI), and ``stab`` at every corner for the K that the
+       wiring near x and d sets.
+   * - Seven of the core's eight LEF pins could not be reached by a router,
+       no pin had USE or DIRECTION, and the LEF size differed from the GDS
+       by 0.1 to 0.2 um with no boundary. signoff's ``lef`` check passed.
+     - high
+     - Every port of both blocks is a pin shape on an upper metal that
+       reaches the outline with no obstruction over it, with USE and
+       DIRECTION, and a prBoundary sets the LEF size and origin. The gap in
+       signoff's check stands on the pending list as a ``tool:`` row.
+     - ``tests/lef`` (our own check on both blocks, and cases that must
+       fail for each of the three faults).
+   * - The replica's current returned on a 0.26 um metal 1 tie to one ring,
+       1.4 mA per um and 3 to 4 mV on its source, unseen by a
+       capacitance-only extraction. No resistance was extracted anywhere.
+     - medium
+     - The tie runs to both rings. ``make rc-check`` extracts g, x, s, d
+       and vss with resistance and runs ``sp`` and ``noise`` at tt with it:
+       4.4 ohm on the replica's source (1.6 mV), 1.9 ohm on g (0.07 dB of
+       NF), about 0.4 dB of gain in all, the step unmoved.
+     - ``make rc-check`` and its note, outside CI.
+   * - Chip-level fill next to x, d and s would not be in the extraction.
+     - medium
+     - Fill keep-out markers over the array and the d and s bars. Magic
+       reads them as obstruction, so they are drawn after extraction, and
+       signoff's ``pex`` floor, which they lower, stands on the pending list
+       as a ``tool:`` row.
+     - ``tests/lef/keepout.test``.
+   * - The estimate corner package built silently with the bare reading's
+       IIP3, the datasheet's build commands named no top, a NaN or infinite
+       input passed through, and 1e30 V in gave 4.7e44 V out of the
+       envelope view.
+     - medium
+     - A corner package names its own reading's IIP3 and compression
+       packages, so one macro chooses everything. The commands name the top
+       (``-s``, ``--top-module``). Bad samples read as zero with one
+       warning, and the output is bounded.
+     - ``tests/model/readings.test``, ``datasheet.test`` (the commands as
+       written) and ``bad_input.test``, under Icarus and Verilator.
+   * - The model's input compression point lay 1.5 dB (high) and 1.1 dB
+       (low) above the transistors', and the sweep had no point between -16
+       and -12 dBm.
+     - medium
+     - The ``sat`` sweep takes a point every 1 dB from 5 dB under to 5 dB
+       past the compression point of both readings. Both views set their
+       gain from the input's envelope, fitted to the compression point, the
+       saturated output and the IIP3 (the note on the model's compression).
+     - ``tests/model/compression.test`` (within 0.3 dB in both ranges and
+       views) and the ``sat`` bench on both readings.
+   * - The envelope view's band was fixed, so a one-channel run could not
+       take a longer sample, and a sample of 1/width aliases third-order
+       products into the channel.
+     - medium
+     - ``CENTRE`` and ``WIDTH`` parameters, with the longest sample period
+       1/(3 x width).
+     - ``tests/model/band.test`` (blockers at -6 and +7 MHz in a +-10 MHz
+       band), and the speed ratios printed by ``views.test``.
+   * - A crossing outside the project's table put the high-range S11 at
+       -11.55 dB on the estimate reading.
+     - low
+     - Re-measured with the new sizes: the worst high-range S11 over the
+       crossings is now -13.11 dB on the estimate reading.
+     - ``make crossings`` and its note.
+   * - Smaller: the carrier clip aliased a -20.7 dBc spur beside a 2.48 GHz
+       tone at 50.4 ps; ``pd`` from X to 0 gave no restart; the model
+       settled 0.4 to 0.6 ns faster than the transistors; the bias
+       resistors were not built from unit segments; M2 sits in the two
+       middle rows only.
+     - low
+     - The carrier view no longer clips (the residual beside such a tone is
+       -105.7 dBc), ``pd`` from X restarts, and the edge fit holds the 1 dB
+       settling. Xdegen and Xtrim_res are four and two of one 0.5 by 27.95
+       um segment on one centroid. M2 and M3 share one centroid, which
+       holds the ratio under a linear gradient. A second-order gradient is
+       not covered, and the mismatch run stands for it.
+     - ``tests/model/compression.test`` and ``steps.test``, ``lna_bias`` on
+       both readings, ``make mismatch-corner``.
+   * - Via and metal currents were rated at the high range, where M1 draws
+       7 % less than in the low range.
+     - medium
+     - Every stack is rated at its worst range.
+     - The current table of the layout description.
+   * - The third range's findings (its compression, its edges in ``settle``,
+       the low-to-att step and M2q's size).
+     - high
+     - Not built yet. The third range is later work.
+     - None in this revision.
