@@ -22,7 +22,13 @@ set out build/check
 
 set jobs {}
 if {"test" in $parts} {
-    foreach suite {model meas rules lef} {
+    # The model suite takes 15 minutes on one core, so each of its files is
+    # a job of its own.
+    foreach path [lsort -decreasing [glob tests/model/*.test]] {
+        set file [file tail $path]
+        lappend jobs [list 1 test.model.[file rootname $file] [list tclsh tests/all.tcl model -file $file]]
+    }
+    foreach suite {meas rules lef} {
         lappend jobs [list 1 test.$suite [list tclsh tests/all.tcl $suite]]
     }
 }
@@ -36,11 +42,11 @@ if {"signoff" in $parts} {
     }
 }
 # The two readings of the IP's configuration are the long runs, so they start
-# first with four cores each. The short runs and the tests take one core each
-# beside them and are done within the first minutes.
+# first with four cores each. The tests and the short runs take one core each
+# beside them, four at a time.
 set jobs [lsort -integer -decreasing -index 0 $jobs]
 set started [clock seconds]
-set results [simjobs::run [lmap job $jobs {lrange $job 1 2}] 5 $out]
+set results [simjobs::run [lmap job $jobs {lrange $job 1 2}] 6 $out]
 
 # every log in full, then one line a job
 set status 0
