@@ -17,7 +17,7 @@ set sources {
     model/params/lna_model_iip3_bare.sv
     model/lna_model_sat_bare.sv
     model/params/lna_model_params_tt_bare.sv
-    model/lna_model.sv
+    model/lna_model_bb.sv
     rtl/lna_ctrl.sv
     benches/ctrl_tb.sv
 }

@@ -1,4 +1,4 @@
-// Self-checking testbench of lna_ctrl driving the real-number model
+// Self-checking testbench of lna_ctrl driving the real-number model's envelope view
 `timescale 1ns / 1fs
 
 module ctrl_tb;
@@ -9,22 +9,23 @@ module ctrl_tb;
     localparam int  HOLD_CYCLES  = 7;
     localparam real TONE_HZ      = 2.44e9;
     localparam real TONE_PEAK    = 3.1623e-3;  // -40 dBm available, incident wave
-    localparam real PI           = 3.14159265358979;
     localparam real TOLERANCE_DB = 1.0;
     localparam real MIN_STEP_DB  = 6.0;
     localparam int  CYCLE_LIMIT  = 12000;
-    localparam int  WINDOW_LIMIT = 4096;
     localparam int  PRINT_LIMIT  = 40;
 
     logic clk = 1'b0, rst_n = 1'b1, rx_en = 1'b0, gain_low = 1'b0;
     logic pd, mode, ready;
-    real  rf_in = 0.0, rf_out, rf_reflected;
 
     lna_ctrl dut (.*);
 
-    // The longest sample period that the carrier view allows (8 a period),
-    // since the bench sequences run for hundreds of microseconds.
-    lna_model #(.TS(50.0e-12)) model (.rf_in, .mode, .pd, .rf_out, .rf_reflected);
+    // The envelope view with its default band (2.40 to 2.48 GHz, a sample every
+    // 4.17 ns), since the bench sequences run for hundreds of microseconds. The
+    // tone sits at the band's centre, so its complex envelope is a constant.
+    real rf_in_i = TONE_PEAK, rf_in_q = 0.0;
+    real rf_out_i, rf_out_q, rf_reflected_i, rf_reflected_q;
+    lna_model_bb model (.rf_in_i, .rf_in_q, .mode, .pd, .rf_out_i, .rf_out_q,
+                        .rf_reflected_i, .rf_reflected_q);
 
     always #(PERIOD / 2) clk = !clk;
 
@@ -36,71 +37,20 @@ module ctrl_tb;
         if (failures <= PRINT_LIMIT) $display("FAIL at %0.3f ns: %s", $realtime, message);
     endfunction
 
-    // tone and output envelope
-    // The model reads rf_in at multiples of its TS, so the tone is driven half a
-    // sample between them, one sample ahead. A sine at the tone frequency is fitted
-    // by least squares to the last two periods of each wave, so the amplitude needs
-    // no whole number of periods in the window.
-    real ts, phase[WINDOW_LIMIT], in_value[WINDOW_LIMIT], out_value[WINDOW_LIMIT];
-    int  window = 0;
-
-    function automatic real tone_phase(longint sample);
-        real cycles;
-        cycles = TONE_HZ * sample * ts * 1e-9;
-        return 2.0 * PI * (cycles - $floor(cycles));
-    endfunction
-
     initial begin
-        longint sample;
-        int     index;
-        real    next_phase;
-
-        ts = model.TS * 1e9;
-        window = $rtoi(2.0 / (TONE_HZ * ts * 1e-9) + 0.5);
-        if (window < 8 || window > WINDOW_LIMIT) begin
-            $display("ctrl_tb: no measuring window for TS = %g s", model.TS);
+        if (model.CENTRE != TONE_HZ) begin
+            $display("ctrl_tb: the envelope view is centred at %g Hz, not at the tone", model.CENTRE);
             $fatal(1);
         end
-        $display("ctrl_tb: TS = %g s, window of %0d samples", model.TS, window);
-
-        sample     = 0;
-        index      = 0;
-        next_phase = 0.0;
-        #(ts / 2);
-        forever begin
-            phase[index]     = next_phase;
-            in_value[index]  = rf_in;
-            out_value[index] = rf_out;
-            index      = index == window - 1 ? 0 : index + 1;
-            sample++;
-            next_phase = tone_phase(sample);
-            rf_in      = TONE_PEAK * $sin(next_phase);
-            #(ts);
-        end
+        $display("ctrl_tb: envelope view, TS = %g s", model.TS);
     end
 
-    function automatic real amplitude(bit output_side);
-        real cc = 0.0, cs = 0.0, ss = 0.0, yc = 0.0, ys = 0.0, determinant, a, b, value;
-        for (int index = 0; index < window; index++) begin
-            value = output_side ? out_value[index] : in_value[index];
-            cc += $cos(phase[index]) ** 2;
-            ss += $sin(phase[index]) ** 2;
-            cs += $cos(phase[index]) * $sin(phase[index]);
-            yc += value * $cos(phase[index]);
-            ys += value * $sin(phase[index]);
-        end
-        determinant = cc * ss - cs * cs;
-        a = (yc * ss - ys * cs) / determinant;
-        b = (ys * cc - yc * cs) / determinant;
-        return $sqrt(a * a + b * b);
-    endfunction
-
+    // gain of the latest sample: the output envelope's magnitude over the input's
     function automatic real gain_db();
-        real input_amplitude, output_amplitude;
-        input_amplitude  = amplitude(1'b0);
-        output_amplitude = amplitude(1'b1);
+        real output_amplitude;
+        output_amplitude = $sqrt(rf_out_i * rf_out_i + rf_out_q * rf_out_q);
         if (!(output_amplitude > 0.0)) return -300.0;
-        return 20.0 * $log10(output_amplitude / input_amplitude);
+        return 20.0 * $log10(output_amplitude / TONE_PEAK);
     endfunction
 
     // range gains for gain_low = 0 and 1, as the model is set

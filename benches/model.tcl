@@ -176,6 +176,8 @@ write model_pd.raw i(vsupply) v(xdut.xbias.nbias) v(xdut.xbias.pbias) v(xdut.g)
 
 # The reference runs as the top bench does: a 1 us supply ramp, long steps
 # until the tone starts at 3.01 us, and trtol 0.3 under TMAX 1 ns during it.
+# The tone costs most of the run's steps, so it lasts 70 ns: 20 ns to settle
+# and a window of 50 ns, 122 whole periods.
 foreach {range level} {high 0 low {{vdd}}} {
     write_deck model_ref_$range "Komva LNA model bench: $range range from a 1 us supply ramp, -40 dBm tone" "
 .param trtol=0.3 tmax=1n
@@ -194,7 +196,7 @@ xdut rf_in rf_out mode pd vdd 0 lna
 
 .control
 option trtol=\$&trtol
-tran 1p 3.15u 0 \$&tmax
+tran 1p 3.08u 0 \$&tmax
 write model_ref_$range.raw v(rf_out) v(source)
 .endc
 "
@@ -319,8 +321,8 @@ figure restart_us [expr {$param(restart) * 1e6}]
 
 # transistor reference
 
-set start 3.05e-6
-set stop 3.15e-6
+set start 3.03e-6
+set stop 3.08e-6
 foreach range {high low} {
     set plot [meas::plot [meas::readraw [file join $dir model_ref_$range.raw]] "Transient*"]
     set time [meas::vec $plot time]
@@ -444,11 +446,18 @@ proc compile {name args} {
     return $image
 }
 
-# One line per sample: time, rf_in, rf_out. Returns {times inputs outputs}.
-proc drive {image path args} {
+# One line per sample: time, rf_in, rf_out, written by one vvp run a job.
+# The runs go three at a time, as the ngspice runs above.
+proc drive_job {key image path args} {
     file delete $path
-    if {[catch {exec vvp -n $image {*}$args +out=$path 2>@1} message]} {
-        fail "vvp stopped on [file tail $image]: $message"
+    return [list $key [list vvp -n $image {*}$args +out=$path]]
+}
+
+# the samples of a finished run, as {times inputs outputs}
+proc samples {key path} {
+    lassign [dict get $::driven $key] status output
+    if {$status != 0} {
+        fail "vvp stopped on $key: $output"
     }
     if {[catch {modelbench::read_samples $path} samples]} {
         fail $samples
@@ -459,16 +468,48 @@ proc drive {image path args} {
 # A tone for 120 ns gives the gain over 10 to 110 ns, and the model's own
 # noise after it gives the noise figure back.
 set samples 200000
-set nfBack {}
+set driveJobs {}
 foreach ts {25e-12 50e-12} {
     set label [format %.0fps [expr {$ts * 1e12}]]
     set image [compile model_drive_$label -Pmodel_drive.TS=$ts]
     set stopTime [expr {$samples * $ts}]
     foreach range {high low} {
-        set path [file join $dir model_drive_${label}_$range.txt]
-        lassign [drive $image $path +mode=[expr {$range eq "low"}] \
+        lappend driveJobs [drive_job model_drive_${label}_$range $image [file join $dir model_drive_${label}_$range.txt] \
+            +mode=[expr {$range eq "low"}] \
             +amplitude1=$incident +frequency1=$tone +amplitude2=0 +frequency2=$tone \
-            +tone_stop=120e-9 +stop=$stopTime] times inputs outputs
+            +tone_stop=120e-9 +stop=$stopTime]
+    }
+}
+
+# The model's settling within 1 dB after the same mode edges as the
+# transistors', with the noise left out so that it cannot move the band's crossing.
+set image [compile model_edges -Pmodel_drive.TS=25e-12 -Pmodel_drive.NOISELESS=1]
+lappend driveJobs [drive_job model_edges $image [file join $dir model_edges.txt] +mode=0 \
+    +low_at=[lindex $edges 1] +high_at=[lindex $edges 2] \
+    +amplitude1=$incident +frequency1=$tone +amplitude2=0 +frequency2=$tone +tone_stop=1 +stop=260e-9]
+
+# Two tones at -27 dBm available each, typical corner only. The noise is
+# left out here, so that the products are the cubic's alone.
+set f1 2.440e9
+set f2 2.445e9
+if {$corner eq "tt"} {
+    set image [compile model_twotone -Pmodel_drive.TS=25e-12 -Pmodel_drive.NOISELESS=1]
+    foreach range {high low} {
+        lappend driveJobs [drive_job model_twotone_$range $image [file join $dir model_twotone_$range.txt] \
+            +mode=[expr {$range eq "low"}] \
+            +amplitude1=14.125e-3 +frequency1=$f1 +amplitude2=14.125e-3 +frequency2=$f2 \
+            +tone_stop=1 +stop=420e-9]
+    }
+}
+
+set driven [simjobs::run $driveJobs 3 $dir]
+
+set nfBack {}
+foreach ts {25e-12 50e-12} {
+    set label [format %.0fps [expr {$ts * 1e12}]]
+    foreach range {high low} {
+        lassign [samples model_drive_${label}_$range [file join $dir model_drive_${label}_$range.txt]] \
+            times inputs outputs
 
         set in [meas::tone $times $inputs $tone 10e-9 110e-9]
         set out [meas::tone $times $outputs $tone 10e-9 110e-9]
@@ -495,12 +536,7 @@ foreach range {high low} {
 # the model's own step, from its gains at this corner
 figure step_db [expr {$modelGain(high) - $modelGain(low)}]
 
-# The model's settling within 1 dB after the same mode edges, against the
-# transistors', with the noise left out so that it cannot move the band's crossing.
-set image [compile model_edges -Pmodel_drive.TS=25e-12 -Pmodel_drive.NOISELESS=1]
-lassign [drive $image [file join $dir model_edges.txt] +mode=0 \
-    +low_at=[lindex $edges 1] +high_at=[lindex $edges 2] \
-    +amplitude1=$incident +frequency1=$tone +amplitude2=0 +frequency2=$tone +tone_stop=1 +stop=260e-9] times inputs outputs
+lassign [samples model_edges [file join $dir model_edges.txt]] times inputs outputs
 set settleGap 0.0
 foreach {name edge next} $edges {
     if {[catch {modelbench::settle_time $times $outputs $tone $edge $next} modelSettle]} {
@@ -512,17 +548,10 @@ foreach {name edge next} $edges {
 }
 figure settle_gap_ns [expr {$settleGap * 1e9}] %.3f
 
-# Two tones at -27 dBm available each, typical corner only. The noise is
-# left out here, so that the products are the cubic's alone.
+# the two-tone runs, typical corner only
 if {$corner eq "tt"} {
-    set f1 2.440e9
-    set f2 2.445e9
-    set image [compile model_twotone -Pmodel_drive.TS=25e-12 -Pmodel_drive.NOISELESS=1]
     foreach range {high low} {
-        set path [file join $dir model_twotone_$range.txt]
-        lassign [drive $image $path +mode=[expr {$range eq "low"}] \
-            +amplitude1=14.125e-3 +frequency1=$f1 +amplitude2=14.125e-3 +frequency2=$f2 \
-            +tone_stop=1 +stop=420e-9] times inputs outputs
+        lassign [samples model_twotone_$range [file join $dir model_twotone_$range.txt]] times inputs outputs
 
         # 400 ns, a whole number of periods of every tone and product
         set pin [meas::dbm [meas::tone $times $inputs $f1 20e-9 420e-9] $z0]

@@ -10,8 +10,8 @@ set gate [meas::vec $plot v(xdut.g)]
 
 set tone 2.44e9
 set window [expr {4.0 / $tone}]
-set edges {to_low 300e-9 to_high 800e-9}
-set ends {to_low 800e-9 to_high 1300e-9}
+set edges {to_low 300e-9 to_high 550e-9}
+set ends {to_low 550e-9 to_high 800e-9}
 
 # Each envelope starts 40 ns before its edge and stops at the next edge.
 # The gate's low-frequency shift is its mean over the same windows.

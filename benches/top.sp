@@ -32,7 +32,8 @@ xbufmode mode modein vdd 0 sg13g2_buf_1
 xbufpd pd pdin vdd 0 sg13g2_buf_1
 
 * pd falls at 1.14 us and ready rises 10 us later, at 11.14 us.
-* The tone is -40 dBm available from 50 ohm and starts 40 ns before the window.
+* The tone is -40 dBm available from 50 ohm and starts 20 ns before the window,
+* whose 50 ns are 122 whole periods: the tone costs most of the run's steps.
 vsource source 0 dc 0 sin(0 6.3246m 2.44g 11.16u)
 rsource source rf_in 50
 rload rf_out 0 50
@@ -42,7 +43,7 @@ xdut rf_in rf_out mode pd vdd 0 lna
 .control
 option trtol=$&trtol
 save v(rf_out) v(source) v(ready)
-tran 1p 11.3u 0 $&tmax
+tran 1p 11.23u 0 $&tmax
 write top.raw v(rf_out) v(source) v(ready)
 .endc
 .end

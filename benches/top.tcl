@@ -6,10 +6,11 @@ package require meas
 set plot [meas::plot [meas::readraw [file join $::env(SIGNOFF_DIR) top.raw]] "Transient*"]
 set time [meas::vec $plot time]
 
-# 100 ns of tone, 40 ns after it starts
+# 50 ns of tone (122 periods), 20 ns after it starts; against 100 ns from 40 ns
+# after the start, the gain moved by 0.0003 dB at tt
 set frequency 2.44e9
-set start 11.20e-6
-set stop 11.30e-6
+set start 11.18e-6
+set stop 11.23e-6
 
 # The controller must have reported the gain as ready over the whole window,
 # or the gain below is read from an LNA that is still starting up.

@@ -60,6 +60,15 @@ array set knownParam {
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] scratch.tcl]
 
+# Verilator's makefiles call the C++ compiler through $OBJCACHE; the cache
+# lives in the build folder, so that an empty HOME has nothing to lose.
+if {[auto_execok ccache] ne ""} {
+    set ::env(OBJCACHE) ccache
+    if {![info exists ::env(CCACHE_DIR)]} {
+        set ::env(CCACHE_DIR) [file join $root build ccache]
+    }
+}
+
 # Compile sources with SIMULATOR into dir, top module top, with top-level
 # parameters and macros given as name value lists, and return the image.
 proc compile {simulator dir name top sources {parameters {}} {defines {}}} {
@@ -75,7 +84,9 @@ proc compile {simulator dir name top sources {parameters {}} {defines {}}} {
             }
         }
         verilator {
-            # -O1, because the C++ build takes longer than any run here
+            # -O1, because the C++ build takes longer than any run here. The
+            # Verilator runtime is the same C++ in every build, so ccache (which
+            # .ci/run installs) compiles it once for all of them.
             set build [file join $dir $name.verilator]
             set image [file join $build $name]
             set command [list verilator --binary --build-jobs 2 -CFLAGS -O1 --top-module $top \

@@ -79,7 +79,7 @@ Outside CI, `make crossings` runs the shortest bench of each block at five cross
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, and ngspice (with its Icarus bridge for `d_cosim`), Icarus Verilog, Verilator, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Magic, Tcl 8.6, Python 3 with scikit-rf, and a Python with KLayout's module named by `PYTHON_EXE`, with the IHP SG13G2 kit under `PDK_ROOT`. The datasheet's plots (`make plots`, outside CI) also need matplotlib. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, and ngspice (with its Icarus bridge for `d_cosim`), Icarus Verilog, Verilator (with ccache, which shares the compile of its runtime between the model tests' builds), Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Magic, Tcl 8.6, Python 3 with scikit-rf, and a Python with KLayout's module named by `PYTHON_EXE`, with the IHP SG13G2 kit under `PDK_ROOT`. The datasheet's plots (`make plots`, outside CI) also need matplotlib. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Draw and extract both blocks, then run every bench at the typical corner on both readings and print its figures (signoff leaves the results table in `build/signoff/lna-READING.sim.BENCH/spec/table.md`):
 
