@@ -84,7 +84,7 @@ First review
        integers.
      - medium
      - A real-valued draw, scaled from the noise figure.
-     - The model bench's ``model_nf`` row and the model's noise tests.
+     - The model fit bench's ``model_nf`` row and the model's noise tests.
    * - The model could not get its IIP3 at a corner other than tt, because
        benches share no results.
      - medium
@@ -132,7 +132,7 @@ Second review
      - The model takes a sample period Ts and draws one sample per Ts with
        variance 50 k 290 (F - 1) / (2 Ts), leaving the source noise to
        ``rf_in``. Its bench recovers the NF at two values of Ts.
-     - The model bench recovers the NF from the model's output at Ts of 25 and
+     - The model fit bench recovers the NF from the model's output at Ts of 25 and
        50 ps in both ranges at every corner. The ``model_nf`` row holds the
        largest difference from the parameter to 0.2 dB.
 
@@ -236,7 +236,7 @@ runs added one case of its own, the last row below.
        file can go stale, with ``model_high`` moving by only 0.002 dB.
      - medium
      - The two-tone post reads each tone's EMF from the source in the run. The
-       model bench drives the model with incident waves of 14.1 mV a tone at tt
+       model fit bench drives the model with incident waves of 14.1 mV a tone at tt
        and prints its IIP3 per range. ``make model-iip3`` also runs the
        two-tone 6 dB lower and fails when the IIP3 moves by more than
        0.5 dB. Since the centring the high range's IIP3 moves by 1.0 dB
@@ -246,9 +246,9 @@ runs added one case of its own, the last row below.
        IIP3 back within 0.1 dB.
    * - No model run measured the restart time after power-down.
      - medium
-     - The model bench runs a pd cycle at every corner and writes the time for
+     - The model fit bench runs a pd cycle at every corner and writes the time for
        the supply current to return within 2 % as ``RESTART``.
-     - The model bench at every corner, and the model tests of power-down and
+     - The model fit bench at every corner, and the model tests of power-down and
        restart.
    * - A dead start-up leaves every model parameter unchanged, because they
        all come from runs that start at the DC operating point, so it moves no

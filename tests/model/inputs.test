@@ -50,52 +50,54 @@ foreach simulator $simulators {
     } -returnCodes error -match glob -result "*amplitude2*missing*"
 }
 
-# The bench checks its inputs before any simulation.
-test inputs-bench-header "the model bench fails when the corner's header is missing" -setup {
-    set dir [scratchDir bench]
-    set saved [array get ::env SIGNOFF_*]
-    array set ::env [list SIGNOFF_CORNER tt SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27 SIGNOFF_DIR $dir \
-        SIGNOFF_HEADER [file join $dir header.spice] SIGNOFF_NETLIST [file join $dir cells.spice]]
-    set channel [open [file join $dir cells.spice] w]
-    puts $channel "* empty"
-    close $channel
-} -body {
-    list [catch {exec tclsh [file join $root benches model.tcl] bare 2>@1} message] [string match "*missing input*header.spice*" $message]
-} -cleanup {
-    foreach name [array names ::env SIGNOFF_*] {
-        unset ::env($name)
-    }
-    array set ::env $saved
-    file delete -force $dir
-} -result {1 1}
+# Each model bench checks its inputs before any simulation.
+foreach bench {model model_fit} {
+    test inputs-$bench-header "the $bench bench fails when the corner's header is missing" -setup {
+        set dir [scratchDir bench]
+        set saved [array get ::env SIGNOFF_*]
+        array set ::env [list SIGNOFF_CORNER tt SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27 SIGNOFF_DIR $dir \
+            SIGNOFF_HEADER [file join $dir header.spice] SIGNOFF_NETLIST [file join $dir cells.spice]]
+        set channel [open [file join $dir cells.spice] w]
+        puts $channel "* empty"
+        close $channel
+    } -body {
+        list [catch {exec tclsh [file join $root benches $bench.tcl] bare 2>@1} message] [string match "*missing input*header.spice*" $message]
+    } -cleanup {
+        foreach name [array names ::env SIGNOFF_*] {
+            unset ::env($name)
+        }
+        array set ::env $saved
+        file delete -force $dir
+    } -result {1 1}
 
-test inputs-bench-reading "the model bench fails without the extraction's reading" -setup {
-    set dir [scratchDir reading]
-} -body {
-    list [catch {exec tclsh [file join $root benches model.tcl] 2>@1} message] [string match "*bare or estimate*" $message]
-} -cleanup {
-    file delete -force $dir
-} -result {1 1}
+    test inputs-$bench-reading "the $bench bench fails without the extraction's reading" -setup {
+        set dir [scratchDir reading]
+    } -body {
+        list [catch {exec tclsh [file join $root benches $bench.tcl] 2>@1} message] [string match "*bare or estimate*" $message]
+    } -cleanup {
+        file delete -force $dir
+    } -result {1 1}
 
-test inputs-bench-spice "the model bench fails when ngspice cannot read the corner's header" -setup {
-    set dir [scratchDir spice]
-    set saved [array get ::env SIGNOFF_*]
-    array set ::env [list SIGNOFF_CORNER tt SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27 SIGNOFF_DIR $dir \
-        SIGNOFF_HEADER [file join $dir header.spice] SIGNOFF_NETLIST [file join $dir cells.spice]]
-    set channel [open [file join $dir header.spice] w]
-    puts $channel ".include [file join $dir no_such_models.lib]"
-    close $channel
-    set channel [open [file join $dir cells.spice] w]
-    puts $channel "* empty"
-    close $channel
-} -body {
-    list [catch {exec tclsh [file join $root benches model.tcl] bare 2>@1} message] [string match "*ngspice stopped on model_sp.sp*" $message]
-} -cleanup {
-    foreach name [array names ::env SIGNOFF_*] {
-        unset ::env($name)
-    }
-    array set ::env $saved
-    file delete -force $dir
-} -result {1 1}
+    test inputs-$bench-spice "the $bench bench fails when ngspice cannot read the corner's header" -setup {
+        set dir [scratchDir spice]
+        set saved [array get ::env SIGNOFF_*]
+        array set ::env [list SIGNOFF_CORNER tt SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27 SIGNOFF_DIR $dir \
+            SIGNOFF_HEADER [file join $dir header.spice] SIGNOFF_NETLIST [file join $dir cells.spice]]
+        set channel [open [file join $dir header.spice] w]
+        puts $channel ".include [file join $dir no_such_models.lib]"
+        close $channel
+        set channel [open [file join $dir cells.spice] w]
+        puts $channel "* empty"
+        close $channel
+    } -body {
+        list [catch {exec tclsh [file join $root benches $bench.tcl] bare 2>@1} message] [string match "*ngspice stopped on model_sp.sp*" $message]
+    } -cleanup {
+        foreach name [array names ::env SIGNOFF_*] {
+            unset ::env($name)
+        }
+        array set ::env $saved
+        file delete -force $dir
+    } -result {1 1}
+}
 
 cleanupTests

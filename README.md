@@ -91,7 +91,7 @@ Draw both blocks, compile the controller, and run the tests (the measurement pac
 
 `.ci/run` installs what the benches use and runs `make check`. `make layout` alone draws both blocks into `build/layout/` and writes both readings of each merged extraction, the core's fill keep-out and the LEF abstracts, and `make rules` runs our own LU.b and wide-line spacing script on both.
 
-Outside CI, `make rc-check` extracts the core with wiring resistance on its RF nets and compares `sp` and `noise` at tt with the capacitance-only figures (`doc/notes/rc-check.md`). `make model-params`, `make model-iip3` and `make model-sat` regenerate the model's packages from the model bench at every corner and reading, and from the two-tone and the single-tone sweep at tt on both readings. `make touchstone` writes S-parameter files of both ranges at tt into `build/touchstone/` (bare reading), `make plots` and `make datasheet` remake the datasheet's curves and tables from finished `signoff run`s of both readings, `make mismatch-corner` runs 100 mismatch samples of the step at ss_cold, and `make startup-points` compares the bias reference's DC point with a ramp for other start-up sizes.
+Outside CI, `make rc-check` extracts the core with wiring resistance on its RF nets and compares `sp` and `noise` at tt with the capacitance-only figures (`doc/notes/rc-check.md`). `make model-params`, `make model-iip3` and `make model-sat` regenerate the model's packages from the model fit bench at every corner and reading, and from the two-tone and the single-tone sweep at tt on both readings. `make touchstone` writes S-parameter files of both ranges at tt into `build/touchstone/` (bare reading), `make plots` and `make datasheet` remake the datasheet's curves and tables from finished `signoff run`s of both readings, `make mismatch-corner` runs 100 mismatch samples of the step at ss_cold, and `make startup-points` compares the bias reference's DC point with a ramp for other start-up sizes.
 
 ## Layout of the repository
 
@@ -101,7 +101,7 @@ Outside CI, `make rc-check` extracts the core with wiring resistance on its RF n
 | `rtl/` | the controller `lna_ctrl` |
 | `model/` | the carrier view `lna_model`, the envelope view `lna_model_bb`, and their generated packages (`model/params/`, saturation and the transistors' sweep) |
 | `layout/` | the Magic scripts that draw `lna_core` and `lna_bias`, their extraction, the finger merge with its two readings, the fill keep-out, the LEF writer, our own layout rule script and LEF pin check, and the plot |
-| `benches/` | ngspice decks and their posts (Tcl, and Python for Rollett K), the model bench and the controller's testbench |
+| `benches/` | ngspice decks and their posts (Tcl, and Python for Rollett K), the model benches (the model's gain against the transistors, and the fit of its parameters) and the controller's testbench |
 | `meas/` | the Tcl measurement package that reads raw files and computes figures |
 | `flow/` | the controller's OpenROAD flow, the side-by-side runner of `make check`, and the sweeps that run outside CI (crossings, mismatch, time step, resistance, model packages, Touchstone, start-up points) |
 | `tests/` | measurement, layout rule, LEF and model tests and their cases, and the planted faults |

@@ -7,3 +7,5 @@ The larger is the measurement. The `settle` bench takes the envelope over window
 The smaller is the fit. The model bench fitted each edge's delay and time constant to the 10 % and 90 % points, while the 1 dB band lies at 96 % of the change into the low range and at 86 % into the high range. The transistors' tail is slower than first order, so the fit to 90 % settled 0.032 ns early into the high range (0.689 against 0.721 ns) and 0.022 ns late into the low range. The fit now takes the 10 % point and the point from which the output stays within 1 dB, which moved TO_HIGH_TAU from 0.175 to 0.209 ns and TO_LOW_TAU from 0.929 to 0.925 ns at tt. The model then settles at 5.382 and 0.739 ns against the transistors' 5.383 and 0.721 ns, and its 90 % points lie 0.039 ns early and 0.051 ns late.
 
 The model bench now prints both settling times and their largest difference (`settle_gap_ns`) at every corner, from a noiseless run of the carrier view with the same edges.
+
+The fit of the edges, the package check and the settling comparison later moved to a bench of their own, `model_fit` (`benches/model_fit.tcl`), and `model` keeps the gain against the transistors.
