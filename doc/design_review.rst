@@ -521,6 +521,17 @@ or says that its part is not built yet.
      - medium
      - Every stack is rated at its worst range.
      - The current table of the layout description.
+   * - With the new model tests and the restored ratio, CI took 22.6 minutes
+       on 8 cores, over the 15 allowed; each planted model fault re-ran the
+       whole model bench at four corners.
+     - medium
+     - The model bench is split into ``model`` (the gain rows that the faults
+       aim at) and ``model_fit`` (the fit, the package check and the model's
+       own noise, settling and two-tone). Tone windows of 50 ns in ``top``
+       and the references, ``settle`` edges 250 ns apart, the controller
+       bench on the envelope view and ccache for the Verilator builds
+       brought it to 13.4 minutes with every figure held.
+     - The clean-clone CI run of 302fef9 and ``doc/notes/ci-time.md``.
    * - The third range's findings (its compression, its edges in ``settle``,
        the low-to-att step and M2q's size).
      - high

@@ -31,49 +31,49 @@ A small controller, `lna_ctrl` (`rtl/lna_ctrl.sv`, standard cells), drives `pd` 
 
 ## Results
 
-Worst case over the four locked corners (tt, ss_hot, ss_cold, ff_cold) and both readings of the extraction, with the corner and reading that gave it. Every transistor row simulates `lna_core` and `lna_bias` as the extractions of their drawn layouts with merged fingers, and the kit's pin buffers as schematics. signoff labels such a mixed netlist "met on the schematic" in its own table. The figures come from `signoff run` of `signoff/lna.toml`, `signoff/lna_core.toml` and `signoff/lna_bias.toml`, each with `-D reading=bare` and `-D reading=estimate` (signoff 1.6c, 2026-12-24), in a clean clone of revision bfb128f run by `.ci/run` with an empty HOME, taken from their `spec/values.csv` (an earlier clean-clone run of 04b85f5 gave the same values to the last digit). All six runs end in SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest value of every row from the same run.
+Worst case over the four locked corners (tt, ss_hot, ss_cold, ff_cold) and both readings of the extraction, with the corner and reading that gave it. Every transistor row simulates `lna_core` and `lna_bias` as the extractions of their drawn layouts with merged fingers, and the kit's pin buffers as schematics. signoff labels such a mixed netlist "met on the schematic" in its own table. The figures come from `signoff run` of `signoff/lna.toml`, `signoff/lna_core.toml` and `signoff/lna_bias.toml`, each with `-D reading=bare` and `-D reading=estimate` (signoff 1.6c, 2026-12-24), in a clean clone of revision 302fef9 run by `.ci/run` with an empty HOME, taken from their `spec/values.csv`. All six runs end in SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest value of every row from the same run.
 
 | Row | Limit | Worst | Where | Other reading there | Status |
 |---|---|---|---|---|---|
-| High-range transducer gain at 2.44 GHz | at least 11 dB | 13.75 dB | ss_cold, estimate | 15.24 dB | met |
-| High-range NF at 2.44 GHz | at most 4.0 dB | 1.85 dB | ss_hot, estimate | 1.58 dB | met |
-| High-range S11, 2.40 to 2.48 GHz | at most -7 dB | -12.05 dB | ss_cold, estimate | -19.76 dB | met |
-| Low-range S11, 2.40 to 2.48 GHz | at most -7 dB | -12.24 dB | ff_cold, bare | -21.42 dB | met |
-| Gain step, least | 10.5 to 13.5 dB | 11.29 dB | ss_cold, estimate | 11.71 dB | met |
-| Gain step, greatest | 10.5 to 13.5 dB | 12.73 dB | ff_cold, bare | 12.20 dB | met |
-| Gain step, 30 mismatch samples at tt | 10.5 to 13.5 dB | 11.64 to 12.08 dB (estimate), 12.15 to 12.60 dB (bare) | tt | | met |
-| Gain step, the core's own configuration | 10.5 to 13.5 dB | 11.29 to 12.73 dB | ss_cold estimate, ff_cold bare | | met, DRC and LVS clean |
+| High-range transducer gain at 2.44 GHz | at least 11 dB | 13.10 dB | ss_hot, estimate | 14.36 dB | met |
+| High-range NF at 2.44 GHz | at most 4.0 dB | 1.96 dB | ss_hot, estimate | 1.68 dB | met |
+| High-range S11, 2.40 to 2.48 GHz | at most -7 dB | -12.46 dB | ss_hot, estimate | -15.27 dB | met |
+| Low-range S11, 2.40 to 2.48 GHz | at most -7 dB | -12.41 dB | ff_cold, bare | -17.14 dB | met |
+| Gain step, least | 10.5 to 13.5 dB | 11.28 dB | ss_cold, estimate | 11.61 dB | met |
+| Gain step, greatest | 10.5 to 13.5 dB | 12.66 dB | ff_cold, bare | 12.28 dB | met |
+| Gain step, 30 mismatch samples at tt | 10.5 to 13.5 dB | 11.72 to 12.05 dB (estimate), 12.11 to 12.44 dB (bare) | tt | | met |
+| Gain step, the core's own configuration | 10.5 to 13.5 dB | 11.28 to 12.66 dB | ss_cold estimate, ff_cold bare | | met, DRC and LVS clean |
 | Settling into the low range | at most 200 ns | 9.2 ns | ss_hot, both | | met |
 | Settling into the high range | at most 200 ns | 2.6 ns | ss_hot, both | | met |
-| Supply power, high range, tt | at most 16 mW | 9.58 mW | tt, both | | met |
-| Rollett K, 0.1 to 20 GHz, high range | above 1 | 2.30 | ff_cold, bare | 2.55 | met |
-| Rollett K, 0.1 to 20 GHz, low range | above 1 | 7.76 | ss_cold, bare | 9.75 | met |
+| Supply power, high range, tt | at most 16 mW | 9.88 mW | tt, both | | met |
+| Rollett K, 0.1 to 20 GHz, high range | above 1 | 2.33 | ff_cold, bare | 2.54 | met |
+| Rollett K, 0.1 to 20 GHz, low range | above 1 | 8.03 | ss_cold, bare | 9.74 | met |
 | Start-up after a 10 us supply ramp | at most 10 us | 0 us | every corner, both | | met |
-| Restart after power-down, whole IP | at most 10 us | 1.17 us | ss_cold, estimate | 1.15 us | met |
-| Restart after power-down, the drawn reference alone | at most 10 us | 0.165 us | ss_cold, estimate | 0.151 us | met, DRC and LVS clean |
-| Whole circuit under the controller, high-range gain, tt | at least 11 dB | 15.01 dB | tt, estimate | 16.47 dB | met |
-| Whole circuit under the controller, high-range gain | at least 11 dB | 13.71 dB | ss_cold, estimate | 15.21 dB | met |
-| Model gain against the transistors, high range | at most 0.5 dB | 0.039 dB | ss_cold, estimate | 0.027 dB | met |
-| Model gain against the transistors, low range | at most 0.5 dB | 0.026 dB | ss_cold, estimate | 0.016 dB | met |
-| Model NF given back at Ts of 25 and 50 ps (our own row) | at most 0.2 dB | 0.016 dB | ss_hot, estimate | 0.014 dB | met |
+| Restart after power-down, whole IP | at most 10 us | 1.17 us | ss_cold, estimate | 1.14 us | met |
+| Restart after power-down, the drawn reference alone | at most 10 us | 0.160 us | ss_cold, estimate | 0.145 us | met, DRC and LVS clean |
+| Whole circuit under the controller, high-range gain, tt | at least 11 dB | 14.51 dB | tt, estimate | 15.75 dB | met |
+| Whole circuit under the controller, high-range gain | at least 11 dB | 13.06 dB | ss_hot, estimate | 14.33 dB | met |
+| Model gain against the transistors, high range | at most 0.5 dB | 0.037 dB | ss_hot, estimate | 0.031 dB | met |
+| Model gain against the transistors, low range | at most 0.5 dB | 0.031 dB | ss_cold, estimate | 0.025 dB | met |
+| Model NF given back at Ts of 25 and 50 ps (our own row) | at most 0.2 dB | 0.031 dB | ss_hot, estimate | 0.027 dB | met |
 | Committed model packages against the live parameters (our own row) | at most 1 (of its tolerance) | 0 | every corner, both | | met |
-| Model's own gain step (our own row) | 10.5 to 13.5 dB | 11.29 to 12.73 dB | ss_cold estimate, ff_cold bare | | met |
-| Committed saturated outputs against the live sweep (our own row) | at most 0.25 dB | 0.22 dB | tt, estimate | 0 dB | met |
+| Model's own gain step (our own row) | 10.5 to 13.5 dB | 11.27 to 12.65 dB | ss_cold estimate, ff_cold bare | | met |
+| Committed compression figures against the live sweep (our own row) | at most 0.25 dB | 0 dB | tt, both | | met |
 | Controller bench failures | 0 | 0 | | | met |
 | Unknown controller outputs after reset | 0 | 0 | | | met |
 | Controller routing and antenna violations | 0 | 0 | | | met |
 | Controller setup and hold slack, slow corner, 5 % derate, 0.3 and 0.1 ns uncertainty | at least 0 ns | 6.10 and 0.38 ns | | | met |
 | Controller setup and hold slack, fast corner, 5 % derate, 0.3 and 0.1 ns uncertainty | at least 0 ns | 6.60 and 0.10 ns | | | met |
-| High-range IIP3 (stretch) | at least -10 dBm | -1.78 dBm | tt, bare | -0.27 dBm | met |
-| Low-range IIP3 (stretch) | at least -6 dBm | 6.13 dBm | tt, bare | 6.60 dBm | met |
-| Low-range NF (reported) | none | 6.61 dB | ss_hot, estimate | 5.98 dB | measured |
-| Input 1 dB compression point, high and low range (reported) | none | -13.8 and -4.8 dBm | tt, bare | -12.5 and -3.8 dBm | measured |
+| High-range IIP3 (stretch) | at least -10 dBm | -0.79 dBm | tt, bare | 0.32 dBm | met |
+| Low-range IIP3 (stretch) | at least -6 dBm | 6.48 dBm | tt, bare | 6.82 dBm | met |
+| Low-range NF (reported) | none | 7.24 dB | ss_hot, estimate | 6.65 dB | measured |
+| Input 1 dB compression point, high and low range (reported) | none | -12.7 and -4.0 dBm | tt, bare | -11.8 and -3.3 dBm | measured |
 
-The model's IIP3 at tt comes from the two-tone of its own reading (-1.81 and 6.12 dBm bare, -0.30 and 6.59 dBm estimate), and two goals hold it within 0.5 dB of the live two-tone on each reading. All eleven planted faults are caught on both readings: the steering cascode as two units (`gain_step`, in the IP's and the core's configurations, and the model's own step, 9.3 dB at ss_cold on the estimate reading), a power-down that leaves the reference running (`start_pd`), a start-up that never fires (`start_ramp` at ss_cold, `start_pd`, and `bias_restart` of the drawn reference), a start-up pull-up at the minimum length (`power`, 17.3 mW at tt), a hold of 6 cycles in the controller (`ctrl_bench`), the model reading `rf_in` as the source's EMF (`model_high`, 6.0 dB), and missing substrate ties in the core's layout (our own LU.b script). The `stab` bench also prints the least Edwards-Sinsky mu (1.0001 at 0.1 GHz), and the `start` bench the start-up from a 100 ns supply step (1.09 us at ss_cold on the estimate reading). The specification asks for the two-tone on the schematic; our `twotone` bench runs on the extracted blocks like every other bench, because signoff draws one netlist for a configuration.
+The model's IIP3 at tt comes from the two-tone of its own reading (-0.79 and 6.48 dBm bare, 0.32 and 6.82 dBm estimate), and two goals hold it within 0.5 dB of the live two-tone on each reading. All eleven planted faults are caught on both readings: the steering cascode as two units (`gain_step`, in the IP's and the core's configurations, 9.25 dB at ss_cold on the estimate reading, and the model's own step, 9.24 dB there), a power-down that leaves the reference running (`start_pd`), a start-up that never fires (`start_ramp` at ss_cold, `start_pd`, and `bias_restart` of the drawn reference), a start-up pull-up at the minimum length (`power`, 17.9 mW at tt), a hold of 6 cycles in the controller (`ctrl_bench`, 54 failed checks), the model reading `rf_in` as the source's EMF (`model_high`, 6.0 dB), and missing substrate ties in the core's layout (our own LU.b script). The `stab` bench also prints the least Edwards-Sinsky mu (1.0001 at 0.1 GHz), and the `start` bench the start-up from a 100 ns supply step (1.08 us at ss_cold on the estimate reading). The specification asks for the two-tone on the schematic; our `twotone` bench runs on the extracted blocks like every other bench, because signoff draws one netlist for a configuration.
 
-Two items stand on `signoff/pending`, which CI prints, and neither is a row of the specification: the gate kick at a mode edge reaches 3.42 mV at ff_cold on the estimate reading (3 mV budget), and `make model-iip3` finds the high range's IIP3 1.0 dB higher at 6 dB less input since the centring (`doc/notes/model-iip3-level.md`). The centring's own targets (the step inside 12 +- 0.8 dB, S11 at most -12 dB, gain at least 13 dB, K at least 1.5, NF at most 2.0 dB) are met, and its aims are not (`doc/notes/gain-step-terms.md`).
+Four items stand on `signoff/pending`, which CI prints, and none is a row of the specification: the gate kick at a mode edge reaches 3.33 mV at ff_cold on the estimate reading (3 mV budget); `make model-iip3` finds the high range's IIP3 0.71 dB higher at 6 dB less input on the bare reading (0.47 dB on the estimate reading, 0.5 dB allowed, `doc/notes/model-iip3-level.md`); and two items of signoff's own checks (`tool:`), which does not see whether a LEF pin reaches the block's edge, and reads the core's fill keep-out as obstruction when it extracts the released GDS, where our own LEF and keep-out tests stand in. The centring's own targets (the step inside 12 +- 0.8 dB, S11 at most -12 dB, gain at least 13 dB, K at least 1.5, NF at most 2.0 dB) are met, and its aims are not (`doc/notes/gain-step-terms.md`).
 
-The drawn core has 751 MOS fingers in Magic's extraction (567 active), merged into 15 MOS instances beside 10 MIM capacitors and one rppd. The drawn reference has 75 fingers (67 active), merged into 18 MOS instances beside 6 rppd, 4 of them dummies. The clean-clone CI run took 12.0 minutes on 8 cores, with the tests and the six signoff runs side by side (`flow/check.tcl`). Its longest bench runs were `settle` (2.0 to 2.2 minutes a corner) and `sat` (2.1 minutes on each reading).
+The drawn core has 747 MOS fingers in Magic's extraction (555 active, 192 dummies), merged into 15 MOS instances beside 10 MIM capacitors and one rppd. M2 and every M3 unit are the same 80-finger unit in the schematic, the layout and the extraction. The drawn reference has 75 fingers (67 active), merged into 18 MOS instances beside 8 rppd, 2 of them dummies. The clean-clone CI run took 13.4 minutes on 8 cores (805 s for `.ci/run`), with the tests and the six signoff runs side by side (`flow/check.tcl`). Its longest benches in the IP's runs were `twotone` (3.0 minutes on each reading), `ctrl_flow` (2.9 minutes), `settle` (2.8 minutes for its four corners side by side) and `sat` (2.5 minutes); `doc/notes/ci-time.md` tells how the run came down from 22.6 minutes.
 
 Outside CI, `make crossings` runs the shortest bench of each block at five crossings of supply, temperature and passives beyond the locked corners and with each inductor 5 % off at tt, on both readings, with the headroom of the devices that run short of it at 1.08 V (`doc/notes/crossings.md`). `make mismatch-corner` runs the step over 100 mismatch samples at ss_cold (`doc/notes/mismatch-corner.md`), and `make converge` shows that the transient benches are converged in time step (`doc/notes/transient-step.md`).
 
