@@ -79,14 +79,14 @@ write_package $gainPackage lna_model_gain_${corner}_$reading
 set image [compile model_gain $gainPackage -Pmodel_drive.TS=25e-12]
 set driveJobs {}
 foreach range {high low} {
-    lappend driveJobs [drive_job model_gain_$range $image [file join $dir model_gain_$range.txt] \
+    lappend driveJobs [drive_job model_gain_$range $image \
         +mode=[expr {$range eq "low"}] \
         +amplitude1=$incident +frequency1=$tone +amplitude2=0 +frequency2=$tone \
         +tone_stop=120e-9 +stop=120e-9]
 }
 set driven [simjobs::run $driveJobs 3 $dir]
 foreach range {high low} {
-    lassign [samples model_gain_$range [file join $dir model_gain_$range.txt]] times inputs outputs
+    lassign [driven_samples $driven model_gain_$range] times inputs outputs
     set in [meas::tone $times $inputs $tone 10e-9 110e-9]
     set out [meas::tone $times $outputs $tone 10e-9 110e-9]
     set modelGain($range) [expr {20.0 * log10($out / $in)}]

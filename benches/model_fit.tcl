@@ -172,7 +172,7 @@ foreach ts {25e-12 50e-12} {
     set image [compile model_drive_$label $paramsFile -Pmodel_drive.TS=$ts]
     set stopTime [expr {$samples * $ts}]
     foreach range {high low} {
-        lappend driveJobs [drive_job model_drive_${label}_$range $image [file join $dir model_drive_${label}_$range.txt] \
+        lappend driveJobs [drive_job model_drive_${label}_$range $image \
             +mode=[expr {$range eq "low"}] \
             +amplitude1=$incident +frequency1=$tone +amplitude2=0 +frequency2=$tone \
             +tone_stop=120e-9 +stop=$stopTime]
@@ -182,7 +182,7 @@ foreach ts {25e-12 50e-12} {
 # The model's settling within 1 dB after the same mode edges as the
 # transistors', with the noise left out so that it cannot move the band's crossing.
 set image [compile model_edges $paramsFile -Pmodel_drive.TS=25e-12 -Pmodel_drive.NOISELESS=1]
-lappend driveJobs [drive_job model_edges $image [file join $dir model_edges.txt] +mode=0 \
+lappend driveJobs [drive_job model_edges $image +mode=0 \
     +low_at=[lindex $edges 1] +high_at=[lindex $edges 2] \
     +amplitude1=$incident +frequency1=$tone +amplitude2=0 +frequency2=$tone +tone_stop=1 +stop=260e-9]
 
@@ -193,7 +193,7 @@ set f2 2.445e9
 if {$corner eq "tt"} {
     set image [compile model_twotone $paramsFile -Pmodel_drive.TS=25e-12 -Pmodel_drive.NOISELESS=1]
     foreach range {high low} {
-        lappend driveJobs [drive_job model_twotone_$range $image [file join $dir model_twotone_$range.txt] \
+        lappend driveJobs [drive_job model_twotone_$range $image \
             +mode=[expr {$range eq "low"}] \
             +amplitude1=14.125e-3 +frequency1=$f1 +amplitude2=14.125e-3 +frequency2=$f2 \
             +tone_stop=1 +stop=420e-9]
@@ -206,7 +206,7 @@ set nfBack {}
 foreach ts {25e-12 50e-12} {
     set label [format %.0fps [expr {$ts * 1e12}]]
     foreach range {high low} {
-        lassign [samples model_drive_${label}_$range [file join $dir model_drive_${label}_$range.txt]] \
+        lassign [driven_samples $driven model_drive_${label}_$range] \
             times inputs outputs
 
         set in [meas::tone $times $inputs $tone 10e-9 110e-9]
@@ -223,7 +223,7 @@ foreach ts {25e-12 50e-12} {
 }
 figure nf_back_err_db [modelbench::largest_difference $nfBack]
 
-lassign [samples model_edges [file join $dir model_edges.txt]] times inputs outputs
+lassign [driven_samples $driven model_edges] times inputs outputs
 set settleGap 0.0
 foreach {name edge next} $edges {
     if {[catch {modelbench::settle_time $times $outputs $tone $edge $next} modelSettle]} {
@@ -238,7 +238,7 @@ figure settle_gap_ns [expr {$settleGap * 1e9}] %.3f
 # the two-tone runs, typical corner only
 if {$corner eq "tt"} {
     foreach range {high low} {
-        lassign [samples model_twotone_$range [file join $dir model_twotone_$range.txt]] times inputs outputs
+        lassign [driven_samples $driven model_twotone_$range] times inputs outputs
 
         # 400 ns, a whole number of periods of every tone and product
         set pin [meas::dbm [meas::tone $times $inputs $f1 20e-9 420e-9] $z0]

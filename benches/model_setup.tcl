@@ -242,10 +242,9 @@ proc write_package {path name} {
 
 # the model in Icarus
 
-# Compiles the carrier view into dir/IMAGE with PACKAGE, a file that holds the
-# package of its own name.
-proc compile {image package args} {
-    set name $image
+# Compiles the carrier view into dir/NAME with PACKAGE, a file that holds the
+# package of its own name, and returns the image.
+proc compile {name package args} {
     set image [file join $::dir $name]
     file delete $image
     if {[catch {exec iverilog -g2012 -s model_drive -DLNA_MODEL_CORNER=[file rootname [file tail $package]] {*}$args -o $image \
@@ -255,22 +254,22 @@ proc compile {image package args} {
     return $image
 }
 
-# One line per sample: time, rf_in, rf_out, written by one vvp run a job.
-# The runs go three at a time, as the ngspice runs above.
-proc drive_job {key image path args} {
+# One line per sample (time, rf_in, rf_out) into dir/KEY.txt, written by one
+# vvp run a job. The jobs go to simjobs::run, three at a time as the ngspice runs.
+proc drive_job {key image args} {
+    set path [file join $::dir $key.txt]
     file delete $path
     return [list $key [list vvp -n $image {*}$args +out=$path]]
 }
 
-# the samples of a finished run, as {times inputs outputs}
-proc samples {key path} {
-    lassign [dict get $::driven $key] status output
+# the samples of the finished job KEY among RESULTS, as {times inputs outputs}
+proc driven_samples {results key} {
+    lassign [dict get $results $key] status output
     if {$status != 0} {
         fail "vvp stopped on $key: $output"
     }
-    if {[catch {modelbench::read_samples $path} samples]} {
+    if {[catch {modelbench::read_samples [file join $::dir $key.txt]} samples]} {
         fail $samples
     }
     return $samples
 }
-
