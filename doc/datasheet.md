@@ -192,9 +192,9 @@ Phase of S21 at 2.44 GHz in degrees, from the same `sp` runs. An AGC that change
 
 The figures are bare / estimate reading at tt, from the `sat` bench of the CI run named above: a single 2.44 GHz tone from 50 ohm at -40 dBm and then every 1 dB through the compression point, each level read over 36 periods after 5 ns. The saturated output of the high and the low range is the output fundamental 5 dB past the input compression point. The att range compresses by 1 dB only above the maximum input, so its saturated output is its output at the maximum input of 0 dBm, and its sweep runs from -5 to 3 dBm. `make model-sat` commits these figures with their runs named (`model/lna_model_sat_bare.sv` and `model/lna_model_sat_estimate.sv`). The transistors' output keeps rising slowly past the saturated output (5.3 dBm at -6 dBm in, high range on the bare reading).
 
-The maximum input in operation is 0 dBm available in every range. Up to it the gate's DC point holds during a tone and the figures above apply. Above it the gate rectifies the tone and its mean voltage drifts, so the output drifts with it. No breakdown or reliability limit was simulated, so none is stated.
+Up to 0 dBm available in every range, the maximum input of this section, the gate's DC point holds during a tone and the figures above apply. Above it the gate rectifies the tone and its mean voltage drifts, so the output drifts with it. This is no safe-operating rating. In the high range at 0 dBm the cascode's peak drain-source voltage exceeds the 1.6 V limit of the kit's sg13_lv model card, and no input rating is stated.
 
-The high range's IIP3 depends on the level: the two-tone gives -0.4, -0.8, -1.8 and -5.6 dBm at -39, -33, -27 and -21 dBm a tone (bare reading at tt), because fifth-order terms add to the third-order product once the output swing into the 182 ohm drain load grows. The table's IIP3 rows are taken at -27 dBm a tone.
+The high range's IIP3 depends on the level: the two-tone of the `make model-iip3` run at e7a9568 (2026-12-24, named in `model/params/lna_model_iip3_bare.sv`) gives -0.33 and -1.09 dBm at -33 and -27 dBm a tone (bare reading at tt), because fifth-order terms add to the third-order product once the output swing into the 182 ohm drain load grows. The table's IIP3 rows are taken at -27 dBm a tone.
 
 ## Curves
 
